@@ -50,9 +50,11 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
-def spiceinit():
+def spiceinit(root=None):
     osdi = pdk_dir() / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    if root is not None:
+        lines.append(f"setcs sourcepath = ( $sourcepath '{root}' )")
     for name in ("psp103.osdi", "r3_cmc.osdi", "mosvar.osdi"):
         if not (osdi / name).is_file():
             raise KitError(f"missing {osdi / name}")
@@ -64,18 +66,19 @@ def spiceinit():
 # ngspice run
 # ------------------------------------------------------------------------------
 
-def run_deck(deck_text, folder, timeout=600):
+def run_deck(deck_text, folder, root=None, timeout=3600):
     """Run one deck in its own folder and return its log text."""
     if shutil.which("ngspice") is None:
         raise KitError("ngspice is not on PATH")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / ".spiceinit").write_text(spiceinit(root))
     (folder / "run.sp").write_text(deck_text)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
                             capture_output=True, text=True, timeout=timeout)
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
-    if result.returncode != 0 or "error" in log.lower().replace("errors: 0", ""):
-        raise KitError(f"ngspice failed in {folder}; see run.log")
+    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        raise KitError(f"ngspice failed in {folder}: {errors[:1]}; see run.log")
     return log
