@@ -8,7 +8,6 @@ import math
 import os
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 
@@ -95,8 +94,8 @@ def band_pass(frequency, high=2.2, low=80e3, gain=100.0):
 def ac_text(flat=False, start=-2):
     frequency = 10 ** np.arange(start, 6 + 1e-9, 0.05)
     magnitude = np.full(frequency.size, 100.0) if flat else band_pass(frequency)
-    return table_text({"frequency": frequency, "mag(v(out))": magnitude,
-                       "db(v(out))": 20 * np.log10(magnitude)})
+    return table_text({"frequency": frequency, "mag(v(xdut.out))": magnitude,
+                       "db(v(xdut.out))": 20 * np.log10(magnitude)})
 
 
 def low_pass(frequency, pole):
@@ -134,7 +133,7 @@ def thd_text(stop=4e-3, dead=False):
     # Extra distortion before the last 2 ms tells a wrongly placed window.
     column += np.where(time < stop - 2.1e-3, 0.01 * np.sin(2 * np.pi * 10e3 * time), 0.0)
     output = 0.6 - 5.0 * time + 1000 * time ** 2 + 0.25 * np.sin(2 * np.pi * 2e3 * time - 0.3)
-    return table_text({"time": time, "v(col)": column, "v(out)": output})
+    return table_text({"time": time, "v(col)": column, "v(xdut.out)": output})
 
 
 CLOCK_RISE = 10e-9
@@ -191,7 +190,9 @@ def test_ac_post(tmp_path):
 
 
 def test_ac_post_ngspice_sweep(tmp_path):
-    shutil.copy(CASES / "ac_bandpass.txt", tmp_path / "ac.txt")
+    # the case's sweep names its node out; the bench probes the channel's xdut.out
+    text = (CASES / "ac_bandpass.txt").read_text()
+    (tmp_path / "ac.txt").write_text(text.replace("v(out)", "v(xdut.out)"))
     found = single_figures(run_post("ac_post.py", tmp_path))
     response = functools.partial(band_pass, high=2.0, low=1e5, gain=1.0)
     expected = bisect(response, response(1000.0) * 10 ** (-3 / 20), 0.01, 1000.0)

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 from alcap import measure  # noqa: E402
 
 REFERENCE_HZ = 1e3
-GAIN         = "mag(v(out))"
+GAIN         = "mag(v(xdut.out))"
 
 
 def main():

@@ -26,7 +26,7 @@ def main():
 
     try:
         table = measure.read_table(measure.signoff_dir() / "thd.txt",
-                                   ["time", "v(col)", "v(out)"], scale="time")
+                                   ["time", "v(col)", "v(xdut.out)"], scale="time")
         stop = float(table["time"][-1])
         start = stop - args.window
         if start < args.settle * (1 - 1e-9):
@@ -34,7 +34,7 @@ def main():
                                        f"{args.window:g} s window after {args.settle:g} s")
         column = measure.harmonic_fit(table["time"], table["v(col)"], FUNDAMENTAL_HZ,
                                       start, stop, HIGHEST)
-        output = measure.harmonic_fit(table["time"], table["v(out)"], FUNDAMENTAL_HZ,
+        output = measure.harmonic_fit(table["time"], table["v(xdut.out)"], FUNDAMENTAL_HZ,
                                       start, stop, HIGHEST)
         thd = measure.thd_percent(column.amplitudes, column.floor)
         if not output.amplitudes[0] > output.floor:
