@@ -1,0 +1,58 @@
+# ==============================================================================
+# Makefile    ALCAP set-up, simulation and sign-off
+# ==============================================================================
+
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER  ?= tt
+
+# post scripts call python3, which must be the one with numpy
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: run test pytest signoff tables crossings clean
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+$(PYTHON): requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $(PYTHON)
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+
+# channel at one corner, clock running
+run: $(PYTHON)
+	signoff sim signoff/alcap.toml channel --corner $(CORNER) --samples 0
+
+# gm/ID and gate-current tables, committed under tables/
+tables: $(PYTHON)
+	$(PYTHON) scripts/device_tables.py --out tables --work build/tables
+
+# each block testbench at the corners and crossings outside CI
+crossings: $(PYTHON)
+	$(PYTHON) scripts/crossings.py
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: pytest signoff
+
+pytest: $(PYTHON)
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(PYTHON)
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,36 @@
+* ALCAP ac testbench
+* ==============================================================================
+* ac.sp    midband gain, high-pass corner and DC current into X
+* ==============================================================================
+
+.include cells/alcap_channel.spice
+.include benches/fixture.sp
+
+VDD   VDD   0 {vdd}
+VSRC  VSRC  0 dc 0 ac 1
+
+* clock held high: phase 1, C6 on OUT
+VCLK  CLKIN 0 {vdd}
+VRST  RSTIN 0 0
+
+.control
+op
+let op_ok = (abs(v(xdut.xcore.x) - v(ref)) lt 0.02) and (v(xdut.out) gt 0.35) and (v(xdut.out) lt 0.85)
+if op_ok = 0
+  echo "Error: operating point did not converge"
+  quit 1
+end
+
+* leakage into X, carried by the pseudo-resistor R
+let x_current_fa = 1e15 * @n.xdut.xcore.xpr.xr.nsg13_hv_pmos[ids]
+print x_current_fa
+print v(xdut.out) v(xdut.xcore.y) v(xdut.xcore.t) v(xdut.vt) v(xdut.voref)
+
+ac dec 20 0.01 1meg
+meas ac gain_db find vdb(xdut.out) at=1k
+meas ac gain_vv find vm(xdut.out) at=1k
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt mag(v(xdut.out))
+.endc
+.end

@@ -1,0 +1,45 @@
+* ==============================================================================
+* fixture.sp    electrode, reference, bias, pins and column load
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Electrode model
+* ------------------------------------------------------------------------------
+
+RSER  VSRC  EL1   64k
+RPAR  EL1   ELEC  1.65meg
+CPAR  EL1   ELEC  1.4n
+
+* ------------------------------------------------------------------------------
+* Reference, bias and digital pins
+* ------------------------------------------------------------------------------
+
+* a shared reference's noise is common to every site, so its resistor is silent
+VREF  REFIN 0     0.25
+RREF  REFIN REF   1k noisy=0
+IBIAS VDD   IBIAS 1u
+VTN2  TUNE2 0     {vdd}
+VTN1  TUNE1 0     0
+VTN0  TUNE0 0     0
+VSEL  SEL   0     {vdd}
+RRST  RSTIN RST   1k
+RCLK  CLKIN CLK   1k
+
+* ------------------------------------------------------------------------------
+* Channel and column
+* ------------------------------------------------------------------------------
+
+XDUT  ELEC REF IBIAS TUNE2 TUNE1 TUNE0 CLK SEL RST COL VDD 0 alcap_channel
+CCOL  COL   0     2p
+
+* ------------------------------------------------------------------------------
+* Solver
+* ------------------------------------------------------------------------------
+
+* X and T are teraohm nodes: the default gmin (1 Tohm) and abstol (1 pA)
+* would set their levels, so both are taken far below the pseudo-resistors'
+* currents; the nodesets start Newton near the loop's own solution
+.option gmin=1e-18 abstol=1e-18
+.nodeset v(xdut.xcore.x)=0.25 v(xdut.xcore.y)=0.25 v(xdut.out)=0.6
+.nodeset v(xdut.xcore.t)=0.226 v(xdut.vt)=0.226 v(xdut.xtune.b)=0.52
+.nodeset v(xdut.f)=0.3 v(xdut.xlpf.a)=0.6 v(xdut.xlpf.b)=0.6

@@ -1,0 +1,44 @@
+* ALCAP lpf testbench
+* ==============================================================================
+* lpf.sp    low-pass corner from tones through the clocked filter
+* ==============================================================================
+
+.include cells/alcap_channel.spice
+.include benches/fixture.sp
+
+VDD   VDD   0 {vdd}
+
+* clock starts high, in phase 1, so the transient begins from the static op
+VCLK  CLKIN 0 pulse({vdd} 0 2.5u 10n 10n 2.49u 5u)
+
+* 0.1 mV tones at 1 kHz and 6 to 9 kHz, all on the 500 Hz grid of the window
+V1K   VSRC  N1  sin(0 0.1m 1k)
+V6K0  N1    N2  sin(0 0.1m 6k)
+V6K5  N2    N3  sin(0 0.1m 6.5k)
+V7K0  N3    N4  sin(0 0.1m 7k)
+V7K5  N4    N5  sin(0 0.1m 7.5k)
+V8K0  N5    N6  sin(0 0.1m 8k)
+V8K5  N6    N7  sin(0 0.1m 8.5k)
+V9K0  N7    0   sin(0 0.1m 9k)
+
+* The transient starts in reset, because the operating point of the free
+* loop is hard to find, and releases RST after 20 us. A tighter reltol, or
+* gear, ends in a NaN at a clock edge (see the design notes).
+VRST  RSTIN 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
+.option method=trap reltol=1e-3
+
+.control
+op
+let op_ok = (abs(v(xdut.xcore.x) - v(ref)) lt 0.02) and (v(xdut.out) gt 0.35) and (v(xdut.out) lt 0.85)
+if op_ok = 0
+  echo "Error: operating point did not converge"
+  quit 1
+end
+
+save v(vsrc) v(col)
+tran 0.1u 3m 0 1u
+set wr_singlescale
+set wr_vecnames
+wrdata lpf.txt v(vsrc) v(col)
+.endc
+.end

@@ -1,0 +1,33 @@
+* ALCAP thd testbench
+* ==============================================================================
+* thd.sp    distortion at the column for a 3 mVpp 2 kHz input
+* ==============================================================================
+
+.include cells/alcap_channel.spice
+.include benches/fixture.sp
+
+VDD   VDD   0 {vdd}
+VCLK  CLKIN 0 pulse({vdd} 0 2.5u 10n 10n 2.49u 5u)
+VSRC  VSRC  0 sin(0 1.5m 2k)
+
+* The transient starts in reset, because the operating point of the free
+* loop is hard to find, and releases RST after 20 us. A tighter reltol, or
+* gear, ends in a NaN at a clock edge (see the design notes).
+VRST  RSTIN 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
+.option method=trap reltol=1e-3
+
+.control
+op
+let op_ok = (abs(v(xdut.xcore.x) - v(ref)) lt 0.02) and (v(xdut.out) gt 0.35) and (v(xdut.out) lt 0.85)
+if op_ok = 0
+  echo "Error: operating point did not converge"
+  quit 1
+end
+
+save v(col) v(xdut.out)
+tran 0.1u 3m 0 1u
+set wr_singlescale
+set wr_vecnames
+wrdata thd.txt v(col) v(xdut.out)
+.endc
+.end

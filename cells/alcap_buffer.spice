@@ -1,0 +1,37 @@
+* ==============================================================================
+* alcap_buffer.spice    PMOS source follower onto the column
+* ==============================================================================
+
+.subckt alcap_buffer F SEL VBP COL VDD VSS
+
+* ------------------------------------------------------------------------------
+* Select
+* ------------------------------------------------------------------------------
+
+XMSP  SELB   SEL    VDD    VDD  sg13_lv_pmos w=0.3u  l=0.13u
+XMSN  SELB   SEL    VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u
+
+* ------------------------------------------------------------------------------
+* Current source
+* ------------------------------------------------------------------------------
+
+* 9 bias units, 4.5 uA: the column must rise 2 V/ms for the 324 mVpp,
+* 2 kHz swing, and only this source pulls it up (lv_pmos tt, L 2u)
+XMI   SRC    VBP    VDD    VDD  sg13_lv_pmos w=18u  l=2u ng=9
+
+* series select switch, 10 mV at 4.5 uA, so the source keeps its VSD,sat
+* below a 0.98 V column at 1.14 V
+XMSS  COL    SELB   SRC    VDD  sg13_lv_pmos w=4u   l=0.13u
+
+* ------------------------------------------------------------------------------
+* Follower
+* ------------------------------------------------------------------------------
+
+* well on the source, no body effect; VSG 0.42 V at 0.45 uA/um (lv_pmos
+* tt, L 0.5u, gm/ID 19), so COL sits near VSHIFT + 0.42 V
+XMF   DF     F      COL    COL  sg13_lv_pmos w=10u  l=0.5u ng=2
+
+* drain switch, so a deselected follower cannot pull the shared column down
+XMSD  DF     SEL    VSS    VSS  sg13_lv_nmos w=2u   l=0.13u
+
+.ends alcap_buffer
