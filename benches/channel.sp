@@ -11,8 +11,8 @@ VCLK  CLKIN 0 pulse({vdd} 0 2.5u 10n 10n 2.49u 5u)
 VSRC  VSRC  0 sin(0 0.5m 1k)
 
 * The transient starts in reset, because the operating point of the free
-* loop is hard to find, and releases RST after 20 us. A tighter reltol, or
-* gear, ends in a NaN at a clock edge (see the design notes).
+* loop is hard to find, and releases RST after 20 us. Steps longer than
+* 0.2 us before a clock edge end in a NaN at that edge (see the design notes).
 VRST  RSTIN 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
 .option method=trap reltol=1e-3
 
@@ -25,7 +25,7 @@ if op_ok = 0
 end
 
 save v(vsrc) v(col) v(clkin) i(vdd) i(vclk) v(xdut.out) v(xdut.f)
-tran 0.1u 3m 0 1u
+tran 0.1u 3m 0 0.2u
 
 * DC levels over the window, for the level table at ss_cold
 meas tran out_level avg v(xdut.out) from=1m to=3m

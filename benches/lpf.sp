@@ -22,8 +22,8 @@ V8K5  N6    N7  sin(0 0.1m 8.5k)
 V9K0  N7    0   sin(0 0.1m 9k)
 
 * The transient starts in reset, because the operating point of the free
-* loop is hard to find, and releases RST after 20 us. A tighter reltol, or
-* gear, ends in a NaN at a clock edge (see the design notes).
+* loop is hard to find, and releases RST after 20 us. Steps longer than
+* 0.2 us before a clock edge end in a NaN at that edge (see the design notes).
 VRST  RSTIN 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
 .option method=trap reltol=1e-3
 
@@ -36,7 +36,7 @@ if op_ok = 0
 end
 
 save v(vsrc) v(col)
-tran 0.1u 3m 0 1u
+tran 0.1u 3m 0 0.2u
 set wr_singlescale
 set wr_vecnames
 wrdata lpf.txt v(vsrc) v(col)
