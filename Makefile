@@ -34,9 +34,21 @@ run: $(PYTHON)
 tables: $(PYTHON)
 	$(PYTHON) scripts/device_tables.py --out tables --work build/tables
 
-# each block testbench at the corners and crossings outside CI
+# shortest benches at the crossings of the supply and temperature ranges,
+# outside CI; each log is kept under build/crossings
+CROSSINGS        := ss_cold ff_hot_low ff_cold_high ss_hot_high ff_hot_wcs ss_cold_bcs
+CROSSING_BENCHES := ac loop psrr channel
+
 crossings: $(PYTHON)
-	$(PYTHON) scripts/crossings.py
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	      > build/crossings/$$bench.$$corner.log 2>&1; \
+	    echo "== $$bench $$corner (exit $$?)"; \
+	    grep -E '^(row|$$bench )' build/crossings/$$bench.$$corner.log; \
+	  done; \
+	done
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

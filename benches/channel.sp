@@ -12,7 +12,8 @@ VSRC  VSRC  0 sin(0 0.5m 1k)
 
 * The transient starts in reset, because the operating point of the free
 * loop is hard to find, and releases RST after 20 us. Steps longer than
-* 0.2 us before a clock edge end in a NaN at that edge (see the design notes).
+* 0.1 us before a clock edge can end in a NaN at that edge (see the design
+* notes).
 VRST  RSTIN 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
 .option method=trap reltol=1e-3
 
@@ -25,7 +26,7 @@ if op_ok = 0
 end
 
 save v(vsrc) v(col) v(clkin) i(vdd) i(vclk) v(xdut.out) v(xdut.f)
-tran 0.1u 3m 0 0.2u
+tran 0.1u 3m 0 0.1u
 
 * DC levels over the window, for the level table at ss_cold
 meas tran out_level avg v(xdut.out) from=1m to=3m

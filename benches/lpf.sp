@@ -23,7 +23,8 @@ V9K0  N7    0   sin(0 0.1m 9k)
 
 * The transient starts in reset, because the operating point of the free
 * loop is hard to find, and releases RST after 20 us. Steps longer than
-* 0.2 us before a clock edge end in a NaN at that edge (see the design notes).
+* 0.1 us before a clock edge can end in a NaN at that edge (see the design
+* notes).
 VRST  RSTIN 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
 .option method=trap reltol=1e-3
 
@@ -36,7 +37,7 @@ if op_ok = 0
 end
 
 save v(vsrc) v(col)
-tran 0.1u 3m 0 0.2u
+tran 0.1u 3m 0 0.1u
 set wr_singlescale
 set wr_vecnames
 wrdata lpf.txt v(vsrc) v(col)

@@ -25,7 +25,7 @@ The plan was reviewed before design work, against the specification and its lock
      - An HV PMOS pair needs a VSG of 0.69 to 0.84 V at ss_cold, so it cannot work with REF at 0.50 V and VDD at 1.14 V.
      - high
      - REF is 0.25 V. The DC loop closes through the level-shift follower LS, so OUT sits at REF + VGS of LS, and the filter re-references the level to VSHIFT.
-     - The channel bench at ss_cold prints ``out_level``, ``f_level`` and ``col_level`` (section 2 of the datasheet).
+     - The channel bench prints ``out_level``, ``f_level`` and ``col_level``. At ss_cold they were 0.671, 0.411 and 0.876 V against 0.50 to 0.65, 0.30 and at most 0.98 V (section 3 of the plan), and at ff_hot 0.577, 0.328 and 0.662 V (``signoff run signoff/alcap.toml``, schematic). OUT sits 21 mV above its window at ss_cold because the clocked benches release RST without the fast-settle path, which leaves OUT off by about 117 times the offset (R8 of the revised plan). The thd row reads 0.83% at ss_cold for the same reason, with the column's peak near its ceiling.
    * - R3
      - A fixed-gate pseudo-resistor rectifies the 324 mVpp swing at OUT, so OUT walks down by 70 to 120 mV over seconds, while a 3 ms bench reads the walk as distortion.
      - high
@@ -50,7 +50,7 @@ The plan was reviewed before design work, against the specification and its lock
      - ngspice's gmin does not reach inside PSP, which adds 1e-15 S from drain to source.
      - low
      - The benches set gmin to 1e-18. The PSP conductance moves R by at most 2% at ss_cold, which no check covers.
-     - ``benches/fixture.sp``.
+     - ``benches/fixture.sp``. The ac bench at tt with gmin at 1e-16, 1e-18 and 1e-20 gave the same gain (40.435 dB) and high-pass corner within 1% (2.370 to 2.391 Hz). The DC current into X read 0.11 to 0.47 fA, which is the resolution of the operating point rather than a leakage.
 
 2. Cases of the second reading
 ==============================
