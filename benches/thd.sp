@@ -11,11 +11,11 @@ VCLK  CLKIN 0 pulse({vdd} 0 2.5u 10n 10n 2.49u 5u)
 VSRC  VSRC  0 sin(0 1.5m 2k)
 
 * The transient starts in reset, because the operating point of the free
-* loop is hard to find, and releases RST after 20 us. Steps longer than
-* 0.1 us before a clock edge can end in a NaN at that edge (see the design
-* notes).
+* loop is hard to find, and releases RST after 20 us. Longer steps than
+* 0.1 us, or trapezoidal integration, can end in a NaN at a clock edge (see
+* the design notes).
 VRST  RSTIN 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
-.option method=trap reltol=1e-3
+.option method=gear reltol=1e-3
 
 .control
 op
