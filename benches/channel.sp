@@ -12,9 +12,10 @@ VSRC  VSRC  0 sin(0 0.5m 1k)
 
 * The transient starts in reset, because the operating point of the free
 * loop is hard to find, and releases RST after 20 us. Longer steps than
-* 0.1 us, or trapezoidal integration, can end in a NaN at a clock edge (see
+* 0.05 us, or trapezoidal integration, can end in a NaN at a clock edge (see
 * the design notes).
 VRST  RSTIN 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
+VFAST FASTIN 0 pwl(0 {vdd} 500u {vdd} 500.01u 0)
 .option method=gear reltol=1e-3
 
 .control
@@ -26,12 +27,12 @@ if op_ok = 0
 end
 
 save v(vsrc) v(col) v(clkin) i(vdd) i(vclk) v(xdut.out) v(xdut.f)
-tran 0.1u 3m 0 0.1u
+tran 0.05u 2.5m 0 0.05u
 
 * DC levels over the window, for the level table at ss_cold
-meas tran out_level avg v(xdut.out) from=1m to=3m
-meas tran f_level avg v(xdut.f) from=1m to=3m
-meas tran col_level avg v(col) from=1m to=3m
+meas tran out_level avg v(xdut.out) from=0.5m to=2.5m
+meas tran f_level avg v(xdut.f) from=0.5m to=2.5m
+meas tran col_level avg v(col) from=0.5m to=2.5m
 
 set wr_singlescale
 set wr_vecnames

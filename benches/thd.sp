@@ -12,9 +12,10 @@ VSRC  VSRC  0 sin(0 1.5m 2k)
 
 * The transient starts in reset, because the operating point of the free
 * loop is hard to find, and releases RST after 20 us. Longer steps than
-* 0.1 us, or trapezoidal integration, can end in a NaN at a clock edge (see
+* 0.05 us, or trapezoidal integration, can end in a NaN at a clock edge (see
 * the design notes).
 VRST  RSTIN 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
+VFAST FASTIN 0 pwl(0 {vdd} 250u {vdd} 250.01u 0)
 .option method=gear reltol=1e-3
 
 .control
@@ -26,7 +27,7 @@ if op_ok = 0
 end
 
 save v(col) v(xdut.out)
-tran 0.1u 3m 0 0.1u
+tran 0.05u 2.5m 0 0.05u
 set wr_singlescale
 set wr_vecnames
 wrdata thd.txt v(col) v(xdut.out)

@@ -27,7 +27,7 @@ An abstol of 1e-15 in the transient, as first tried, made the operating point of
 
 Every transient of the channel stopped between 0.07 and 2.4 ms with "Timestep too small ... trouble with node el1", nearly always at a falling edge of CLK. With ``set ngdebug`` the node voltages were NaN, so el1 (the first node of the netlist) was only the first node reported. Changing the integration method to gear, the pivot thresholds, abstol, the breakpoint options, the order of the electrode elements, ideal resistors in place of rhigh or ideal capacitors in place of cap_cmim each moved the failure to another edge without removing it, and a clock source without breakpoints failed too. The non-overlap generator alone ran 3 ms cleanly, and so did the channel with ideal phase sources, so the failure needs the generator and the amplifier together.
 
-The first-cut generator (stacked PMOS pull-ups of L 8u charging MIM loads, with middle nodes that floated 0.12 V above VDD) was replaced by a conventional cross-coupled NOR pair whose delays are long-channel inverters into MOS capacitors, sharpened by short-channel inverters. It gives a 5.6 ns gap between the phases and a 3.8 ns lead of PH1E over PH1 at ss_cold (4.6 and 3.2 ns at tt). With reltol at ngspice's default of 1e-3 and a start in reset (note 1.5) the three clocked benches then ran at tt, but still stopped at ss_cold and ff_hot. Just before each stop the kit's rhigh resistors warned that their voltages had passed vmax, so a Newton iteration had diverged. What removed the failure, in the seven runs that had failed at tt, ss_cold and ff_hot, was a maximum time step of 0.2 us instead of 1 us. A whole sign-off run still lost one of the nine clocked runs (the low-pass bench at ss_cold with 0.2 us, then the thd bench at ff_hot with 0.1 us). Both failing runs passed with gear integration, and the thd run also with trapezoidal steps of 0.05 us. The clocked benches now use gear with steps of at most 0.1 us. The long steps between the clock edges seem to leave the trapezoidal integrator with a history that the next edge cannot follow. The cause inside the device models was not found, and the clocked benches cost about 2 minutes each.
+The first-cut generator (stacked PMOS pull-ups of L 8u charging MIM loads, with middle nodes that floated 0.12 V above VDD) was replaced by a conventional cross-coupled NOR pair whose delays are long-channel inverters into MOS capacitors, sharpened by short-channel inverters. It gives a 5.6 ns gap between the phases and a 3.8 ns lead of PH1E over PH1 at ss_cold (4.6 and 3.2 ns at tt). With reltol at ngspice's default of 1e-3 and a start in reset (note 1.5) the three clocked benches then ran at tt, but still stopped at ss_cold and ff_hot. Just before each stop the kit's rhigh resistors warned that their voltages had passed vmax, so a Newton iteration had diverged. What removed the failure, in the seven runs that had failed at tt, ss_cold and ff_hot, was a maximum time step of 0.2 us instead of 1 us. A whole sign-off run still lost one of the nine clocked runs (the low-pass bench at ss_cold with 0.2 us, then the thd bench at ff_hot with 0.1 us). Both failing runs passed with gear integration, and the thd run also with trapezoidal steps of 0.05 us. Gear with 0.1 us steps then lost the low-pass bench at ff_hot at 2.26 ms, a failure that repeated exactly on every rerun of that deck. It passed with gear and 0.05 us steps, and so did a whole sign-off run of the nine clocked runs. The clocked benches now use gear with steps of at most 0.05 us, and run 2.5 ms with their window from 0.5 ms, which costs about 3 minutes a run. The long steps between the clock edges seem to leave the trapezoidal integrator with a history that the next edge cannot follow. The cause inside the device models was not found, and the clocked benches cost about 2 minutes each.
 
 1.5 Operating point of the clocked benches
 ------------------------------------------
