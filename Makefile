@@ -51,6 +51,24 @@ crossings: $(PYTHON)
 	done
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+# gdstk from PyPI beside the kit's PCells, which need the klayout of $(PYTHON_EXE)
+PYTHON_EXE    ?= python3
+LAYOUT_VENV   := build/layout-venv
+LAYOUT_PYTHON := $(LAYOUT_VENV)/bin/python
+
+.PHONY: layout
+
+$(LAYOUT_PYTHON):
+	$(PYTHON_EXE) -m venv --system-site-packages $(LAYOUT_VENV)
+	$(LAYOUT_PYTHON) -m pip install --quiet gdstk
+
+layout: $(LAYOUT_PYTHON)
+	$(LAYOUT_PYTHON) layout/alcap_core.py
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -59,7 +77,7 @@ test: pytest signoff
 pytest: $(PYTHON)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(PYTHON)
+signoff: $(PYTHON) layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \

@@ -12,6 +12,7 @@ VSRC  VSRC  0 dc 0 ac 1
 * clock held high: phase 1, C6 on OUT
 VCLK  CLKIN 0 {vdd}
 VRST  RSTIN 0 0
+VFAST FASTIN 0 0
 
 .control
 op

@@ -15,7 +15,7 @@ VSRC  VSRC  0 sin(0 0.5m 1k)
 * 0.05 us, or trapezoidal integration, can end in a NaN at a clock edge (see
 * the design notes).
 VRST  RSTIN 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
-VFAST FASTIN 0 pwl(0 {vdd} 500u {vdd} 500.01u 0)
+VFAST FASTIN 0 pwl(0 {vdd} 450u {vdd} 450.01u 0)
 .option method=gear reltol=1e-3
 
 .control

@@ -23,13 +23,14 @@ VTN1  TUNE1 0     0
 VTN0  TUNE0 0     0
 VSEL  SEL   0     {vdd}
 RRST  RSTIN RST   1k
+RFAST FASTIN FAST 1k
 RCLK  CLKIN CLK   1k
 
 * ------------------------------------------------------------------------------
 * Channel and column
 * ------------------------------------------------------------------------------
 
-XDUT  ELEC REF IBIAS TUNE2 TUNE1 TUNE0 CLK SEL RST COL VDD 0 alcap_channel
+XDUT  ELEC REF IBIAS TUNE2 TUNE1 TUNE0 CLK SEL RST FAST COL VDD 0 alcap_channel
 CCOL  COL   0     2p
 
 * ------------------------------------------------------------------------------

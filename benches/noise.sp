@@ -10,6 +10,7 @@ VDD   VDD   0 {vdd}
 VSRC  VSRC  0 dc 0 ac 1
 VCLK  CLKIN 0 {vdd}
 VRST  RSTIN 0 0
+VFAST FASTIN 0 0
 
 .control
 op
@@ -23,10 +24,14 @@ ac dec 10 500 2k
 meas ac gain_1k find vm(xdut.out) at=1k
 
 * in-band noise at OUT, referred to the input by the 1 kHz gain
-noise v(xdut.out) vsrc dec 50 10 10k
+noise v(xdut.out) vsrc dec 50 10 10k 1
 setplot noise2
 let noise_uvrms = 1e6 * onoise_total / ac1.gain_1k
 print noise_uvrms
+
+* electrode share
+let noise_electrode_uvrms = 1e6 * sqrt(onoise_total_rser^2 + onoise_total_rpar^2) / ac1.gain_1k
+print noise_electrode_uvrms
 
 * The sampler at 200 kHz folds OUT's noise above fs/2 into the band. ngspice
 * has no periodic noise analysis, so this is an estimate: the power from

@@ -10,6 +10,7 @@ VDD   VDD   0 dc {vdd} ac 0
 VSRC  VSRC  0 dc 0 ac 1
 VCLK  CLKIN 0 {vdd}
 VRST  RSTIN 0 0
+VFAST FASTIN 0 0
 
 .control
 op

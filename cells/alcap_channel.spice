@@ -2,13 +2,13 @@
 * alcap_channel.spice    one recording site, electrode to column
 * ==============================================================================
 
-.subckt alcap_channel ELEC REF IBIAS TUNE2 TUNE1 TUNE0 CLK SEL RST COL VDD VSS
+.subckt alcap_channel ELEC REF IBIAS TUNE2 TUNE1 TUNE0 CLK SEL RST FAST COL VDD VSS
 
 * ------------------------------------------------------------------------------
 * Bias and tune
 * ------------------------------------------------------------------------------
 
-XBIAS  IBIAS REF VBNC VBP VBPC VBLS VOREF VSHIFT VDD VSS alcap_bias
+XBIAS  IBIAS REF VBNC VBP VBPC VBLS VOREF VSHIFT VDD VSS VFAST alcap_bias
 XTUNE  REF TUNE2 TUNE1 TUNE0 VBP VT VDD VSS alcap_tune
 
 * ------------------------------------------------------------------------------
@@ -16,7 +16,7 @@ XTUNE  REF TUNE2 TUNE1 TUNE0 VBP VT VDD VSS alcap_tune
 * ------------------------------------------------------------------------------
 
 * the IBIAS net is the sinks' gate line (VBN)
-XCORE  ELEC REF RST OUT VT IBIAS VBNC VBP VBPC VBLS VOREF VDD VSS alcap_core
+XCORE  ELEC REF RST FAST OUT VT IBIAS VBNC VBP VBPC VBLS VOREF VFAST VDD VSS alcap_core
 
 * ------------------------------------------------------------------------------
 * Filter and column buffer
@@ -33,6 +33,7 @@ XBUF   F SEL VBP COL VDD VSS alcap_buffer
 XCWO   OUT    VSS cparasitic c=10f
 XCWV   VOREF  VSS cparasitic c=5f
 XCWS   VSHIFT VSS cparasitic c=5f
+XCWF   VFAST  VSS cparasitic c=5f
 XCWB   VBP    VSS cparasitic c=10f
 XCWC   COL    VSS cparasitic c=20f
 

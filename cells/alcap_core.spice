@@ -2,14 +2,14 @@
 * alcap_core.spice    amplifier core with T-network feedback
 * ==============================================================================
 
-.subckt alcap_core ELEC REF RST OUT VT VBN VBNC VBP VBPC VBLS VOREF VDD VSS
+.subckt alcap_core ELEC REF RST FAST OUT VT VBN VBNC VBP VBPC VBLS VOREF VFAST VDD VSS
 
 * ------------------------------------------------------------------------------
 * Amplifier and DC feedback
 * ------------------------------------------------------------------------------
 
 XOTA  X REF OUT VBP VBPC VBN VBNC VDD VSS alcap_ota
-XPR   X Y T VT OUT VBLS RST REF VDD VSS alcap_pseudores
+XPR   X Y T VT OUT VBLS RST FAST VFAST REF VDD VSS alcap_pseudores
 
 * ------------------------------------------------------------------------------
 * Capacitors
@@ -55,15 +55,5 @@ XC3_6  VSS  T   cap_cmim w=9.08u l=9.08u
 * ------------------------------------------------------------------------------
 
 XSO   OUT RST VOREF VSS sg13_lv_nmos w=1u l=0.13u
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-
-* X to OUT adds straight to Cgain (1 fF costs 0.6 dB), so its wiring is kept short
-XCWXO X    OUT cparasitic c=0.1f
-XCWX  X    VSS cparasitic c=10f
-XCWT  T    VSS cparasitic c=5f
-XCWE  ELEC VSS cparasitic c=5f
 
 .ends alcap_core

@@ -2,7 +2,7 @@
 * alcap_pseudores.spice    balanced pseudo-resistors and level shift
 * ==============================================================================
 
-.subckt alcap_pseudores X Y T VT OUT VBLS RST REF VDD VSS
+.subckt alcap_pseudores X Y T VT OUT VBLS RST FAST VFAST REF VDD VSS
 
 * ------------------------------------------------------------------------------
 * Pseudo-resistors
@@ -36,10 +36,28 @@ XSX   X  RST REF VSS sg13_hv_nmos w=0.3u l=0.45u
 XST   T  RST VT  VSS sg13_hv_nmos w=0.3u l=0.45u
 
 * ------------------------------------------------------------------------------
-* Estimated wire loads
+* Fast-settle path
 * ------------------------------------------------------------------------------
 
-XCWY  Y  VSS cparasitic c=2f
-XCWX  X  Y   cparasitic c=0.05f
+* One finger from X to Y, gate at VFAST. The replica in alcap_bias is 128
+* fingers of 0.3u by 1u at 2.5 nA, and at equal VGS an L 8u finger carries
+* 0.54 to 0.78 of an L 1u finger's current per um (hv_nmos, VGS 0.4 V, every
+* corner), so XF carries about 27 pA in weak inversion, UT/27 pA = 1 Gohm.
+* Fingers in series must not be used: the gate's fall traps charge on their
+* inner nodes, which then leaks onto X for milliseconds after release.
+XF    X   GF  Y   VSS  sg13_hv_nmos w=0.6u l=8u
+
+* half-size dummy on X, gate swung the other way over the same range
+XFD   X   GD  X   VSS  sg13_hv_nmos w=0.3u l=8u
+
+* gate drive: GF at VFAST while FAST is high, GD its complement, both
+* between VSS and VFAST; minimum LV devices, least leakage at VGS 0
+* (lv_nmos L 0.13u, 1.3 nA/um at ff_hot)
+XFBN  FB  FAST VSS   VSS    sg13_lv_nmos w=0.3u l=0.13u
+XFBP  FB  FAST VDD   VDD    sg13_lv_pmos w=0.3u l=0.13u
+XGFN  GF  FB   VSS   VSS    sg13_lv_nmos w=0.3u l=0.13u
+XGFP  GF  FB   VFAST VFAST  sg13_lv_pmos w=0.3u l=0.13u
+XGDN  GD  FAST VSS   VSS    sg13_lv_nmos w=0.3u l=0.13u
+XGDP  GD  FAST VFAST VFAST  sg13_lv_pmos w=0.3u l=0.13u
 
 .ends alcap_pseudores

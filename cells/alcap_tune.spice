@@ -44,9 +44,12 @@ XS2   D2    TUNE2 VSS   VSS  sg13_lv_nmos w=1u l=0.13u
 * Diodes M2 and M3
 * ------------------------------------------------------------------------------
 
-* 60 fingers each, about 20 pA per square
-XM2   B     B     A     A    sg13_hv_pmos w=18u l=2u ng=60
-XM3   VT    VT    B     B    sg13_hv_pmos w=18u l=2u ng=60
+* 90 fingers each, about 13 pA per square. S(M2) S(M3) sets the corner at
+* every code: 90 rather than 60 fingers bring mid-code from 2.4 to about
+* 1 Hz at tt, which takes a third off R's noise and stays above 0.3 Hz at
+* ss_cold. VT rises by about 35 mV (0.26 V at tt).
+XM2   B     B     A     A    sg13_hv_pmos w=27u l=2u ng=90
+XM3   VT    VT    B     B    sg13_hv_pmos w=27u l=2u ng=90
 
 XCWV  VT    VSS   cparasitic c=2f
 

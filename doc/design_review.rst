@@ -52,7 +52,42 @@ The plan was reviewed before design work, against the specification and its lock
      - The benches set gmin to 1e-18. The PSP conductance moves R by at most 2% at ss_cold, which no check covers.
      - ``benches/fixture.sp``. The ac bench at tt with gmin at 1e-16, 1e-18 and 1e-20 gave the same gain (40.435 dB) and high-pass corner within 1% (2.370 to 2.391 Hz). The DC current into X read 0.11 to 0.47 fA, which is the resolution of the operating point rather than a leakage.
 
-2. Cases of the second reading
+2. Review of the revised plan
+=============================
+
+The revised plan added reset switches, the gate of R on T, the control logic, the drawn core and the model, and was read again for failures at limits, on errors and at mode changes. The table below keeps its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - RST holds X at REF and OUT at VOREF with the loop open, so at release OUT moves by 117 to 153 times the OTA's offset, and 3 mV rails it.
+     - high
+     - A fast-settle phase FAST follows RST: an HV NMOS of about 1 Gohm across R, gate at VFAST from a diode replica in alcap_bias, closes the DC loop through LS, so X settles at REF plus the offset without gain. The replica runs at 2.5 nA, because a 25 nA replica gives about 1 Mohm rather than 1 Gohm, and the loop needs more than about 90 Mohm to keep its margin.
+     - The settle bench's ``window_margin_mv`` at every corner and over 10 mismatch samples, and ``pm_fast_deg`` of the loop bench (82.0 deg at tt, 84.5 at ss_cold, 80.7 at ff_hot).
+   * - R9
+     - The release of a switch on X leaves charge that only R removes, and a transient cannot prove a 1 mV settle.
+     - high
+     - RST releases under FAST, and FAST's own release gets a half-size dummy, so the only step left is under 10 mV. Its decay through R is the model's, which is not built yet.
+     - ``release_step_mv`` of the settle bench: 1.13 mV at tt, 1.28 at ss_cold, 0.93 at ff_hot.
+   * - R10
+     - Loads and sinks at a gm/ID of 10 need 0.2 V each and do not fit the OUT window at 1.14 V.
+     - medium
+     - Loads, sinks and cascodes stay at a gm/ID of 18 or more, and flicker noise is bought with area.
+     - The thd row at ss_cold and ff_hot, and the levels printed by the channel bench.
+   * - R11
+     - A tune-code load steps VT while T follows only through RT, over a second, and R's current meanwhile moves OUT by about 17 mV per code step.
+     - medium
+     - A load starts RST and FAST, and RST sets T to the new VT. The settle bench still ends FAST with T 0.9 mV below VT after a load, 8 mV after an electrode-step reset and up to 27 mV after power-up, because VT charges T's 1.1 pF with nA currents and 0.5 ms of RST is too short. A longer RST (about 2 ms) or a stiffer VT is open.
+     - ``t_offset_mv`` of the settle bench, listed in ``signoff/pending``.
+
+3. Cases of the second reading
 ==============================
 
 A second reading of the plan raised two cases. Both held for the plan as read.
@@ -67,9 +102,9 @@ A second reading of the plan raised two cases. Both held for the plan as read.
      - Covered by
    * - 1
      - After power-up or a 50 mV electrode step, R alone takes 15 s at tt and 68 s at ss_cold to bring OUT back, and minutes after power-up.
-     - The reset switches on X, T and OUT are built. The fast-settle path and the settle bench are not built yet, and are listed in ``signoff/pending``.
-     - The settle bench, when built.
+     - Fixed. RST and the fast-settle phase FAST bring OUT back within 0.1 ms of the release of RST after power-up, after a 50 mV electrode step and after a tune-code load.
+     - The settle bench (rows ``settle_step`` and ``settle_window``, at every corner and over 10 mismatch samples).
    * - 2
      - With R's gate on a teraohm midpoint, the gate stands still at 2 kHz and R rectifies, so OUT walks down by up to 120 mV.
      - Handled by the design. R's gate is on T, a capacitive divider of OUT with a low impedance at signal frequencies. The settled shift is the model's, which is not built yet.
-     - ``out_trend_mv`` of the thd bench, and the model's settled shift when built.
+     - ``out_trend_mv`` of the thd bench, which starts after FAST's release at 0.25 ms. The settled shift is the model's and is listed in ``signoff/pending``.
