@@ -16,7 +16,7 @@
 XMTN  TN   VBN  STN  VSS  sg13_lv_nmos w=4u   l=8u
 XRTN  STN  VSS  VSS       rhigh w=1u l=181u
 
-* The cascode's gate is on VBN, because VBT leaves only 0.14 V for both
+* The cascode's gate is on VBN, because VBT leaves only 0.17 V for both
 * devices at ss_cold; 12.5 nA/um at L 2u, VGS 0.10 to 0.17 V (lv_nmos).
 XMTC  VBT  VBN  TN   VSS  sg13_lv_nmos w=40u  l=2u  ng=8
 
