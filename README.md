@@ -19,10 +19,10 @@ Each block is one SPICE subcircuit under `cells/`.
 | Cell | Contents |
 |---|---|
 | alcap_ota | HV PMOS input pair, degenerated NMOS folding sinks, HV NMOS cascodes, cascoded PMOS mirror |
-| alcap_pseudores | R and RT (HV PMOS), level-shift follower LS, reset switches on X and T |
+| alcap_pseudores | R and RT (HV PMOS), level-shift follower LS, reset switches on X and T, fast-settle device across R with its dummy |
 | alcap_core | OTA, C1 to C4 as 21 unit MIM capacitors of 125 fF, alcap_pseudores, OUT reset switch |
 | alcap_tune | replica HV PMOS chain and 3-bit code that set VT |
-| alcap_bias | cascoded mirror from IBIAS, cascode gates, VOREF and VSHIFT |
+| alcap_bias | cascoded mirror from IBIAS, cascode gates, VOREF, VSHIFT and VFAST |
 | alcap_nonoverlap | CLK to phase 1, early phase 1, phase 2 and their complements |
 | alcap_lpf | switches S1 to S4, C6 (5 units) and C7 (19 units) |
 | alcap_buffer | PMOS follower with its well on its source, PMOS current source, select switches |
@@ -30,20 +30,25 @@ Each block is one SPICE subcircuit under `cells/`.
 
 ## Results
 
-The table below gives the figures of the channel schematic at the typical corner (tt, 1.2 V, 27 C), each from `signoff sim signoff/alcap.toml BENCH --corner tt --samples 0`. `signoff/pending` lists every row that is not met yet.
+The table below gives the figures of the channel schematic at the three corners (tt at 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ff_hot at 1.26 V and 70 C), each from `signoff sim signoff/alcap.toml BENCH --corner C --samples 0`. `signoff/pending` lists every row that is not met yet.
 
-| Row | Bench | Figure at tt | Limit |
-|---|---|---|---|
-| gain | ac | 40.44 dB | 39 to 41 dB |
-| hp_corner | ac | 2.38 Hz | 0.3 to 50 Hz |
-| noise | noise | 11.24 uVrms | 9 uVrms |
-| psrr | psrr | 54.4 dB | 50 dB |
-| phase_margin | loop | 97.8 deg | 60 deg |
-| cap_ratio | caps | 14.2 | 17 |
-| lp_corner | lpf | 7284 Hz | 7125 to 7875 Hz |
-| thd | thd | 0.088% | 1% |
-| function_typical | channel | 40.31 dB | 37 to 41 dB |
-| supply_current | channel | 14.84 uA | 14 uA |
+| Row | Bench | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| gain | ac | 39.86 dB | 39.98 dB | 39.67 dB | 39 to 41 dB |
+| hp_corner | ac | 0.99 Hz | 0.80 Hz | 0.98 Hz | 0.3 to 50 Hz |
+| noise | noise | 7.44 uVrms | 6.93 uVrms | 8.63 uVrms | 9 uVrms |
+| psrr | psrr | 70.1 dB | 64.7 dB | 71.8 dB | 50 dB |
+| phase_margin | loop | 83.7 deg | 86.3 deg | 82.4 deg | 60 deg |
+| lp_corner | lpf | 7582 Hz | | | 7125 to 7875 Hz |
+| thd | thd | 0.196% | 0.598% | 0.324% | 1% |
+| function | channel | 39.74 dB | 39.85 dB | 39.55 dB | 37 to 41 dB |
+| supply_current | channel | 13.59 uA | | | 14 uA at tt |
+| settle_step | settle | 1.13 mV | 1.28 mV | 0.93 mV | 10 mV |
+| cap_ratio | caps | 14.2 | | | 17 |
+
+The drawn core (`layout/alcap_core.py`, 90.5 by 251 um) passes DRC and LVS in `signoff/alcap_core.toml`. Its extracted capacitance from X to OUT is 0.21 fF and from X to Y 0.50 fF.
+
+![alcap_core layout](doc/alcap_core_layout.png)
 
 ## Sign-off
 
@@ -58,6 +63,8 @@ The flow needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, `signoff`, Python 
 | `make run` | simulates the channel at tt with the clock running and prints its results |
 | `make test` | runs pytest, then `signoff run` on every configuration in `signoff/` |
 | `make tables` | regenerates the gm/ID and gate-current tables under `tables/` |
+| `make layout` | draws alcap_core into `build/gds/alcap_core.gds` |
+| `make crossings` | runs the shortest benches at the crossings of the supply and temperature ranges, outside CI |
 
 `.ci/run` installs what the flow uses, calls `make test` and prints `signoff/pending`.
 
