@@ -43,3 +43,26 @@ VSHIFT came out at 0.43 V instead of 0.30 V at tt, because its 0.5 um diode ran 
 -------------------------
 
 The follower can only be pulled up by its current source, so the column slews at I/2 pF. The 2 kHz, 324 mVpp swing of the thd row needs 2 V/ms, which the planned 1.5 uA (0.75 V/ms) cannot give. The source is 9 bias units (3.9 uA at tt).
+
+2. Noise, supply rejection and fast settle
+==========================================
+
+2.1 Noise of the first cut
+--------------------------
+
+The first cut gave 11.24 uVrms at tt and 11.96 at ff_hot, dominated by the input pair's and the mirror loads' flicker noise and by the bias master reaching the tail, and 50.8 dB of PSRR at ss_cold. An ideal tail alone gave 10.49 uV at tt, and with a 200 by 1 um pair and 8 by 8 um loads 8.14 uV, but VBNC then carried the supply into X (55.6 dB at ss_cold). A real LV tail on VBP reached only 47.5 to 50.0 dB at ss_cold, because the master sink's output conductance made VBP follow VDD. The tail is now an HV PMOS of 168 by 4 um with its own master from VBN inside the OTA, the output cascodes are LV NMOS, and VBNC comes from an HV diode with no resistor. Noise is 7.44, 6.93 and 8.63 uV and PSRR 70.1, 64.7 and 71.8 dB at tt, ss_cold and ff_hot. The OTA's loop gain at 1 kHz fell from about 200 to 30 to 59, which costs about 0.5 dB of gain (39.67 dB at ff_hot).
+
+2.2 Cascode gate trimmed too far
+--------------------------------
+
+Trimming the VBPC diode to 0.3 um, to save current, put VBPC 0.1 V low, and the output PMOS cascode left saturation at the peak of the swing (THD 1.26% at ss_cold). The diode is 1 um wide, and THD is 0.60% at ss_cold.
+
+2.3 FAST resistance and release
+-------------------------------
+
+A replica at 25 nA gives about 1 Mohm, not 1 Gohm, while the loop needs more than about 90 Mohm to keep its margin. The replica now runs at 2.5 nA, and the FAST device is one 0.6 by 8 um HV NMOS (1.04 to 1.40 Gohm). A stack of eight 0.3 by 1 um fingers left charge on its inner nodes at release, which leaked onto X and moved OUT by 15 mV over 0.5 ms. A full-size dummy overcorrected the release step (-4.8 mV). The single device with a half-size dummy steps OUT by about 1 mV.
+
+2.4 Supply ramp of the settle bench
+-----------------------------------
+
+The settle bench ramps VDD from zero. With trapezoidal integration it stopped with a NaN in the ramp at ss_cold, and with 20 us steps 2 of 30 mismatch samples at tt did the same. It runs with gear and 5 us steps, and REF ramps with the supply. The run at ss_cold still stops at 0.63 ms in the ramp and is listed in signoff/pending.

@@ -46,7 +46,7 @@ The table below gives the figures of the channel schematic at the three corners 
 | settle_step | settle | 1.13 mV | 1.28 mV | 0.93 mV | 10 mV |
 | cap_ratio | caps | 14.2 | | | 17 |
 
-The drawn core (`layout/alcap_core.py`, 90.5 by 251 um) passes DRC and LVS in `signoff/alcap_core.toml`. Its extracted capacitance from X to OUT is 0.21 fF and from X to Y 0.50 fF.
+The drawn core (`layout/alcap_core.py`, 90.5 by 251 um) passes DRC and LVS in `signoff/alcap_core.toml`. Its extracted capacitance from X to OUT is 0.21 fF and from X to Y 0.50 fF. With only alcap_core extracted, the noise row reads 6.90 to 8.73 uVrms over the corners (`signoff run signoff/alcap_core.toml`). A whole `.ci/run` took 11.6 minutes on 8 cores.
 
 ![alcap_core layout](doc/alcap_core_layout.png)
 
