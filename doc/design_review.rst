@@ -25,7 +25,7 @@ The plan was reviewed before design work, against the specification and its lock
      - An HV PMOS pair needs a VSG of 0.69 to 0.84 V at ss_cold, so it cannot work with REF at 0.50 V and VDD at 1.14 V.
      - high
      - REF is 0.25 V. The DC loop closes through the level-shift follower LS, so OUT sits at REF + VGS of LS, and the filter re-references the level to VSHIFT.
-     - The channel bench prints ``out_level``, ``f_level`` and ``col_level``. At ss_cold they were 0.671, 0.411 and 0.876 V against 0.50 to 0.65, 0.30 and at most 0.98 V (section 3 of the plan), and at ff_hot 0.577, 0.328 and 0.662 V (``signoff run signoff/alcap.toml``, schematic). OUT sits 21 mV above its window at ss_cold because the clocked benches release RST without the fast-settle path, which leaves OUT off by about 117 times the offset (R8 of the revised plan). The thd row reads 0.83% at ss_cold for the same reason, with the column's peak near its ceiling.
+     - The channel bench prints ``out_level``, ``f_level`` and ``col_level``. With the fast-settle path, OUT sat at 0.600 V at tt, 0.665 V at ss_cold and 0.563 V at ff_hot (``signoff sim signoff/alcap.toml channel --corner C``, schematic), so it stays 15 mV above the 0.50 to 0.65 V window of section 3 of the plan at ss_cold. The operating point there gives 0.632 V, and the remaining 33 mV is the step at the release of RST. The thd row reads 0.60% at ss_cold.
    * - R3
      - A fixed-gate pseudo-resistor rectifies the 324 mVpp swing at OUT, so OUT walks down by 70 to 120 mV over seconds, while a 3 ms bench reads the walk as distortion.
      - high
