@@ -15,7 +15,7 @@ XMSN  SELB   SEL    VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u
 * Current source
 * ------------------------------------------------------------------------------
 
-* 9 bias units, 4.5 uA: the column must rise 2 V/ms for the 324 mVpp,
+* 9 bias units, 3.8 uA at tt: the column must rise 2 V/ms for the 324 mVpp,
 * 2 kHz swing, and only this source pulls it up (lv_pmos tt, L 2u)
 XMI   SRC    VBP    VDD    VDD  sg13_lv_pmos w=18u  l=2u ng=9
 
