@@ -10,7 +10,7 @@ CORNER  ?= tt
 # post scripts call python3, which must be the one with numpy
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: run test pytest signoff tables crossings clean
+.PHONY: run test pytest signoff tables crossings noise-parts clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -33,6 +33,10 @@ run: $(PYTHON)
 # gm/ID and gate-current tables, committed under tables/
 tables: $(PYTHON)
 	$(PYTHON) scripts/device_tables.py --out tables --work build/tables
+
+# five largest noise shares, from the schematics, outside CI
+noise-parts: $(PYTHON)
+	signoff sim records/schematic.toml noise_parts --corner $(CORNER) --samples 0 --out build/noise-parts
 
 # shortest benches at the crossings of the supply and temperature ranges,
 # outside CI; each log is kept under build/crossings

@@ -22,9 +22,6 @@ if op_ok = 0
   quit 1
 end
 
-* leakage into X, carried by the pseudo-resistor R
-let x_current_fa = 1e15 * @n.xdut.xcore.xpr.xr.nsg13_hv_pmos[ids]
-print x_current_fa
 print v(xdut.out) v(xdut.xcore.y) v(xdut.xcore.t) v(xdut.vt) v(xdut.voref)
 
 ac dec 20 0.01 1meg

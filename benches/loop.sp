@@ -62,9 +62,6 @@ if op_ok = 0
   echo "Error: operating point with FAST high did not converge"
   quit 1
 end
-let fast_ohm = 1 / @n.xdut.xcore.xpr.xf.nsg13_hv_nmos[gds]
-let fast_gohm = fast_ohm / 1e9
-print fast_gohm
 
 alter vsrc acmag=1
 alter iinj acmag=0
