@@ -42,17 +42,16 @@ noise-parts: $(PYTHON)
 # outside CI; each log is kept under build/crossings
 CROSSINGS        := ss_cold ff_hot_low ff_cold_high ss_hot_high ff_hot_wcs ss_cold_bcs
 CROSSING_BENCHES := ac loop psrr channel
+CROSSING_JOBS    ?= 2
 
-crossings: $(PYTHON)
+crossings: $(PYTHON) layout
 	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
-	      > build/crossings/$$bench.$$corner.log 2>&1; \
-	    echo "== $$bench $$corner (exit $$?)"; \
-	    grep -E '^(row|$$bench )' build/crossings/$$bench.$$corner.log; \
-	  done; \
-	done
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
+	  xargs -P $(CROSSING_JOBS) -L 1 sh -c 'signoff sim crossings/crossings.toml $$0 --corner $$1 --samples 0 \
+	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1; echo "$$0 $$1 exit $$?"'
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench $$corner"; grep -E "^(row|$$bench )" build/crossings/$$bench.$$corner.log; \
+	done; done
 
 # ------------------------------------------------------------------------------
 # Layout
