@@ -64,9 +64,13 @@ VFAST FASTIN 0 pwl(0 0 {ramp} {vdd}
 
 * With every node starting at zero, the loose abstol of the transient cannot
 * pick the false state of the free loop, and it keeps the run short. The
-* clock is held, so gear is used: trap stopped with a NaN during the supply
-* ramp at ss_cold.
-.option method=gear reltol=1e-3 abstol=1e-15
+* clock is held, so gear is used.
+* ngspice orders its pivots once, at the first time point, while every device
+* is off, and orders again only at an exact zero pivot. With reltol 1e-3 a
+* 5 us step across the edge where the bias comes up (0.62 ms at ss_cold) led
+* one Newton iteration to a NaN that every shorter retry started from, so
+* reltol is 1e-4 and the steps across that edge stay short.
+.option method=gear reltol=1e-4 abstol=1e-15
 
 .control
 * The fixture's REF, TUNE2 and SEL come up with the supply, as on the chip.

@@ -66,3 +66,24 @@ A replica at 25 nA gives about 1 Mohm, not 1 Gohm, while the loop needs more tha
 -----------------------------------
 
 The settle bench ramps VDD from zero. With trapezoidal integration it stopped with a NaN in the ramp at ss_cold, and with 20 us steps 2 of 30 mismatch samples at tt did the same. It runs with gear and 5 us steps, and REF ramps with the supply. The run at ss_cold still stops at 0.63 ms in the ramp and is listed in signoff/pending.
+
+3. Settle bench
+===============
+
+The figures of this section come from the channel with the extracted core and every other block as a schematic (``signoff sim signoff/alcap.toml settle --corner C --samples 0``, and ``--corner tt --samples 10`` for mismatch).
+
+3.1 NaN in the supply ramp
+--------------------------
+
+At ss_cold the run stopped at 0.62 ms, with VDD at 0.71 V, just where VBP catches up with the supply and VOREF, OUT and C6 rise by 0.3 V in about 20 us as the mirror's outputs come up. From the first failed iteration on every node was NaN, so el1, the node that ngspice names, is only the first of its list, and no single device could be blamed. The solver is the cause. ngspice orders the pivots of its sparse matrix at the first time point, when the supply is zero and every device is off, keeps that order for the whole run and orders again only at an exact zero pivot. One Newton iteration of a 5 us step across that edge gave a NaN, and every retry with a shorter step started from the NaN solution until the step reached 6e-18 s. The stop did not move with abstol (1e-15 or 1e-18), gmin (1e-15), more iterations or a gear order of 2. It went away with any other pivot order (pivtol, pivrel or KLU) and with shorter steps (a limit of 1, 2 or 10 us, or reltol 1e-4), so it lies in the solver's path and not in the circuit.
+
+The bench now runs with reltol 1e-4 and keeps its 5 us limit. As a check, ramps of 0.5, 0.8, 0.9, 1.1, 1.2 and 2 ms were run at ss_cold and ff_hot (``--at ramp=...``). With reltol 1e-3, 3 of those 12 runs and the 1 ms run at ss_cold stopped in the ramp, and with reltol 1e-4 all 13 ran through. The figures with 0.5 ms of RST are given below.
+
+================  ============  ============  ============  ===========  ========
+Run               Release step  Window        T offset      Settle time  Run time
+================  ============  ============  ============  ===========  ========
+tt                0.91 mV       57.9 mV       17.6 mV       109 us       17 s
+ss_cold           0.53 mV       7.8 mV        6.8 mV        97 us        19 s
+ff_hot            0.86 mV       40.6 mV       14.8 mV       128 us       23 s
+tt, 10 samples    0.85 to 1.10  48.6 to 60.6  12.8 to 23.3  4 to 184 us  103 s
+================  ============  ============  ============  ===========  ========
