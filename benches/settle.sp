@@ -10,7 +10,10 @@
 * Sequence
 * ------------------------------------------------------------------------------
 
-.param ramp=1m edge=10n rst_time=0.5m fast_time=10m gap=0.5m request=0.1m
+* RST lasts 2 ms (400 clock cycles), because T's nine units charge from VT,
+* whose source is the tune chain's diodes at about 0.15 nA, with a time
+* constant near 0.5 ms
+.param ramp=1m edge=10n rst_time=2m fast_time=10m gap=0.5m request=0.1m
 .param step_mv=50
 
 .param t_rst1  = {ramp + rst_time}

@@ -87,3 +87,32 @@ ss_cold           0.53 mV       7.8 mV        6.8 mV        97 us        19 s
 ff_hot            0.86 mV       40.6 mV       14.8 mV       128 us       23 s
 tt, 10 samples    0.85 to 1.10  48.6 to 60.6  12.8 to 23.3  4 to 184 us  103 s
 ================  ============  ============  ============  ===========  ========
+
+3.2 T left below VT by RST
+--------------------------
+
+With 0.5 ms of RST, T ended FAST up to 17.6 mV below VT at tt (23.3 mV over the 10 samples). During RST, T (C2, C3 and C4, nine units or about 1.15 pF) hangs on VT, whose source is the tune chain's diodes M2 and M3 in weak inversion at about 0.15 nA, or 2nUT/I = 0.45 Gohm. VT therefore approaches its level with a time constant of 0.45 ms at tt and 0.54 ms at ss_cold, and 0.5 ms of RST is one time constant. The reset switch is not the limit, since T follows VT within 0.1 mV throughout RST, and once RST opens VT alone settles in microseconds while T stays behind. The start of each RST is far from VT. In the supply ramp the tune's sink turns on before the supply leaves the chain of M2 and M3 enough headroom, and pulls VT and T down to 0.04 V. After the electrode step T is 60 mV below VT when RST closes and pulls VT down with it.
+
+A stiffer VT would need M2, M3 and the chain current scaled up together (the diodes already have 90 fingers each), or a buffer whose offset would land on T directly. RST is made longer instead, which costs 1.5 ms of a 12 ms sequence and no area. The table below gives T's offset at the end of FAST against the length of RST.
+
+=======  ===============  ===============  ===============
+RST      tt               ss_cold          ff_hot
+=======  ===============  ===============  ===============
+0.5 ms   17.6 mV          6.8 mV           14.8 mV
+1 ms     7.0 mV           3.7 mV           5.4 mV
+2 ms     2.5 mV           2.0 mV           2.3 mV
+3 ms     1.9 mV           1.7 mV           2.0 mV
+=======  ===============  ===============  ===============
+
+About 1.8 mV remains at any length, because T moves when RST opens (the charge of X's switch and the step of OUT from VOREF to its level in FAST). To see what the offset costs, a copy of the settle deck with only the power-up request was run for 3 s at tt, with a 2 ms step limit. With 0.5 ms of RST (T 17 mV low) OUT rose by 5.5 mV over the first 0.3 s after FAST's release and stayed there, and with 3 ms (T 1.9 mV low) by 4.1 mV, so OUT follows T's offset by about a tenth while RT removes it. The rest of that rise is R taking over from the FAST path. The row settle_t_offset holds the offset under 5 mV, which keeps its share of OUT's later drift near 0.5 mV.
+
+RST lasts 2 ms, or 400 cycles of the 200 kHz clock, and the bench's rst_time matches. The figures are given below.
+
+================  ============  ============  ============  ============  ========
+Run               Release step  Window        T offset      Settle time   Run time
+================  ============  ============  ============  ============  ========
+tt                0.90 mV       57.9 mV       2.5 mV        108 us        32 s
+ss_cold           0.53 mV       7.8 mV        2.0 mV        95 us         30 s
+ff_hot            0.85 mV       40.6 mV       2.3 mV        126 us        37 s
+tt, 10 samples    0.84 to 1.10  48.6 to 60.6  1.1 to 4.1    4 to 183 us   114 s
+================  ============  ============  ============  ============  ========

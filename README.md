@@ -43,8 +43,12 @@ The table below gives the figures of the channel schematic at the three corners 
 | thd | thd | 0.196% | 0.598% | 0.324% | 1% |
 | function | channel | 39.74 dB | 39.85 dB | 39.55 dB | 37 to 41 dB |
 | supply_current | channel | 13.59 uA | | | 14 uA at tt |
-| settle_step | settle | 1.13 mV | 1.28 mV | 0.93 mV | 10 mV |
+| settle_step | settle | 0.90 mV | 0.53 mV | 0.85 mV | 10 mV |
+| settle_window | settle | 57.9 mV | 7.8 mV | 40.6 mV | 0 mV inside |
+| settle_t_offset | settle | 2.5 mV | 2.0 mV | 2.3 mV | 5 mV |
 | cap_ratio | caps | 14.2 | | | 17 |
+
+The settle rows come from the channel with the extracted core, with RST held for 2 ms (400 clock cycles).
 
 The drawn core (`layout/alcap_core.py`, 90.5 by 251 um) passes DRC and LVS in `signoff/alcap_core.toml`. Its extracted capacitance from X to OUT is 0.21 fF and from X to Y 0.50 fF. With only alcap_core extracted, the noise row reads 6.90 to 8.73 uVrms over the corners (`signoff run signoff/alcap_core.toml`). A whole `.ci/run` took 11.6 minutes on 8 cores.
 
