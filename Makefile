@@ -58,11 +58,15 @@ crossings: $(PYTHON)
 # Logic
 # ------------------------------------------------------------------------------
 
-.PHONY: logic
+.PHONY: logic flow
 
 # Verilator bench and Icarus reset test of alcap_ctrl
 logic:
 	signoff sim signoff/alcap.toml logic --corner tt --samples 0 --out build/logic
+
+# OpenROAD flow of alcap_ctrl, slack at its slow and fast corners
+flow:
+	signoff sim signoff/alcap.toml flow --corner tt --samples 0 --out build/flow
 
 # ------------------------------------------------------------------------------
 # Layout
