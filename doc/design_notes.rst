@@ -66,3 +66,21 @@ A replica at 25 nA gives about 1 Mohm, not 1 Gohm, while the loop needs more tha
 -----------------------------------
 
 The settle bench ramps VDD from zero. With trapezoidal integration it stopped with a NaN in the ramp at ss_cold, and with 20 us steps 2 of 30 mismatch samples at tt did the same. It runs with gear and 5 us steps, and REF ramps with the supply. The run at ss_cold still stops at 0.63 ms in the ramp and is listed in signoff/pending.
+
+3. Controller
+=============
+
+3.1 Reset edge missed at the start of the Verilator bench
+---------------------------------------------------------
+
+The first run of the logic bench failed one check, at the start of one lane. Verilator started that lane's reset synchroniser at 0 with RESET_N already low, so the internal reset never fell and the other registers kept their random values until CLK ran. An event simulator sees X to 0 as an edge there. The bench is built with ``--x-initial-edge``, which gives Verilator the same edge, and every lane now starts in reset (``signoff sim signoff/alcap.toml logic --corner tt``, RTL).
+
+3.2 Router held on a pin beside the ring
+----------------------------------------
+
+The first flow left one Metal3 spacing violation between the CLK pin on the left edge and a via stack of the VDD ring, which the detailed router cleared only in its 19th iteration, so the flow took 2 minutes. Pins on the left and right edges meet the ring's via stacks at every rail. The pins are now kept to the top and bottom edges (``PLACE_PINS_ARGS``), and routing ends clean after four iterations (18 s) in a flow of 73 to 85 s (``signoff sim signoff/alcap.toml flow --corner tt``, routed layout).
+
+3.3 Digital and analog nodes merged in a d_cosim deck
+-----------------------------------------------------
+
+In the first co-simulation deck the digital node tune2 and the analog pin TUNE2 were one node, because ngspice does not tell case apart, and TUNE2 read 3.26 V behind a 1.2 V bridge. Every digital node of a d_cosim deck now carries ``d_`` (``tests/cases/ctrl_cosim.sp``).

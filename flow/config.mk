@@ -21,7 +21,7 @@ export SYNTH_HDL_FRONTEND = slang
 # Corners
 # ------------------------------------------------------------------------------
 
-# The flow repairs every corner it is given, and only the slow one by default.
+# Without CORNERS the flow times and repairs the typical corner alone.
 export CORNERS            = slow fast
 export HOLD_SLACK_MARGIN  = 0.05
 

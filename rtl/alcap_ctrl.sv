@@ -44,7 +44,7 @@ module alcap_ctrl #(
   // Sequence counter
   // ----------------------------------------------------------------------------
 
-  // edges left until FAST falls; RST falls once FAST_CYCLES remain
+  // edges left until FAST falls, with RST high while more than FAST_CYCLES remain
   logic [WIDTH-1:0] remaining;
   logic [WIDTH-1:0] remaining_next;
 

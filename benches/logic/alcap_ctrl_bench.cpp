@@ -2,6 +2,7 @@
 // alcap_ctrl_bench.cpp    alcap_ctrl against its reference sequence
 // ==============================================================================
 
+#include <algorithm>
 #include <cstdint>
 #include <cstdio>
 #include <functional>
@@ -314,8 +315,8 @@ std::vector<Fall> power_up_falls(const Lane& lane) {
 
 long idle_after_power_up(const Lane& lane) { return kPowerUpStart + lane.total() + 4; }
 
-// first edge with RST low and FAST high, or the edge after the end when
-// there is no FAST phase
+// an edge that samples RST low and FAST high, or the first edge after the
+// sequence when FAST_CYCLES is 0
 long fast_phase_edge(const Lane& lane, long start) {
   return start + lane.rst_cycles + std::max(1L, lane.fast_cycles / 2);
 }

@@ -28,6 +28,8 @@ Each block is one SPICE subcircuit under `cells/`.
 | alcap_buffer | PMOS follower with its well on its source, PMOS current source, select switches |
 | alcap_channel | top level that joins the blocks |
 
+alcap_ctrl, the tune register and reset sequencer, is SystemVerilog in `rtl/alcap_ctrl.sv` and is described in `doc/alcap_ctrl.rst`.
+
 ## Results
 
 The table below gives the figures of the channel schematic at the three corners (tt at 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ff_hot at 1.26 V and 70 C), each from `signoff sim signoff/alcap.toml BENCH --corner C --samples 0`. `signoff/pending` lists every row that is not met yet.
@@ -46,6 +48,8 @@ The table below gives the figures of the channel schematic at the three corners 
 | settle_step | settle | 1.13 mV | 1.28 mV | 0.93 mV | 10 mV |
 | cap_ratio | caps | 14.2 | | | 17 |
 
+alcap_ctrl meets its logic rows with no failed check against its reference and no unknown output after reset (`signoff sim signoff/alcap.toml logic --corner tt --samples 0`, RTL). Its routed layout from the OpenROAD flow has 499.6 ns of setup slack, 0.090 ns of hold slack and no routing violation over the slow and fast corners (`signoff sim signoff/alcap.toml flow --corner tt --samples 0`).
+
 The drawn core (`layout/alcap_core.py`, 90.5 by 251 um) passes DRC and LVS in `signoff/alcap_core.toml`. Its extracted capacitance from X to OUT is 0.21 fF and from X to Y 0.50 fF. With only alcap_core extracted, the noise row reads 6.90 to 8.73 uVrms over the corners (`signoff run signoff/alcap_core.toml`). A whole `.ci/run` took 11.6 minutes on 8 cores.
 
 ![alcap_core layout](doc/alcap_core_layout.png)
@@ -56,7 +60,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Use
 
-The flow needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, `signoff`, Python 3 and make. Two commands do the whole set-up on a fresh machine.
+The flow needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, `signoff`, Python 3 and make. The controller also needs Verilator, Icarus Verilog, Yosys, OpenROAD, KLayout and the OpenROAD flow scripts under `$FLOW_HOME`. Two commands do the whole set-up on a fresh machine.
 
 | Command | Action |
 |---|---|
@@ -64,6 +68,8 @@ The flow needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, `signoff`, Python 
 | `make test` | runs pytest, then `signoff run` on every configuration in `signoff/` |
 | `make tables` | regenerates the gm/ID and gate-current tables under `tables/` |
 | `make layout` | draws alcap_core into `build/gds/alcap_core.gds` |
+| `make logic` | runs the Verilator bench and the Icarus reset test of alcap_ctrl |
+| `make flow` | runs the OpenROAD flow on alcap_ctrl and prints its slack and routing figures |
 | `make crossings` | runs the shortest benches at the crossings of the supply and temperature ranges, outside CI |
 
 `.ci/run` installs what the flow uses, calls `make test` and prints `signoff/pending`.
@@ -71,4 +77,5 @@ The flow needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, `signoff`, Python 
 ## Documents
 
 - `doc/design_review.rst` keeps the findings of the design review with the run or test that covers each.
+- `doc/alcap_ctrl.rst` describes the controller, its sequence and its results.
 - `doc/design_notes.rst` records each design failure with its cause and fix.
