@@ -81,8 +81,8 @@ The two parameters below set the length of the sequence. Both may be changed, an
      - At 200 kHz
      - Range
    * - RST_CYCLES
-     - 100
-     - 0.5 ms
+     - 400
+     - 2 ms
      - at least 1
    * - FAST_CYCLES
      - 2000

@@ -3,7 +3,7 @@
 // ==============================================================================
 
 module alcap_ctrl #(
-  parameter int RST_CYCLES  = 100,
+  parameter int RST_CYCLES  = 400,
   parameter int FAST_CYCLES = 2000
 ) (
   input  logic       CLK,

@@ -7,7 +7,7 @@
 `timescale 1ns/1ps
 
 module alcap_ctrl_cosim #(
-  parameter RST_CYCLES  = 100,
+  parameter RST_CYCLES  = 400,
   parameter FAST_CYCLES = 2000
 ) (
   input  wire [6:0] PINS_IN,    // CLK RESET_N SETTLE LOAD CODE[2:0]
