@@ -26,10 +26,10 @@ if op_ok = 0
   quit 1
 end
 
-save v(col) v(xdut.out)
+save v(col) v(xdut.out) v(xdut.f)
 tran 0.05u 2.5m 0 0.05u
 set wr_singlescale
 set wr_vecnames
-wrdata thd.txt v(col) v(xdut.out)
+wrdata thd.txt v(col) v(xdut.out) v(xdut.f)
 .endc
 .end

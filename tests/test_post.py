@@ -133,7 +133,8 @@ def thd_text(stop=4e-3, dead=False):
     # Extra distortion before the last 2 ms tells a wrongly placed window.
     column += np.where(time < stop - 2.1e-3, 0.01 * np.sin(2 * np.pi * 10e3 * time), 0.0)
     output = 0.6 - 5.0 * time + 1000 * time ** 2 + 0.25 * np.sin(2 * np.pi * 2e3 * time - 0.3)
-    return table_text({"time": time, "v(col)": column, "v(xdut.out)": output})
+    filtered = 0.3 + 0.15 * np.sin(2 * np.pi * 2e3 * time) - 4.0 * time
+    return table_text({"time": time, "v(col)": column, "v(xdut.out)": output, "v(xdut.f)": filtered})
 
 
 CLOCK_RISE = 10e-9
@@ -218,13 +219,21 @@ def test_lpf_post(tmp_path):
 def test_thd_post(tmp_path):
     (tmp_path / "thd.txt").write_text(thd_text())
     found = single_figures(run_post("thd_post.py", tmp_path))
-    assert set(found) == {"thd_pct", "out_swing_mvpp", "out_trend_mv"}
+    assert set(found) == {"thd_pct", "out_swing_mvpp", "out_trend_mv", "out_high_v", "out_low_v",
+                          "f_high_v", "f_low_v", "col_high_v", "col_low_v"}
     assert found["thd_pct"] == pytest.approx(0.5831, abs=0.02)
     assert found["out_swing_mvpp"] == pytest.approx(500.0, rel=1e-3)
 
     # out drifts as -5 t + 1000 t^2 over the last 2 ms, from 2 ms to 4 ms
     expected = 1e3 * (-5.0 * 2e-3 + 1000 * (16e-6 - 4e-6))
     assert found["out_trend_mv"] == pytest.approx(expected, abs=0.01)
+
+    # F falls by 8 mV over the window, so its peak comes early and its trough late
+    assert found["f_high_v"] == pytest.approx(0.3 + 0.15 - 4.0 * 2.125e-3, abs=1e-3)
+    assert found["f_low_v"] == pytest.approx(0.3 - 0.15 - 4.0 * 3.875e-3, abs=1e-3)
+    assert found["out_high_v"] > found["out_low_v"] + 0.49
+    peak = 2.125e-3
+    assert found["col_high_v"] == pytest.approx(0.6 + 9.0 * peak - 4500 * peak ** 2 + 0.2, abs=3e-3)
 
 
 @pytest.mark.parametrize("settings, arguments, divide_by", [

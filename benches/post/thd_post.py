@@ -17,7 +17,7 @@ HIGHEST        = 9
 
 def main():
     parser = argparse.ArgumentParser(
-        description="print thd_pct, out_swing_mvpp and out_trend_mv from $SIGNOFF_DIR/thd.txt")
+        description="print thd_pct, the swing, trend and extremes of the levels from $SIGNOFF_DIR/thd.txt")
     parser.add_argument("--settle", type=float, default=1e-3,
                         help="earliest window start in s")
     parser.add_argument("--window", type=float, default=2e-3,
@@ -26,7 +26,7 @@ def main():
 
     try:
         table = measure.read_table(measure.signoff_dir() / "thd.txt",
-                                   ["time", "v(col)", "v(xdut.out)"], scale="time")
+                                   ["time", "v(col)", "v(xdut.out)", "v(xdut.f)"], scale="time")
         stop = float(table["time"][-1])
         start = stop - args.window
         if start < args.settle * (1 - 1e-9):
@@ -40,6 +40,9 @@ def main():
         if not output.amplitudes[0] > output.floor:
             raise measure.MeasureError(f"no {FUNDAMENTAL_HZ} Hz tone at OUT")
         swing = 2e3 * output.amplitudes[0]
+        window = (table["time"] >= start) & (table["time"] <= stop)
+        extremes = {node: (float(table[column][window].max()), float(table[column][window].min()))
+                    for node, column in (("out", "v(xdut.out)"), ("f", "v(xdut.f)"), ("col", "v(col)"))}
         trend = 1e3 * output.trend_change
     except measure.MeasureError as error:
         sys.exit(f"thd_post: {error}")
@@ -49,6 +52,9 @@ def main():
     measure.print_figure("thd_pct", thd)
     measure.print_figure("out_swing_mvpp", swing)
     measure.print_figure("out_trend_mv", trend)
+    for node, (high, low) in extremes.items():
+        measure.print_figure(f"{node}_high_v", high)
+        measure.print_figure(f"{node}_low_v", low)
 
 
 if __name__ == "__main__":
