@@ -134,3 +134,28 @@ The first flow left one Metal3 spacing violation between the CLK pin on the left
 -----------------------------------------------------
 
 In the first co-simulation deck the digital node tune2 and the analog pin TUNE2 were one node, because ngspice does not tell case apart, and TUNE2 read 3.26 V behind a 1.2 V bridge. Every digital node of a d_cosim deck now carries ``d_`` (``tests/cases/ctrl_cosim.sp``).
+
+5. Extracted core in the channel
+================================
+
+5.1 Gain with the drawn core
+----------------------------
+
+Every channel bench now simulates the extracted core. Its extraction holds 0.21 fF from X to OUT and 0.50 fF from X to Y. The table below compares the ac bench on the extracted core with the same bench on the core's schematic (``signoff sim signoff/alcap.toml ac --corner C --samples 0``, and with ``--schematic``).
+
+=========  ==============  ==============  ==============  ==============
+Corner     Gain, schem.    Gain, extr.     HP, schem.      HP, extr.
+=========  ==============  ==============  ==============  ==============
+tt         39.91 dB        39.64 dB        1.00 Hz         1.03 Hz
+ss_cold    40.03 dB        39.76 dB        0.81 Hz         0.79 Hz
+ff_hot     39.72 dB        39.47 dB        0.98 Hz         1.20 Hz
+=========  ==============  ==============  ==============  ==============
+
+The drawn core loses 0.25 to 0.27 dB, which leaves 0.47 dB above the 39 dB limit at ff_hot. The high-pass corner at ff_hot rises by a fifth, from the leakage of the junctions that the extraction gives the nodes X and T.
+
+5.2 Device probes and the planted circuit fault
+-----------------------------------------------
+
+The extracted core renumbers its devices, so the ac bench no longer prints R's current into X and the loop bench no longer prints FAST's resistance. The five largest noise shares name schematic devices, so they moved to ``make noise-parts``, which runs records/schematic.toml outside CI. A layout fault keeps only the nets labelled in the top cell, so the ac bench checks its operating point on the core's ports alone.
+
+The planted circuit fault was a netlist slip (a C3 unit with its top plate on X). With the core extracted, a change of the schematic alone no longer reaches the simulation, so the slip was moved into both views: one C3 unit of the array's top row is drawn as a C4 unit, with its top plate on OUT, and the netlist says the same. LVS matches, C4 doubles, and the ac bench reads 33.9 dB at tt, which the gain row catches.
