@@ -18,9 +18,20 @@ CPAR  EL1   ELEC  1.4n
 VREF  REFIN 0     0.25
 RREF  REFIN REF   1k noisy=0
 IBIAS VDD   IBIAS 1u
+
+* A bench that drives the tune code itself sets tune_inputs=1, and its code
+* reaches the pins from TUNE2IN to TUNE0IN through 1 kohm, as RST and FAST do.
+.param tune_inputs=0
+.if (tune_inputs == 1)
+RTN2  TUNE2IN TUNE2 1k
+RTN1  TUNE1IN TUNE1 1k
+RTN0  TUNE0IN TUNE0 1k
+.else
 VTN2  TUNE2 0     {vdd}
 VTN1  TUNE1 0     0
 VTN0  TUNE0 0     0
+.endif
+
 VSEL  SEL   0     {vdd}
 RRST  RSTIN RST   1k
 RFAST FASTIN FAST 1k

@@ -1,45 +1,43 @@
 * ALCAP settle testbench
 * ==============================================================================
-* settle.sp    power-up, electrode step and tune load through RST and FAST
+* settle.sp    power-up, electrode step and tune load from alcap_ctrl
 * ==============================================================================
 
 .include cells/alcap_channel.spice
 .include benches/fixture.sp
 
+* tune pins from the controller
+.param tune_inputs=1
+
 * ------------------------------------------------------------------------------
-* Sequence
+* Plan
 * ------------------------------------------------------------------------------
 
-* RST lasts 2 ms (400 clock cycles), because T's nine units charge from VT,
-* whose source is the tune chain's diodes at about 0.15 nA, with a time
-* constant near 0.5 ms
-.param ramp=1m edge=10n rst_time=2m fast_time=10m gap=0.5m request=0.1m
+* The stimuli are placed for the controller's default sequence, 2 ms of RST
+* and 10 ms of FAST, while every release is read from its waveform. latency
+* covers the two synchroniser edges and the clock's phase, and the run stops
+* if a release comes outside it.
+.param ramp=1m edge=10n period=5u latency=10u
+.param rst_time=2m fast_time=10m gap=0.5m request=0.1m
 .param step_mv=50
 
-.param t_rst1  = {ramp + rst_time}
-.param t_fast1 = {t_rst1 + fast_time}
-.param t_step  = {t_fast1 + gap}
-.param t_req2  = {t_step + request}
-.param t_rst2  = {t_req2 + rst_time}
-.param t_fast2 = {t_rst2 + fast_time}
-.param t_tune  = {t_fast2 + gap}
-.param t_rst3  = {t_tune + rst_time}
-.param t_fast3 = {t_rst3 + fast_time}
-.param t_end   = {t_fast3 + gap}
+.param t_step   = {ramp + latency + rst_time + fast_time + gap}
+.param t_settle = {t_step + request}
+.param t_load   = {t_settle + latency + rst_time + fast_time + gap}
+.param t_end    = {t_load + latency + rst_time + fast_time + gap}
 
-.csparam t_rst1  = {t_rst1}
-.csparam t_rst2  = {t_rst2}
-.csparam t_rst3  = {t_rst3}
-.csparam t_fast1 = {t_fast1}
-.csparam t_fast2 = {t_fast2}
-.csparam t_fast3 = {t_fast3}
-.csparam t_tune  = {t_tune}
-.csparam t_end   = {t_end}
-.csparam gap     = {gap}
-.csparam ramp    = {ramp}
+.csparam t_start1 = {ramp}
+.csparam t_start2 = {t_settle}
+.csparam t_start3 = {t_load}
+.csparam rst_time = {rst_time}
+.csparam seq_time = {rst_time + fast_time}
+.csparam latency  = {latency}
+.csparam gap      = {gap}
+.csparam ramp     = {ramp}
+.csparam t_end    = {t_end}
 
 * ------------------------------------------------------------------------------
-* Supply, bias and pins
+* Supply, bias and electrode
 * ------------------------------------------------------------------------------
 
 * VDD and IBIAS ramp up together from zero, so the operating point is trivial
@@ -51,15 +49,51 @@ VCLK  CLKIN 0 pwl(0 0 {ramp} {vdd})
 
 VSRC  VSRC  0 pwl(0 0 {t_step} 0 {t_step + edge} {step_mv * 1m})
 
-VRST  RSTIN 0 pwl(0 0 {ramp} {vdd}
-+                 {t_rst1} {vdd} {t_rst1 + edge} 0
-+                 {t_req2} 0 {t_req2 + edge} {vdd} {t_rst2} {vdd} {t_rst2 + edge} 0
-+                 {t_tune} 0 {t_tune + edge} {vdd} {t_rst3} {vdd} {t_rst3 + edge} 0)
+* ------------------------------------------------------------------------------
+* Controller
+* ------------------------------------------------------------------------------
 
-VFAST FASTIN 0 pwl(0 0 {ramp} {vdd}
-+                 {t_fast1} {vdd} {t_fast1 + edge} 0
-+                 {t_req2} 0 {t_req2 + edge} {vdd} {t_fast2} {vdd} {t_fast2 + edge} 0
-+                 {t_tune} 0 {t_tune + edge} {vdd} {t_fast3} {vdd} {t_fast3 + edge} 0)
+* The controller counts its own 200 kHz clock, because the channel's CLK is
+* held. Its rising edges fall at 2.5 us and every 5 us after, and the
+* requests below change midway between them.
+aclock 0 d_clk ctrl_clock
+.model ctrl_clock d_osc cntl_array=[-1 1] freq_array=[200k 200k]
+
+* power-up request at the end of the ramp, SETTLE after the electrode step,
+* and LOAD of code 101, each sampled on one edge
+VRESET  RESET_N 0 pwl(0 0 {ramp} 0 {ramp + edge} {vdd})
+VSETTLE SETTLE  0 pwl(0 0 {t_settle} 0 {t_settle + edge} {vdd}
++                     {t_settle + period} {vdd} {t_settle + period + edge} 0)
+VLOAD   LOAD    0 pwl(0 0 {t_load} 0 {t_load + edge} {vdd}
++                     {t_load + period} {vdd} {t_load + period + edge} 0)
+VCODE2  CODE2   0 {vdd}
+VCODE1  CODE1   0 0
+VCODE0  CODE0   0 {vdd}
+
+* ngspice does not tell case apart, so the digital nodes carry d_
+ainputs  [RESET_N SETTLE LOAD CODE2 CODE1 CODE0]
++        [d_reset_n d_settle d_load d_code2 d_code1 d_code0] to_digital
+actrl    [d_clk d_reset_n d_settle d_load d_code2 d_code1 d_code0]
++        [d_tune2 d_tune1 d_tune0 d_rst d_fast] ctrl
+aoutputs [d_tune2 d_tune1 d_tune0 d_rst d_fast]
++        [TUNE2BIT TUNE1BIT TUNE0BIT RSTBIT FASTBIT] to_analog
+
+* d_cosim warns of an impossible delay at 10 ns, the first time point,
+* because the reset outputs of time zero reach ngspice only there. The
+* supply is still near zero, so the warning is harmless.
+.model ctrl       d_cosim simulation="ivlng" sim_args=["alcap_ctrl.vvp"]
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model to_analog  dac_bridge out_low=0 out_high=1 t_rise=10n t_fall=10n
+
+* The controller runs from the channel's VDD, so each bridge gives a unit
+* level that the output stage below scales by VDD. Its pins then come up
+* with the supply, as REF and SEL do, in place of standing at 1.2 V while
+* the channel is still unpowered.
+BTN2  TUNE2IN 0 v = v(VDD) * v(TUNE2BIT)
+BTN1  TUNE1IN 0 v = v(VDD) * v(TUNE1BIT)
+BTN0  TUNE0IN 0 v = v(VDD) * v(TUNE0BIT)
+BRST  RSTIN   0 v = v(VDD) * v(RSTBIT)
+BFAST FASTIN  0 v = v(VDD) * v(FASTBIT)
 
 * ------------------------------------------------------------------------------
 * Solver
@@ -76,24 +110,72 @@ VFAST FASTIN 0 pwl(0 0 {ramp} {vdd}
 .option method=gear reltol=1e-4 abstol=1e-15
 
 .control
-* The fixture's REF, TUNE2 and SEL come up with the supply, as on the chip.
+set num_threads=1
+
+* d_cosim opens the controller only when the analysis starts
+shell bash $ROOT/scripts/build_cosim.sh .
+
+* The fixture's REF and SEL come up with the supply, as on the chip.
 * With REF held at 0.25 V from the start, the ramp stopped with a NaN in
 * one mismatch sample.
-let high = @vtn2[dc]
+let high = @vsel[dc]
+let half = high / 2
 let ref_level = @vref[dc]
 alter @vref[pwl] = [ 0 0 $&ramp $&ref_level ]
-alter @vtn2[pwl] = [ 0 0 $&ramp $&high ]
 alter @vsel[pwl] = [ 0 0 $&ramp $&high ]
-
-* tune load 100 to 101 at the third request, with a 1 us edge that
-* survives the rounding of $& substitution
-let t_load = t_tune + 1u
-alter @vtn0[pwl] = [ 0 0 $&t_tune 0 $&t_load $&high ]
 
 * A 5 us step limit, because with 20 us a few mismatch samples stopped with
 * a NaN below 0.4 V of the supply ramp; the whole run still takes seconds.
 save v(xdut.out) v(xdut.xcore.x) v(ref) v(xdut.xcore.t) v(xdut.vt)
+save v(rst) v(fast) v(tune2) v(tune1) v(tune0)
 tran 1u $&t_end 0 5u
+
+* ------------------------------------------------------------------------------
+* Controller's sequence
+* ------------------------------------------------------------------------------
+
+* A missing or broken alcap_ctrl.vvp leaves the outputs still and ngspice
+* quiet, so RST must be high in the ramp, the code must read 100 before the
+* load and 101 after it, and every release must come within latency of its
+* plan. Each reading starts at zero, because a failed meas keeps the old
+* value.
+let code = 4 * (v(tune2) gt half) + 2 * (v(tune1) gt half) + (v(tune0) gt half)
+let t_before = t_start3 - 1u
+let t_after = t_start3 + latency
+let rst_ramp = 0
+let code_before = 0
+let code_after = 0
+meas tran rst_ramp find v(rst) at=$&ramp
+meas tran code_before find code at=$&t_before
+meas tran code_after find code at=$&t_after
+let sequence_ok = (rst_ramp gt 0.9 * high) and (code_before eq 4) and (code_after eq 5)
+
+foreach request 1 2 3
+  let rst_release$request = 0
+  let fast_release$request = 0
+  meas tran rst_release$request when v(rst)=$&half fall=$request
+  meas tran fast_release$request when v(fast)=$&half fall=$request
+  let rst_plan = t_start$request + rst_time
+  let fast_plan = t_start$request + seq_time
+  let sequence_ok = sequence_ok and (rst_release$request gt rst_plan)
+  let sequence_ok = sequence_ok and (rst_release$request lt rst_plan + latency)
+  let sequence_ok = sequence_ok and (fast_release$request gt fast_plan)
+  let sequence_ok = sequence_ok and (fast_release$request lt fast_plan + latency)
+end
+
+if sequence_ok = 0
+  echo "Error: alcap_ctrl did not run its planned sequence (RST in the ramp, tune code or release times)"
+  quit 1
+end
+
+let rst_release1_ms = 1e3 * rst_release1
+let rst_release2_ms = 1e3 * rst_release2
+let rst_release3_ms = 1e3 * rst_release3
+let fast_release1_ms = 1e3 * fast_release1
+let fast_release2_ms = 1e3 * fast_release2
+let fast_release3_ms = 1e3 * fast_release3
+print rst_release1_ms rst_release2_ms rst_release3_ms
+print fast_release1_ms fast_release2_ms fast_release3_ms
 
 * ------------------------------------------------------------------------------
 * Each request
@@ -106,10 +188,10 @@ tran 1u $&t_end 0 5u
 let x_error = v(xdut.xcore.x) - v(ref)
 let t_error = v(xdut.xcore.t) - v(xdut.vt)
 foreach request 1 2 3
-  let t_start = t_rst$request
-  let t_held = t_fast$request - 1u
-  let t_free = t_fast$request + 20u
-  let t_late = t_fast$request + gap - 1u
+  let t_start = rst_release$request
+  let t_held = fast_release$request - 1u
+  let t_free = fast_release$request + 20u
+  let t_late = fast_release$request + gap - 1u
   meas tran out_fast$request find v(xdut.out) at=$&t_held
   meas tran out_free$request find v(xdut.out) at=$&t_free
   meas tran out_late$request find v(xdut.out) at=$&t_late
@@ -127,7 +209,7 @@ compose levels values out_fast1 out_fast2 out_fast3
 compose steps values out_free1-out_fast1 out_free2-out_fast2 out_free3-out_fast3
 compose drifts values out_late1-out_free1 out_late2-out_free2 out_late3-out_free3
 compose margins values vecmin(levels)-0.50 0.65-vecmax(levels)
-compose settled values t_settled1-t_rst1 t_settled2-t_rst2 t_settled3-t_rst3
+compose settled values t_settled1-rst_release1 t_settled2-rst_release2 t_settled3-rst_release3
 compose x_errors values x_error1 x_error2 x_error3
 compose t_errors values t_error1 t_error2 t_error3
 
