@@ -181,14 +181,24 @@ The setup figure is set by the bound on RESET_N. At the slow corner the worst pa
 7. Co-simulation
 ================
 
-``rtl/alcap_ctrl_cosim.v`` presents alcap_ctrl to ngspice's d_cosim as one input vector (CLK, RESET_N, SETTLE, LOAD, CODE[2:0]) and one output vector (TUNE[2:0], RST, FAST), each listed MSB first. ``scripts/build_cosim.sh FOLDER [RST_CYCLES FAST_CYCLES]`` compiles it with Icarus into ``FOLDER/alcap_ctrl.vvp``. d_cosim opens that file only when the analysis starts, so a deck can compile it into its own run folder from its control section. A deck that replaces the RST and FAST sources of a bench with the controller contains the lines below. The names of the digital nodes carry ``d_`` because ngspice does not tell case apart.
+7.1 Controller in ngspice
+-------------------------
+
+``rtl/alcap_ctrl_cosim.v`` presents alcap_ctrl to ngspice's d_cosim as one input vector (CLK, RESET_N, SETTLE, LOAD, CODE[2:0]) and one output vector (TUNE[2:0], RST, FAST), each listed MSB first. ``scripts/build_cosim.sh FOLDER [RST_CYCLES FAST_CYCLES]`` compiles it with Icarus into ``FOLDER/alcap_ctrl.vvp``. d_cosim opens that file only when the analysis starts, so a deck can compile it into its own run folder from its control section. ``tests/test_ctrl_cosim.py`` runs ``tests/cases/ctrl_cosim.sp`` with RST_CYCLES of 3 and FAST_CYCLES of 5 and checks every fall of RST and FAST to within 0.1 us of its clock edge.
+
+7.2 Settle bench
+----------------
+
+The settle bench (``benches/settle.sp``) takes RST, FAST and TUNE[2:0] of the channel from the controller, so the channel settles under the RTL's own sequence. Its controller contains the lines below. The names of the digital nodes carry ``d_`` because ngspice does not tell case apart.
 
 .. code-block:: text
 
-   .model ctrl d_cosim simulation="ivlng" sim_args=["alcap_ctrl.vvp"]
+   .param tune_inputs=1
+
+   .model ctrl       d_cosim simulation="ivlng" sim_args=["alcap_ctrl.vvp"]
    .model ctrl_clock d_osc cntl_array=[-1 1] freq_array=[200k 200k]
    .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}
-   .model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=10n t_fall=10n
+   .model to_analog  dac_bridge out_low=0 out_high=1 t_rise=10n t_fall=10n
 
    aclock   0 d_clk ctrl_clock
    ainputs  [RESET_N SETTLE LOAD CODE2 CODE1 CODE0]
@@ -196,10 +206,37 @@ The setup figure is set by the bound on RESET_N. At the slow corner the worst pa
    actrl    [d_clk d_reset_n d_settle d_load d_code2 d_code1 d_code0]
    +        [d_tune2 d_tune1 d_tune0 d_rst d_fast] ctrl
    aoutputs [d_tune2 d_tune1 d_tune0 d_rst d_fast]
-   +        [TUNE2IN TUNE1IN TUNE0IN RSTIN FASTIN] to_analog
+   +        [TUNE2BIT TUNE1BIT TUNE0BIT RSTBIT FASTBIT] to_analog
+   BRST     RSTIN 0 v = v(VDD) * v(RSTBIT)
+   ...
 
    .control
    shell bash $ROOT/scripts/build_cosim.sh .
    ...
 
-RSTIN and FASTIN reach the channel through the fixture's 1 kohm resistors, and the tune pins need the same resistors in place of the sources VTN2 to VTN0. The clock is a digital oscillator of its own, because the settle bench holds the channel's CLK in phase 1. Its first rising edge is at 2.5 us. A failed build is seen only as "Unable to open input file" in the log and as outputs that never move, so such a deck must check that RST is high early in the run. ``tests/test_ctrl_cosim.py`` runs ``tests/cases/ctrl_cosim.sp`` with RST_CYCLES of 3 and FAST_CYCLES of 5 and checks every fall of RST and FAST to within 0.1 us of its clock edge.
+The controller counts its own clock, a digital oscillator whose first rising edge is at 2.5 us, because the bench holds the channel's CLK in phase 1. The bridges give unit levels that are scaled by VDD, so the pins come up with the supply as on the chip. RSTIN and FASTIN reach the channel through the fixture's 1 kohm resistors. With tune_inputs set to 1 the fixture replaces its tune sources VTN2 to VTN0 by 1 kohm resistors from TUNE2IN to TUNE0IN, and every other bench keeps the sources.
+
+The bench's stimuli are placed for the default RST_CYCLES and FAST_CYCLES, and every release is read from the waveforms of RST and FAST at half the supply. A failed build is seen only as "Unable to open input file" in the log and as outputs that never move, and ngspice still exits 0. The bench therefore stops with an error unless RST is high at the end of the supply ramp, the code reads 100 before the load and 101 after it, and each release comes within 10 us after its planned time. A change of either parameter must be followed in the bench's plan.
+
+The requests and the releases are given in the table below, from ``signoff sim signoff/alcap.toml settle --corner tt --samples 0`` (RTL of alcap_ctrl with the extracted core). They are the same at every corner and in every mismatch sample.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 24 21 21
+
+   * - Request
+     - Start
+     - RST released
+     - FAST released
+   * - power-up, RESET_N rises at 1.000 ms
+     - 1.0075 ms (second edge)
+     - 3.0075 ms
+     - 13.0075 ms
+   * - SETTLE after the electrode step
+     - 13.6125 ms
+     - 15.6125 ms
+     - 25.6125 ms
+   * - LOAD of code 101
+     - 26.1225 ms
+     - 28.1225 ms
+     - 38.1225 ms

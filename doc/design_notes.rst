@@ -117,6 +117,24 @@ ff_hot            0.85 mV       40.6 mV       2.3 mV        126 us        37 s
 tt, 10 samples    0.84 to 1.10  48.6 to 60.6  1.1 to 4.1    4 to 183 us   114 s
 ================  ============  ============  ============  ============  ========
 
+3.3 Release step with the controller in the deck
+------------------------------------------------
+
+The settle bench now takes RST, FAST and the tune code from the RTL of alcap_ctrl through d_cosim (alcap_ctrl Controller, section 7.2). The release step at ss_cold then read 0.66 mV where the bench with PWL sources gave 0.53 mV, although OUT 1 us before each release of FAST and at the end of each gap moved by less than 0.01 mV. ngspice lowers trtol from 7 to 1 when a netlist holds XSPICE devices, so the steps that follow a release are shorter. With a step limit of 1 us both decks read 0.67 mV at ss_cold, so the old figure carried about 0.13 mV of integration error from the 5 us steps. The bench keeps its 5 us limit.
+
+Three of the ten mismatch samples print vmax warnings of the kit's rhigh resistors in the first 10 us of the ramp, with the supply below 15 mV. They come and go with any change of the first nanoseconds, where the controller's outputs appear, and the figures of those samples agree with the bench with PWL sources within 0.03 mV.
+
+The figures with the controller are given below.
+
+================  ============  ============  ============  ============  ========
+Run               Release step  Window        T offset      Settle time   Run time
+================  ============  ============  ============  ============  ========
+tt                0.90 mV       57.9 mV       2.4 mV        108 us        21 s
+ss_cold           0.66 mV       7.8 mV        2.0 mV        95 us         22 s
+ff_hot            0.80 mV       40.6 mV       2.2 mV        127 us        24 s
+tt, 10 samples    0.82 to 1.08  48.6 to 60.6  1.1 to 4.1    4 to 183 us   129 s
+================  ============  ============  ============  ============  ========
+
 4. Controller
 =============
 
@@ -130,7 +148,7 @@ The first run of the logic bench failed one check, at the start of one lane. Ver
 
 The first flow left one Metal3 spacing violation between the CLK pin on the left edge and a via stack of the VDD ring, which the detailed router cleared only in its 19th iteration, so the flow took 2 minutes. Pins on the left and right edges meet the ring's via stacks at every rail. The pins are now kept to the top and bottom edges (``PLACE_PINS_ARGS``), and routing ends clean after four iterations (18 s) in a flow of 73 to 85 s (``signoff sim signoff/alcap.toml flow --corner tt``, routed layout).
 
-3.3 Digital and analog nodes merged in a d_cosim deck
+4.3 Digital and analog nodes merged in a d_cosim deck
 -----------------------------------------------------
 
 In the first co-simulation deck the digital node tune2 and the analog pin TUNE2 were one node, because ngspice does not tell case apart, and TUNE2 read 3.26 V behind a 1.2 V bridge. Every digital node of a d_cosim deck now carries ``d_`` (``tests/cases/ctrl_cosim.sp``).

@@ -45,12 +45,12 @@ The table below gives the figures of the channel schematic at the three corners 
 | thd | thd | 0.196% | 0.598% | 0.324% | 1% |
 | function | channel | 39.74 dB | 39.85 dB | 39.55 dB | 37 to 41 dB |
 | supply_current | channel | 13.59 uA | | | 14 uA at tt |
-| settle_step | settle | 0.90 mV | 0.53 mV | 0.85 mV | 10 mV |
+| settle_step | settle | 0.90 mV | 0.66 mV | 0.80 mV | 10 mV |
 | settle_window | settle | 57.9 mV | 7.8 mV | 40.6 mV | 0 mV inside |
-| settle_t_offset | settle | 2.5 mV | 2.0 mV | 2.3 mV | 5 mV |
+| settle_t_offset | settle | 2.4 mV | 2.0 mV | 2.2 mV | 5 mV |
 | cap_ratio | caps | 14.2 | | | 17 |
 
-The settle rows come from the channel with the extracted core, with RST held for 2 ms (400 clock cycles).
+The settle rows come from the channel with the extracted core, whose RST, FAST and tune code are driven by the RTL of alcap_ctrl, run in Icarus through ngspice's d_cosim (alcap_ctrl Controller, section 7.2). RST is held for 2 ms (400 clock cycles) after power-up, after the electrode step and after a code load.
 
 alcap_ctrl meets its logic rows with no failed check against its reference and no unknown output after reset (`signoff sim signoff/alcap.toml logic --corner tt --samples 0`, RTL). Its routed layout from the OpenROAD flow has 499.6 ns of setup slack, 0.090 ns of hold slack and no routing violation over the slow and fast corners (`signoff sim signoff/alcap.toml flow --corner tt --samples 0`).
 
@@ -64,7 +64,7 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Use
 
-The flow needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, `signoff`, Python 3 and make. The controller also needs Verilator, Icarus Verilog, Yosys, OpenROAD, KLayout and the OpenROAD flow scripts under `$FLOW_HOME`. Two commands do the whole set-up on a fresh machine.
+The flow needs ngspice with its XSPICE code models, Icarus Verilog, the IHP SG13G2 PDK under `$PDK_ROOT`, `signoff`, Python 3 and make. The controller also needs Verilator, Yosys, OpenROAD, KLayout and the OpenROAD flow scripts under `$FLOW_HOME`. Two commands do the whole set-up on a fresh machine.
 
 | Command | Action |
 |---|---|
