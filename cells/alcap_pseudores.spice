@@ -47,8 +47,13 @@ XST   T  RST VT  VSS sg13_hv_nmos w=0.3u l=0.45u
 * inner nodes, which then leaks onto X for milliseconds after release.
 XF    X   GF  Y   VSS  sg13_hv_nmos w=0.6u l=8u
 
-* half-size dummy on X, gate swung the other way over the same range
-XFD   X   GD  X   VSS  sg13_hv_nmos w=0.3u l=8u
+* half-size dummy on X, gate swung the other way over the same range, drawn
+* as two halves in series. The extraction gives a device whose drain and
+* source share a net the whole Metal1 area of that net as junction, which
+* would put a 3 um2 diode on X. The inner node FM floats only while FAST
+* holds X, and its charge moves OUT by about 4 mV more at the release.
+XFD1  X   GD  FM  VSS  sg13_hv_nmos w=0.3u l=4u
+XFD2  FM  GD  X   VSS  sg13_hv_nmos w=0.3u l=4u
 
 * gate drive: GF at VFAST while FAST is high, GD its complement, both
 * between VSS and VFAST; minimum LV devices, least leakage at VGS 0

@@ -52,7 +52,8 @@ DEVICES = {
     "ST":  ("nmosHV", 0.3,  0.45, 1,  "T",    "RST",  "VT",    "VSS"),
     "SO":  ("nmos",   1.0,  0.13, 1,  "OUT",  "RST",  "VOREF", "VSS"),
     "F":   ("nmosHV", 0.6,  8.0,  1,  "X",    "GF",   "Y",     "VSS"),
-    "FD":  ("nmosHV", 0.3,  8.0,  1,  "X",    "GD",   "X",     "VSS"),
+    "FD1": ("nmosHV", 0.3,  4.0,  1,  "FM",   "GD",   "X",     "VSS"),
+    "FD2": ("nmosHV", 0.3,  4.0,  1,  "X",    "GD",   "FM",    "VSS"),
     "FBN": ("nmos",   0.3,  0.13, 1,  "FB",   "FAST", "VSS",   "VSS"),
     "FBP": ("pmos",   0.3,  0.13, 1,  "FB",   "FAST", "VDD",   "VDD"),
     "GFN": ("nmos",   0.3,  0.13, 1,  "GF",   "FB",   "VSS",   "VSS"),
@@ -110,7 +111,7 @@ ROWS = [
                ("ntap", "TAIL"), "MIN", "MIP", "MIP", "MIN", "MIN", "MIP", "MIP", "MIN", "MIN", "MIP", "MD",
                ("ntap", "TAIL")])],
     [(None, [("ptap", "VSS")]),
-     ("hv", ["SX", "ST", "FD", "F"]),
+     ("hv", ["SX", "ST", "FD1", "FD2", "F"]),
      ("y", [("ntap", "Y"), "R"]),
      ("vt", [("ntap", "VT"), "RT"]),
      (None, ["MCR", "MCO", "MCO", "MCR", ("ptap", "VSS")])],
@@ -149,6 +150,10 @@ TRUNKS = {
 TRACK_ORDER = ["X", "REF", "TAIL", "FOUT", "FREF", "T", "VT", "Y", "RST", "VBNC", "DREF",
                "VBN", "SREF", "SOUT", "VBLS", "VOREF", "VDD", "VSS", "VBP", "VBPC", "PREF", "POUT",
                "VBT", "TN", "STN", "TN1", "TN2", "TN3", "TN4", "TN5", "GF", "GD", "FB", "FAST", "VFAST", "OUT"]
+
+# the dummy's inner node joins its two halves on Metal2 and takes no track,
+# which keeps its capacitance, and the charge it shares with X, small
+LOCAL_NETS = ("FM",)
 
 FINGER_GAP  = 0.6
 GROUP_GAP   = 4.5
@@ -377,7 +382,13 @@ def place_row(drawing, cells, row, x0, base, height, wells):
             else:
                 wells.setdefault(well, []).append(box)
         x += GROUP_GAP - FINGER_GAP
-    return drops
+
+    for net in LOCAL_NETS:
+        ends = [(x, y) for name, x, y in drops if name == net]
+        if ends:
+            (x_left, y_left), (x_right, _) = min(ends), max(ends)
+            drawing.rect(METAL2, x_left - 0.15, y_left - 0.15, x_right + 0.15, y_left + 0.15)
+    return [drop for drop in drops if drop[0] not in LOCAL_NETS]
 
 
 def draw_channel(drawing, drops, x0, base):
