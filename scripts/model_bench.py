@@ -1,0 +1,295 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model_bench.py    channel model against the transistors
+# ==============================================================================
+
+import argparse
+import math
+import pathlib
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from alcap import blocks, model  # noqa: E402
+from alcap.measure import MeasureError, print_figure  # noqa: E402
+
+THD_INPUT_VPP = 3e-3
+THD_TONE_HZ   = 2e3
+NOISE_FIT_HZ  = (1.0, 100e3)
+
+
+# ------------------------------------------------------------------------------
+# Block results
+# ------------------------------------------------------------------------------
+
+class Parameters:
+    """Everything the model takes from the block testbenches at one corner."""
+
+    def __init__(self, corner, grid=True, codes=blocks.CODES):
+        self.corner = corner
+        netlist = corner.netlist
+        self.times = {}
+
+        # capacitors
+        self.pairs = model.read_capacitances(netlist, "alcap_core", corner.cap)
+        self.core = model.Core(self.pairs)
+        filter_pairs = model.read_capacitances(netlist, "alcap_lpf", corner.cap)
+        self.c6 = model.capacitance(filter_pairs, "a", "b")
+        self.c6_wire = model.capacitance_to_others(filter_pairs, "a", exclude=("b", "out"))
+        self.c7 = model.capacitance_to_others(filter_pairs, "f", exclude=("a",))
+        if not (self.c6 > 0 and self.c7 > 0):
+            raise MeasureError(f"{netlist}: alcap_lpf has no C6 (a to b) or C7 (f to vss)")
+        channel_pairs = model.read_capacitances(ROOT / "cells" / "alcap_channel.spice",
+                                                "alcap_channel", corner.cap)
+        self.out_wire = model.capacitance(channel_pairs, "out", "vss")
+
+        # OTA
+        self.source_c = self.core.source_c()
+        self.load_c = self.core.load_c() + self.c6 + self.c6_wire + self.out_wire
+        log = self._run("ota", blocks.ota_deck(corner, self.source_c, self.load_c,
+                                               model.ota_wiring(self.pairs)))
+        ota = blocks.read_figures(log, ["ota_out", "ota_offset", "ota_gm", "ota_cin",
+                                        "ota_creverse"], "ota")
+        self.ota_out = ota["ota_out"]
+        self.ota_gm = ota["ota_gm"]
+        self.ota_cin = ota["ota_cin"]
+        self.ota_creverse = ota["ota_creverse"]
+        table = blocks.read_columns(corner.folder / "ota_gain.txt",
+                                    ["frequency", "gain_re", "gain_im"], min_rows=20)
+        self.ota_frequency = table["frequency"]
+        self.ota_response = table["gain_re"] + 1j * table["gain_im"]
+        table = blocks.read_columns(corner.folder / "ota_noise.txt",
+                                    ["frequency", "inoise_spectrum"], min_rows=20)
+        divider = self.source_c / (self.source_c + self.ota_cin)
+        keep = (table["frequency"] >= NOISE_FIT_HZ[0]) & (table["frequency"] <= NOISE_FIT_HZ[1])
+        self.ota_noise_frequency = table["frequency"][keep]
+        self.ota_noise_density = (table["inoise_spectrum"][keep] * divider) ** 2
+        self.ota_fit = model.fit_density(self.ota_noise_frequency, self.ota_noise_density)
+
+        # pseudo-resistor, level shift and tune
+        log = self._run("pseudores", blocks.pseudores_deck(corner, codes=codes, grid=grid))
+        names = ["ls_level", "voref", "vfast", "ls_gain"] + [f"vt_code{code}" for code in codes]
+        figures = blocks.read_figures(log, names, "pseudores")
+        self.ls_gain = figures["ls_gain"]
+        self.vfast = figures["vfast"]
+        self.vt = {code: figures[f"vt_code{code}"] for code in codes}
+        self.r_conductance = {}
+        for code in codes:
+            table = blocks.read_columns(corner.folder / f"r_code{code}.txt",
+                                        ["v-sweep", "x_current"], min_rows=10)
+            self.r_conductance[code] = model.conductance(table["v-sweep"], table["x_current"])
+        table = blocks.read_columns(corner.folder / "r_fast.txt",
+                                    ["v-sweep", "x_current"], min_rows=10)
+        self.fast_conductance = model.conductance(table["v-sweep"], table["x_current"])
+        if grid:
+            table = blocks.read_columns(corner.folder / "r_surface.txt",
+                                        ["y_offset", "t_offset", "x_current", "t_current"],
+                                        min_rows=100)
+            self.surface = model.Surface(table["y_offset"], table["t_offset"],
+                                         table["x_current"])
+            at_rest = np.abs(table["y_offset"]) < 1e-9
+            self.rt_conductance = model.conductance(table["t_offset"][at_rest],
+                                                    table["t_current"][at_rest])
+        else:
+            self.surface = None
+            self.rt_conductance = 0.0
+
+    def _run(self, name, text):
+        start = time.monotonic()
+        log = blocks.run_deck(self.corner, name, text)
+        self.times[name] = time.monotonic() - start
+        return log
+
+    def ota_gain(self, frequency):
+        frequency = np.clip(np.atleast_1d(np.asarray(frequency, dtype=float)), self.ota_frequency[0],
+                            self.ota_frequency[-1])
+        position = np.log(frequency)
+        scale = np.log(self.ota_frequency)
+        return (np.interp(position, scale, self.ota_response.real)
+                + 1j * np.interp(position, scale, self.ota_response.imag))
+
+    def channel(self, code=blocks.MID_CODE):
+        return model.Channel(self.core, self.ota_gain, self.ota_cin, self.ota_creverse,
+                             self.ls_gain, self.r_conductance[code], self.rt_conductance)
+
+    def filter_and_follower(self):
+        """Filter pole and follower gain, each from its own block run."""
+        corner = self.corner
+        self._run("filter", blocks.filter_deck(corner))
+        table = blocks.read_columns(corner.folder / "filter_step.txt",
+                                    ["time", "f_level", "col_level"], min_rows=100)
+        period = 1 / blocks.CLOCK_HZ
+        count = int(round(blocks.FILTER_STOP / period)) - 1
+        instants = (np.arange(count) + 0.48) * period
+        samples = np.interp(instants, table["time"], table["f_level"])
+        inputs = np.where(instants > blocks.FILTER_START, blocks.FILTER_STEP, 0.0)
+
+        # F starts wherever the operating point left it, so the first clocks are dropped
+        skip = blocks.FILTER_SKIP
+        self.filter_pole, self.filter_gain = model.fit_filter_pole(samples[skip:], inputs[skip:])
+
+        log = self._run("follower", blocks.follower_deck(corner))
+        figures = blocks.read_figures(log, ["follower_col", "follower_gain"], "follower")
+        self.follower_gain = figures["follower_gain"]
+        table = blocks.read_columns(corner.folder / "follower_transfer.txt",
+                                    ["v-sweep", "f_offset", "col_level"], min_rows=20)
+        self.follower_transfer = (table["f_offset"], table["col_level"])
+
+    def reset_time(self):
+        """Time for the tune output to charge T from VSS through the reset switch."""
+        corner = self.corner
+        t_c = self.core.t_total + self.core.t_y + self.core.elec_t
+        log = self._run("tune", blocks.tune_step_deck(corner, t_c))
+        final = blocks.read_figures(log, ["vt_final"], "tune")["vt_final"]
+        table = blocks.read_columns(corner.folder / "tune_step.txt",
+                                    ["time", "t_level", "vt_level"], min_rows=20)
+        return model.settle_time(table["time"], table["t_level"], final, model.RST_LIMIT_V)
+
+
+class Transistors:
+    """The whole channel's .noise and operating point at the same corner."""
+
+    def __init__(self, parameters):
+        corner = parameters.corner
+        resistor = model.find_device(corner.netlist, "alcap_core", ["x", "t", "y", "y"],
+                                     "sg13_hv_pmos")
+        start = time.monotonic()
+        log = blocks.run_deck(corner, "channel", blocks.channel_deck(corner, resistor))
+        parameters.times["channel"] = time.monotonic() - start
+        figures = blocks.read_figures(log, ["channel_out", "channel_x", "channel_y",
+                                            "channel_t", "x_current", "channel_gain_1k",
+                                            "channel_noise", "channel_noise_high"], "channel")
+        self.out = figures["channel_out"]
+        self.y_offset = figures["channel_y"]
+        self.x_current = figures["x_current"]
+        self.gain = figures["channel_gain_1k"]
+        if not 10 < self.gain < 200:
+            raise MeasureError(f"channel gain {self.gain:.3g} at 1 kHz is not a gain near 108")
+        self.noise = figures["channel_noise"] / self.gain
+        inband = figures["channel_noise"] ** 2
+        folded = figures["channel_noise_high"] ** 2 * (model.BAND_HZ[1] - model.BAND_HZ[0]) \
+            / model.NYQUIST_HZ
+        self.noise_col = math.sqrt(inband + folded) / self.gain
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+def tone_amplitude(channel, input_vpp=THD_INPUT_VPP, frequency=THD_TONE_HZ):
+    """Peak of a tone at OUT."""
+    return input_vpp / 2 * abs(channel.gain(frequency)[0])
+
+
+def main():
+    parser = argparse.ArgumentParser(
+        description="simulate the channel's blocks at the run's corner, build the model "
+                    "and compare its noise with the channel's .noise")
+    parser.parse_args()
+    start = time.monotonic()
+
+    try:
+        corner = blocks.Corner.from_environment()
+        parameters = Parameters(corner)
+        parameters.filter_and_follower()
+        rst_settle = parameters.reset_time()
+        transistors = Transistors(parameters)
+
+        channel = parameters.channel()
+        temp = corner.temp
+        core = parameters.core
+
+        # gain and corners
+        gain = channel.midband_gain()
+        gain_error_db = 20 * math.log10(gain / transistors.gain)
+        corners = {code: channel.with_conductance(value).high_pass_hz()
+                   for code, value in parameters.r_conductance.items()}
+        low_pass = model.low_pass_hz(parameters.c6 + parameters.c6_wire, parameters.c7,
+                                     blocks.CLOCK_HZ)
+        low_pass_block = model.sampled_corner_hz(parameters.filter_pole, blocks.CLOCK_HZ)
+
+        # noise
+        shares = channel.input_noise(parameters.ota_fit, temp)
+        noise = math.sqrt(sum(value ** 2 for value in shares.values()))
+        noise_col = channel.folded_noise(parameters.ota_fit, temp)
+        error_pct = model.noise_error_pct(noise, transistors.noise)
+
+        # settled shift at the thd bench's tone
+        amplitude = tone_amplitude(channel)
+        t_ratio = channel.t_ratio(THD_TONE_HZ).real
+        shift = model.settled_shift(parameters.surface, amplitude, parameters.ls_gain, t_ratio)
+
+        # settling
+        feedback_c = core.c1 / gain
+        fast_hz = model.high_pass_hz(parameters.fast_conductance, parameters.ls_gain, feedback_c)
+        fast_tau = model.time_constant(fast_hz)
+        release_tau = model.time_constant(corners[blocks.MID_CODE])
+        tail = model.tail_settle_s(gain, core.c1)
+    except MeasureError as error:
+        sys.exit(f"model_bench: {error}")
+
+    # parameters
+    print(f"note: corner {corner.name}, block runs "
+          + ", ".join(f"{name} {seconds:.1f} s" for name, seconds in parameters.times.items()))
+    print(f"note: C1 {core.c1 * 1e15:.2f} fF, C2 {core.c2 * 1e15:.2f} fF, "
+          f"C3 {core.c3 * 1e15:.2f} fF, C4 {core.c4 * 1e15:.2f} fF, "
+          f"X-OUT {core.x_out * 1e15:.3f} fF, X-Y {core.x_y * 1e15:.3f} fF, "
+          f"ideal gain {model.ideal_gain(core.c1, core.c2, core.c3, core.c4):.2f}")
+    print(f"note: OTA gm {parameters.ota_gm * 1e6:.2f} uS, Cin {parameters.ota_cin * 1e15:.1f} fF, "
+          f"Crev {parameters.ota_creverse * 1e15:.3f} fF, "
+          f"gain {abs(parameters.ota_gain(1.0)[0]):.0f} at 1 Hz, "
+          f"{abs(parameters.ota_gain(1e3)[0]):.0f} at 1 kHz")
+    fit = parameters.ota_fit
+    print(f"note: OTA density white {math.sqrt(fit.white) * 1e9:.2f} nV/rtHz, flicker "
+          f"{math.sqrt(fit.flicker) * 1e9:.1f} nV/rtHz at 1 Hz, slope {fit.slope:.3f}, "
+          f"corner {fit.corner_hz():.0f} Hz")
+    print(f"note: R {parameters.r_conductance[blocks.MID_CODE]:.3e} S at mid-code, "
+          f"RT {parameters.rt_conductance:.3e} S, FAST {parameters.fast_conductance:.3e} S, "
+          f"VFAST {parameters.vfast:.4f} V, level shift gain {parameters.ls_gain:.4f}")
+    print("note: noise shares "
+          + ", ".join(f"{name} {value * 1e6:.3f}" for name, value in shares.items())
+          + " uVrms")
+
+    figures = {
+        "gain_vv":                gain,
+        "gain_transistor_vv":     transistors.gain,
+        "gain_error_db":          gain_error_db,
+        "hp_hz":                  corners[blocks.MID_CODE],
+        "lp_hz":                  low_pass,
+        "lp_block_hz":            low_pass_block,
+        "filter_gain":            parameters.filter_gain,
+        "follower_gain":          parameters.follower_gain,
+        "ota_gm_us":              parameters.ota_gm * 1e6,
+        "ota_cin_ff":             parameters.ota_cin * 1e15,
+        "noise_gain":             model.noise_gain(core.c1, core.c2, core.c3, core.c4,
+                                                   parameters.ota_cin + core.x_out + core.x_y),
+        "noise_uvrms":            noise * 1e6,
+        "noise_transistor_uvrms": transistors.noise * 1e6,
+        "noise_error_pct":        error_pct,
+        "noise_col_uvrms":        noise_col * 1e6,
+        "noise_col_transistor_uvrms": transistors.noise_col * 1e6,
+        "shift_mv":               abs(shift) * 1e3,
+        "shift_signed_mv":        shift * 1e3,
+        "tone_peak_mv":           amplitude * 1e3,
+        "fast_tau_ms":            fast_tau * 1e3,
+        "fast_decay_ms":          model.FAST_TIME_CONSTANTS * fast_tau * 1e3,
+        "tail_settle_ms":         tail * 1e3,
+        "rst_settle_ms":          rst_settle * 1e3,
+        "release_tau_s":          release_tau,
+        "x_current_fa":           transistors.x_current * 1e15,
+    }
+    for code, value in corners.items():
+        figures[f"hp_code{code}_hz"] = value
+    try:
+        for name, value in figures.items():
+            print_figure(name, value)
+    except MeasureError as error:
+        sys.exit(f"model_bench: {error}")
+    print(f"note: model bench took {time.monotonic() - start:.1f} s")
+
+
+if __name__ == "__main__":
+    main()
