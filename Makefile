@@ -10,7 +10,7 @@ CORNER  ?= tt
 # post scripts call python3, which must be the one with numpy
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: run test pytest signoff tables crossings noise-parts clean
+.PHONY: run test pytest signoff tables crossings noise-parts records clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -53,6 +53,23 @@ crossings: $(PYTHON)
 	    grep -E '^(row|$$bench )' build/crossings/$$bench.$$corner.log; \
 	  done; \
 	done
+
+# model records at tt, ss_cold and ff_hot, outside CI, joined into
+# doc/records/NAME.csv; a corner that fails is written there as a failure
+RECORD_CORNERS := tt ss_cold ff_hot
+RECORDS        := thd_sweep hp_codes noise_density shift_sweep
+
+records: $(addprefix records-,$(RECORDS))
+
+records-%: $(PYTHON) layout
+	@mkdir -p build/records
+	@for corner in $(RECORD_CORNERS); do \
+	  rm -f build/records/$*.$$corner.csv; \
+	  signoff sim records/model.toml $* --corner $$corner --samples 0 \
+	    --out build/records/$*.$$corner > build/records/$*.$$corner.log 2>&1; \
+	  echo "== $* $$corner (exit $$?)"; \
+	done
+	$(PYTHON) scripts/model_records.py $* --collect records-$*
 
 # ------------------------------------------------------------------------------
 # Layout

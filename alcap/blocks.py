@@ -267,6 +267,11 @@ dc vdy -0.02 0.02 0.001
 let x_current = i(vx)
 wrdata r_fast.txt x_current
 alter vfastin dc = 0
+
+* RT from T to VT
+dc vdt -0.02 0.02 0.001
+let t_current = -i(vdt)
+wrdata rt_sweep.txt t_current
 """
     surface = f"""
 * R across Y and T at mid-code
@@ -274,8 +279,7 @@ alter vfastin dc = 0
 let y_offset = v(y) - v(x)
 let t_offset = v(t) - v(vt)
 let x_current = i(vx)
-let t_current = -i(vdt)
-wrdata r_surface.txt y_offset t_offset x_current t_current
+wrdata r_surface.txt y_offset t_offset x_current
 """ if grid else ""
     return _head("pseudo-resistor", corner, "cells/alcap_pseudores.spice") + BIAS + f"""
 XTUNE REF TUNE2 TUNE1 TUNE0 VBP VT VDD 0 alcap_tune
@@ -342,6 +346,26 @@ tran 2u {stop:g}
 let t_level = v(t)
 let vt_level = v(vt)
 wrdata tune_step.txt t_level vt_level
+.endc
+.end
+"""
+
+
+def ota_transfer_deck(corner):
+    """OTA's input error against its output level, the DC loop set by VSET."""
+    return _head("OTA transfer", corner, "cells/alcap_ota.spice") + BIAS + f"""
+XOTA  INN REF OUT VBP VBPC IBIAS VBNC VDD 0 alcap_ota
+BFB   INN   0 v = v(out) - v(vset) + v(ref)
+VSET  VSET  0 0.6
+{SOLVER}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vset 0.15 1.05 0.005
+let out_level = v(out)
+let input_error = v(inn) - v(ref)
+wrdata ota_transfer.txt out_level input_error
 .endc
 .end
 """
@@ -420,7 +444,7 @@ wrdata follower_transfer.txt f_offset col_level
 # Channel
 # ------------------------------------------------------------------------------
 
-def channel_deck(corner, resistor):
+def channel_deck(corner, resistor, band=(10, 10e3), points=50):
     """The whole channel's .noise, as the noise bench runs it, with R's current.
 
     resistor is the instance name of R inside alcap_core, which the extracted
@@ -457,7 +481,7 @@ let channel_gain = mag(v(xdut.out))
 wrdata channel_gain.txt channel_gain
 meas ac channel_gain_1k find vm(xdut.out) at=1k
 
-noise v(xdut.out) vsrc dec 50 10 10k 1
+noise v(xdut.out) vsrc dec {points} {band[0]:g} {band[1]:g} 1
 let channel_noise = onoise_total
 print channel_noise
 setplot previous

@@ -66,3 +66,33 @@ A replica at 25 nA gives about 1 Mohm, not 1 Gohm, while the loop needs more tha
 -----------------------------------
 
 The settle bench ramps VDD from zero. With trapezoidal integration it stopped with a NaN in the ramp at ss_cold, and with 20 us steps 2 of 30 mismatch samples at tt did the same. It runs with gear and 5 us steps, and REF ramps with the supply. The run at ss_cold still stops at 0.63 ms in the ramp and is listed in signoff/pending.
+
+3. Channel model
+================
+
+Figures in this section are from the model bench on the extracted core (``signoff sim signoff/alcap.toml model --corner C --samples 0``).
+
+3.1 Input capacitance of the open-loop OTA
+------------------------------------------
+
+The first OTA testbench read the input capacitance with OUT free. OUT then swings about 6,000 times INN, the folding node follows OUT through the cascode, and the pair's gate-drain capacitance appeared as 4.5 pF at INN instead of 0.43 pF. Its noise run had the same fault, since the input-referred density is taken through the divider of the source capacitance and Cin. The testbench now shorts OUT for gm, Cin and the noise, and measures the coupling from OUT to INN (0.91 fF at tt) separately with INN held. That coupling adds to Cgain in the model, which brought the gain within 0.22 dB of the transistors.
+
+3.2 Filter pole from an arbitrary start
+---------------------------------------
+
+F floats in any static clock state, so the filter testbench starts wherever the operating point puts it. At ff_hot the first clocks pulled F by up to 70 mV and the fit of one pole per clock returned a negative gain. The testbench now steps OUT after 60 us and the fit drops the first six clocks.
+
+3.3 Record benches judged by locked rows
+----------------------------------------
+
+The record benches were first named thd and noise, and the locked rows of those benches then judged them and failed them for want of their figures. They are now named thd_sweep, hp_codes, noise_density and shift_sweep.
+
+3.4 RT conducts more than R at tt and ff_hot
+--------------------------------------------
+
+The T-node conductance that the pseudores testbench measures is RT's alone (removing the reset switch on T changes it by less than 0.1%). It is 6.1e-15 S at ss_cold, 1.5e-13 S at tt and 7.7e-12 S at ff_hot, against R's 9.5e-14, 1.1e-13 and 1.8e-13 S at mid-code. RT sits at VSG = 0, while the tune loop holds R's VSG slightly negative, so RT is not ten times R except at ss_cold. At ff_hot the T node's pole (about 1.2 Hz) lies near the high-pass corner and RT adds 1.56 uVrms of noise against its 0.5 uV allotment, and the noise row is still met (8.73 uVrms). No fix has been made, because RT sits in the drawn core. A longer RT, or its gate above VT, would restore the ratio.
+
+3.5 Leakage into X of the extracted core
+----------------------------------------
+
+R carries 1.32 fA at tt, 0.11 fA at ss_cold and 7.0 fA at ff_hot at the channel's operating point, against 0.19, 0.20 and 0.63 fA on the schematic. At ff_hot this is about seven times UT/(5R) (1.0 fA) and holds Y 40 mV above X, where R conducts about 30% more than at rest, so the ac bench's corner (1.20 Hz) lies above the model's (0.92 Hz). The extracted netlist gives X diffusion that the schematic lacks (for example a 3.1 um2 source on the dummy FD), and the source of the extra current has not been isolated. No fix has been made.

@@ -30,7 +30,7 @@ The plan was reviewed before design work, against the specification and its lock
      - A fixed-gate pseudo-resistor rectifies the 324 mVpp swing at OUT, so OUT walks down by 70 to 120 mV over seconds, while a 3 ms bench reads the walk as distortion.
      - high
      - R has its gate on T, which carries OUT/9, so its VSG follows the swing and its current stays nearly odd. The thd post script removes a fitted trend before its FFT.
-     - The thd row, ``out_trend_mv`` of the thd bench, and the trend tests in ``tests/test_measure.py``. The settled shift is computed by the channel model, which is not built yet.
+     - The thd row, ``out_trend_mv`` of the thd bench, and the trend tests in ``tests/test_measure.py``. The settled shift is the model's row settled_shift (4.2, 6.0 and 2.3 mV at tt, ss_cold and ff_hot, extracted core).
    * - R4
      - A closed-loop pole at 40 to 100 kHz would need 1.5 to 1.9 pF more at OUT.
      - medium
@@ -74,8 +74,8 @@ The revised plan added reset switches, the gate of R on T, the control logic, th
    * - R9
      - The release of a switch on X leaves charge that only R removes, and a transient cannot prove a 1 mV settle.
      - high
-     - RST releases under FAST, and FAST's own release gets a half-size dummy, so the only step left is under 10 mV. Its decay through R is the model's, which is not built yet.
-     - ``release_step_mv`` of the settle bench: 1.13 mV at tt, 1.28 at ss_cold, 0.93 at ff_hot.
+     - RST releases under FAST, and FAST's own release gets a half-size dummy, so the only step left is under 10 mV. Its decay through R is the model's (tauR of 0.17 to 0.21 s at mid-code).
+     - ``release_step_mv`` of the settle bench: 1.13 mV at tt, 1.28 at ss_cold, 0.93 at ff_hot. The model's row fast_decay and its ``release_tau_s``.
    * - R10
      - Loads and sinks at a gm/ID of 10 need 0.2 V each and do not fit the OUT window at 1.14 V.
      - medium
@@ -106,5 +106,5 @@ A second reading of the plan raised two cases. Both held for the plan as read.
      - The settle bench (rows ``settle_step`` and ``settle_window``, at every corner and over 10 mismatch samples).
    * - 2
      - With R's gate on a teraohm midpoint, the gate stands still at 2 kHz and R rectifies, so OUT walks down by up to 120 mV.
-     - Handled by the design. R's gate is on T, a capacitive divider of OUT with a low impedance at signal frequencies. The settled shift is the model's, which is not built yet.
-     - ``out_trend_mv`` of the thd bench, which starts after FAST's release at 0.25 ms. The settled shift is the model's and is listed in ``signoff/pending``.
+     - Handled by the design. R's gate is on T, a capacitive divider of OUT with a low impedance at signal frequencies. The model gives a settled shift of 6.0 mV or less at 3 mVpp.
+     - ``out_trend_mv`` of the thd bench, which starts after FAST's release at 0.25 ms, and the model's row settled_shift.

@@ -74,6 +74,8 @@ class Parameters:
         names = ["ls_level", "voref", "vfast", "ls_gain"] + [f"vt_code{code}" for code in codes]
         figures = blocks.read_figures(log, names, "pseudores")
         self.ls_gain = figures["ls_gain"]
+        self.ls_level = figures["ls_level"]
+        self.voref = figures["voref"]
         self.vfast = figures["vfast"]
         self.vt = {code: figures[f"vt_code{code}"] for code in codes}
         self.r_conductance = {}
@@ -84,18 +86,15 @@ class Parameters:
         table = blocks.read_columns(corner.folder / "r_fast.txt",
                                     ["v-sweep", "x_current"], min_rows=10)
         self.fast_conductance = model.conductance(table["v-sweep"], table["x_current"])
+        table = blocks.read_columns(corner.folder / "rt_sweep.txt",
+                                    ["v-sweep", "t_current"], min_rows=10)
+        self.rt_conductance = model.conductance(table["v-sweep"], table["t_current"])
+        self.surface = None
         if grid:
             table = blocks.read_columns(corner.folder / "r_surface.txt",
-                                        ["y_offset", "t_offset", "x_current", "t_current"],
-                                        min_rows=100)
+                                        ["y_offset", "t_offset", "x_current"], min_rows=100)
             self.surface = model.Surface(table["y_offset"], table["t_offset"],
                                          table["x_current"])
-            at_rest = np.abs(table["y_offset"]) < 1e-9
-            self.rt_conductance = model.conductance(table["t_offset"][at_rest],
-                                                    table["t_current"][at_rest])
-        else:
-            self.surface = None
-            self.rt_conductance = 0.0
 
     def _run(self, name, text):
         start = time.monotonic()

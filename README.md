@@ -45,6 +45,11 @@ The table below gives the figures of the channel schematic at the three corners 
 | supply_current | channel | 13.59 uA | | | 14 uA at tt |
 | settle_step | settle | 1.13 mV | 1.28 mV | 0.93 mV | 10 mV |
 | cap_ratio | caps | 14.2 | | | 17 |
+| model_noise | model | 3.7% | 3.2% | 1.7% | 15% |
+| settled_shift | model | 4.19 mV | 5.99 mV | 2.33 mV | 20 mV |
+| fast_decay | model | 0.22 ms | 0.21 ms | 0.26 ms | 5 ms |
+
+The model rows come from `signoff sim signoff/alcap.toml model --corner C --samples 0` on the extracted core. The model bench simulates each block alone at the corner and compares the model's noise with the channel's `.noise` (7.39, 6.90 and 8.73 uVrms), in about 25 s a corner.
 
 The drawn core (`layout/alcap_core.py`, 90.5 by 251 um) passes DRC and LVS in `signoff/alcap_core.toml`. Its extracted capacitance from X to OUT is 0.21 fF and from X to Y 0.50 fF. With only alcap_core extracted, the noise row reads 6.90 to 8.73 uVrms over the corners (`signoff run signoff/alcap_core.toml`). A whole `.ci/run` took 11.6 minutes on 8 cores.
 
@@ -65,6 +70,7 @@ The flow needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, `signoff`, Python 
 | `make tables` | regenerates the gm/ID and gate-current tables under `tables/` |
 | `make layout` | draws alcap_core into `build/gds/alcap_core.gds` |
 | `make crossings` | runs the shortest benches at the crossings of the supply and temperature ranges, outside CI |
+| `make records` | runs the model's sweeps at tt, ss_cold and ff_hot into `doc/records/`, outside CI |
 
 `.ci/run` installs what the flow uses, calls `make test` and prints `signoff/pending`.
 
@@ -72,3 +78,4 @@ The flow needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, `signoff`, Python 
 
 - `doc/design_review.rst` keeps the findings of the design review with the run or test that covers each.
 - `doc/design_notes.rst` records each design failure with its cause and fix.
+- `doc/model.rst` gives the channel model's equations, its parameters at each corner and its agreement with the transistors.
