@@ -416,7 +416,7 @@ wrdata filter_step.txt f_level col_level
 
 def follower_deck(corner):
     """Column follower from F into 2 pF, small-signal gain and its transfer."""
-    return _head("column follower", corner) + BIAS + f"""
+    return _head("column follower", corner) + BIAS + """
 XBUF  F VDD VBP COL VDD 0 alcap_buffer
 CCOL  COL 0 2p
 EF    FL  0 VSHIFT 0 1

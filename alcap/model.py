@@ -36,10 +36,6 @@ TAIL_LIMIT_V        = 0.1e-3
 RST_LIMIT_V         = 1e-3
 
 
-def thermal_voltage(temp_c):
-    return BOLTZMANN * (temp_c + 273.15) / 1.602176634e-19
-
-
 def four_kt(temp_c):
     return 4 * BOLTZMANN * (temp_c + 273.15)
 
@@ -210,8 +206,6 @@ def noise_gain(c1, c2, c3, c4, c_in):
 
 class Core:
     """Capacitances of alcap_core that the channel's equations use."""
-
-    NETWORK = ("elec", "x", "t", "out", "y")
 
     def __init__(self, pairs):
         self.c1 = capacitance(pairs, "elec", "x")

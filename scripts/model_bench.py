@@ -158,11 +158,8 @@ class Transistors:
         start = time.monotonic()
         log = blocks.run_deck(corner, "channel", blocks.channel_deck(corner, resistor))
         parameters.times["channel"] = time.monotonic() - start
-        figures = blocks.read_figures(log, ["channel_out", "channel_x", "channel_y",
-                                            "channel_t", "x_current", "channel_gain_1k",
-                                            "channel_noise", "channel_noise_high"], "channel")
-        self.out = figures["channel_out"]
-        self.y_offset = figures["channel_y"]
+        figures = blocks.read_figures(log, ["x_current", "channel_gain_1k", "channel_noise",
+                                            "channel_noise_high"], "channel")
         self.x_current = figures["x_current"]
         self.gain = figures["channel_gain_1k"]
         if not 10 < self.gain < 200:

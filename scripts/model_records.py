@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 from alcap import blocks, model  # noqa: E402
 from alcap.measure import MeasureError, print_figure  # noqa: E402
-from model_bench import THD_TONE_HZ, Parameters, Transistors  # noqa: E402
+from model_bench import THD_TONE_HZ, Parameters  # noqa: E402
 
 AMPLITUDES_VPP = (0.5e-3, 1e-3, 2e-3, 3e-3, 4e-3, 5e-3, 6e-3, 8e-3, 10e-3)
 HARMONICS      = range(2, 10)
