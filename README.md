@@ -49,6 +49,11 @@ The table below gives the figures of the channel schematic at the three corners 
 | settle_window | settle | 57.9 mV | 7.8 mV | 40.6 mV | 0 mV inside |
 | settle_t_offset | settle | 2.4 mV | 2.0 mV | 2.2 mV | 5 mV |
 | cap_ratio | caps | 14.2 | | | 17 |
+| model_noise | model | 3.7% | 3.2% | 1.7% | 15% |
+| settled_shift | model | 4.19 mV | 5.99 mV | 2.33 mV | 20 mV |
+| fast_decay | model | 0.22 ms | 0.21 ms | 0.26 ms | 5 ms |
+
+The model rows come from `signoff sim signoff/alcap.toml model --corner C --samples 0` on the extracted core. The model bench simulates each block alone at the corner and compares the model's noise with the channel's `.noise` (7.39, 6.90 and 8.73 uVrms), in about 25 s a corner.
 
 The settle rows come from the channel with the extracted core, whose RST, FAST and tune code are driven by the RTL of alcap_ctrl, run in Icarus through ngspice's d_cosim (alcap_ctrl Controller, section 7.2). RST is held for 2 ms (400 clock cycles) after power-up, after the electrode step and after a code load.
 
@@ -75,6 +80,7 @@ The flow needs ngspice with its XSPICE code models, Icarus Verilog, the IHP SG13
 | `make logic` | runs the Verilator bench and the Icarus reset test of alcap_ctrl |
 | `make flow` | runs the OpenROAD flow on alcap_ctrl and prints its slack and routing figures |
 | `make crossings` | runs the shortest benches at the crossings of the supply and temperature ranges, outside CI |
+| `make records` | runs the model's sweeps at tt, ss_cold and ff_hot into `doc/records/`, outside CI |
 
 `.ci/run` installs what the flow uses, calls `make test` and prints `signoff/pending`.
 
@@ -83,3 +89,4 @@ The flow needs ngspice with its XSPICE code models, Icarus Verilog, the IHP SG13
 - `doc/design_review.rst` keeps the findings of the design review with the run or test that covers each.
 - `doc/alcap_ctrl.rst` describes the controller, its sequence and its results.
 - `doc/design_notes.rst` records each design failure with its cause and fix.
+- `doc/model.rst` gives the channel model's equations, its parameters at each corner and its agreement with the transistors.
