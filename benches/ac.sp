@@ -31,5 +31,6 @@ meas ac gain_vv find vm(xdut.out) at=1k
 set wr_singlescale
 set wr_vecnames
 wrdata ac.txt mag(v(xdut.out))
+wrdata ac_phase.txt cph(v(xdut.out))
 .endc
 .end

@@ -41,5 +41,6 @@ setplot noise4
 let folded = onoise_total^2 * (10e3 - 10) / 100e3
 let noise_col_estimate_uvrms = 1e6 * sqrt(noise2.onoise_total^2 + folded) / ac1.gain_1k
 print noise_col_estimate_uvrms
+wrdata noise_density.txt noise1.onoise_spectrum noise1.inoise_spectrum
 .endc
 .end

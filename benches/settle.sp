@@ -138,5 +138,6 @@ let settle_us = 1e6 * vecmax(settled)
 let x_offset_uv = 1e6 * vecmax(abs(x_errors))
 let t_offset_mv = 1e3 * vecmax(abs(t_errors))
 print release_step_mv release_drift_mv window_margin_mv settle_us x_offset_uv t_offset_mv
+wrdata settle.txt v(xdut.out) v(xdut.xcore.t) v(xdut.vt) v(xdut.xcore.x) v(ref)
 .endc
 .end
