@@ -10,7 +10,7 @@ CORNER  ?= tt
 # post scripts call python3, which must be the one with numpy
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: run test pytest signoff tables crossings noise-parts clean
+.PHONY: run test pytest signoff tables crossings noise-parts plots clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -52,6 +52,20 @@ crossings: $(PYTHON) layout
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  echo "== $$bench $$corner"; grep -E "^(row|$$bench )" build/crossings/$$bench.$$corner.log; \
 	done; done
+
+# datasheet plots under doc/plots, from runs kept under build/plots; hp_code
+# and thd_amplitude join PLOT_NAMES once the model's records are in doc/records
+PLOT_RUNS  := ac.tt ac.ss_cold ac.ff_hot noise.tt noise.ss_cold noise.ff_hot lpf.tt settle.tt
+PLOT_NAMES := blocks gain noise lowpass settle
+PLOT_JOBS  ?= 2
+
+plots: $(PYTHON) layout
+	@mkdir -p build/plots
+	@for run in $(PLOT_RUNS); do echo "$${run%.*} $${run#*.}"; done | \
+	  xargs -P $(PLOT_JOBS) -L 1 sh -c 'echo "$$0 $$1"; signoff sim signoff/alcap.toml $$0 --corner $$1 --samples 0 -j 1 \
+	    --out build/plots/$$0-$$1 > build/plots/$$0-$$1.log 2>&1 || { echo "$$0 $$1 failed, see build/plots/$$0-$$1.log"; exit 1; }'
+	$(PYTHON) scripts/plots.py --runs build/plots --out doc/plots --only $(PLOT_NAMES)
+	$(LAYOUT_PYTHON) layout/plot_layout.py
 
 # ------------------------------------------------------------------------------
 # Logic

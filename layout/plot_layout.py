@@ -17,7 +17,7 @@ def main():
     parser = argparse.ArgumentParser(description="render a GDS into a PNG with the kit's layer colours")
     parser.add_argument("--gds", default=str(ROOT / "build/gds/alcap_core.gds"))
     parser.add_argument("--png", default=str(ROOT / "doc/alcap_core_layout.png"))
-    parser.add_argument("--width", type=int, default=900)
+    parser.add_argument("--width", type=int, default=360)
     args = parser.parse_args()
 
     view = lay.LayoutView()
