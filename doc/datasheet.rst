@@ -1,0 +1,550 @@
+================
+ALCAP Datasheet
+================
+
+1. Description
+==============
+
+ALCAP is the recording front end of one site of an active microelectrode array for brain slices, in IHP SG13G2 at 1.2 V. The electrode couples through C1 into the inverting input X of a folded-cascode OTA with an HV PMOS input pair. A capacitive T-network (C2, C3 and C4) from OUT back to X sets a midband gain of about 40 dB, and no two capacitors of the channel differ by more than 17:1. An HV PMOS pseudo-resistor R, with its gate on the T-network's middle node T, closes the DC loop through the level-shift follower LS and sets a high-pass corner near 1 Hz, which a 3-bit code tunes through VT. RST and FAST bring the amplifier back to its operating point after power-up, after an electrode step and after a code change. A switched-capacitor low-pass clocked at 200 kHz samples OUT, sets the 7.5 kHz corner and re-references the level to VSHIFT, and a PMOS source follower drives the 2 pF column. alcap_ctrl holds the tune code and runs the reset sequence.
+
+.. figure:: plots/blocks.png
+   :width: 500
+
+   Blocks of the channel, drawn by ``scripts/plots.py --only blocks``.
+
+The blocks are listed in the table below with the form in which the benches simulate them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 56 24
+
+   * - Block
+     - Contents
+     - Simulated as
+   * - alcap_core
+     - alcap_ota, alcap_pseudores, C1 to C4 as 21 unit MIM capacitors of 125 fF, OUT reset switch
+     - extracted layout
+   * - alcap_ota
+     - HV PMOS input pair, degenerated NMOS folding sinks, NMOS cascodes, cascoded PMOS mirror
+     - extracted, in alcap_core
+   * - alcap_pseudores
+     - R, RT, LS, reset switches on X and T, FAST device across R with its half-size dummy
+     - extracted, in alcap_core
+   * - alcap_tune
+     - replica HV PMOS chain and 3-bit code that set VT
+     - schematic
+   * - alcap_bias
+     - cascoded mirror from IBIAS, cascode gates, VOREF, VSHIFT and VFAST
+     - schematic
+   * - alcap_nonoverlap
+     - CLK to phase 1, early phase 1, phase 2 and their complements
+     - schematic
+   * - alcap_lpf
+     - switches S1 to S4, C6 (5 units) and C7 (19 units)
+     - schematic
+   * - alcap_buffer
+     - PMOS follower with its well on its source, PMOS current source, select switches
+     - schematic
+   * - alcap_ctrl
+     - tune register and reset sequencer
+     - RTL, and routed by the OpenROAD flow
+
+2. Pins
+=======
+
+The pins of alcap_channel are given in the table below, in the order of its subcircuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 24 42
+
+   * - Pin
+     - Type
+     - Value
+     - Function
+   * - ELEC
+     - analog in
+     -
+     - top plate of C1, to the electrode
+   * - REF
+     - analog in
+     - 0.25 V
+     - OTA non-inverting input and input common mode
+   * - IBIAS
+     - current in
+     - 1 uA from VDD
+     - reference current of the bias mirror
+   * - TUNE2, TUNE1, TUNE0
+     - digital in
+     - 100 at mid-code
+     - high-pass corner code, from alcap_ctrl
+   * - CLK
+     - digital in
+     - 200 kHz, 50% duty
+     - filter clock
+   * - SEL
+     - digital in
+     - high selects
+     - column select
+   * - RST
+     - digital in
+     - high resets
+     - ties X to REF, T to VT and OUT to VOREF, from alcap_ctrl
+   * - FAST
+     - digital in
+     - high settles
+     - fast-settle path across R, from alcap_ctrl
+   * - COL
+     - analog out
+     - 2 pF load
+     - column line
+   * - VDD
+     - supply
+     - 1.14 to 1.26 V
+     - single supply
+   * - VSS
+     - supply
+     - 0 V
+     - ground
+
+3. Electrical characteristics
+=============================
+
+The figures below are from ``signoff sim signoff/alcap.toml BENCH --corner C --samples 0`` at tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C) and ff_hot (1.26 V, 70 C), on the channel with the extracted alcap_core and every other block as its schematic. signoff labels such a run "schematic", because not every block is drawn. Typical is tt, and minimum and maximum are taken over the three corners. The settle figures at ss_cold and ff_hot are those of the ALCAP Design Notes, section 3.2, and tt was run again with the same result. Noise is referred to the input by the 1 kHz gain and includes the electrode model's noise. The limits are the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 9 9 9 9 16 18
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - Run
+   * - Midband gain at OUT, 1 kHz
+     - 39.47
+     - 39.64
+     - 39.76
+     - dB
+     - 39 to 41
+     - ac
+   * - High-pass corner, code 100
+     - 0.79
+     - 1.03
+     - 1.20
+     - Hz
+     - 0.3 to 50
+     - ac
+   * - Input noise, 10 Hz to 10 kHz
+     - 6.90
+     - 7.39
+     - 8.73
+     - uVrms
+     - 9 at most
+     - noise
+   * - Electrode share of the noise
+     - 3.47
+     - 3.64
+     - 3.89
+     - uVrms
+     -
+     - noise
+   * - Input noise at COL, folded estimate
+     - 10.09
+     - 10.96
+     - 12.64
+     - uVrms
+     -
+     - noise
+   * - PSRR, input-referred, 1 kHz
+     - 66.4
+     - 72.3
+     - 74.9
+     - dB
+     - 50 at least
+     - psrr
+   * - Phase margin, FAST low
+     - 81.4
+     - 82.6
+     - 85.0
+     - deg
+     - 60 at least
+     - loop
+   * - Phase margin, FAST high
+     - 79.9
+     - 81.0
+     - 83.3
+     - deg
+     -
+     - loop
+   * - Loop crossover
+     - 228
+     - 246
+     - 254
+     - kHz
+     -
+     - loop
+   * - Loop gain at 1 kHz
+     - 33.1
+     - 48.2
+     - 62.1
+     - V/V
+     -
+     - loop
+   * - Low-pass corner at COL
+     - 7557
+     - 7566
+     - 7566
+     - Hz
+     - 7125 to 7875
+     - lpf
+   * - THD at COL, 3 mVpp at 2 kHz
+     - 0.12
+     - 0.12
+     - 0.53
+     - %
+     - 1 at most
+     - thd
+   * - Swing at OUT, same input
+     - 281
+     - 288
+     - 292
+     - mVpp
+     -
+     - thd
+   * - Gain from source to COL, 1 kHz
+     - 39.32
+     - 39.52
+     - 39.62
+     - dB
+     - 37 to 41
+     - channel
+   * - Supply current, clock running
+     - 13.25
+     - 13.58
+     - 14.10
+     - uA
+     - 14 at most, tt
+     - channel
+   * - OUT level, clock running
+     - 0.562
+     - 0.612
+     - 0.663
+     - V
+     -
+     - channel
+   * - COL level, clock running
+     - 0.644
+     - 0.762
+     - 0.864
+     - V
+     -
+     - channel
+   * - Release step of OUT at FAST's release
+     - 0.53
+     - 0.90
+     - 0.90
+     - mV
+     - 10 at most
+     - settle
+   * - Margin of OUT inside 0.50 to 0.65 V at the end of FAST
+     - 7.8
+     - 57.9
+     - 57.9
+     - mV
+     - 0 at least
+     - settle
+   * - Offset of T from VT at the end of FAST
+     - 2.0
+     - 2.5
+     - 2.5
+     - mV
+     - 5 at most
+     - settle
+   * - Settling time after the release of RST
+     - 95
+     - 108
+     - 126
+     - us
+     -
+     - settle
+   * - Largest capacitor ratio
+     -
+     - 14.2
+     -
+     -
+     - 17 at most
+     - caps
+
+The supply current row holds at tt alone, where it reads 13.58 uA. At ff_hot the channel draws 14.10 uA. The noise row meets its limit, but not the stretch goal of 6 uVrms. ngspice has no periodic noise analysis, so the noise at COL is an estimate from .noise, in which OUT's noise from 100 kHz to 10 MHz is spread evenly over the band below 100 kHz. The capacitor ratio does not move with the corner, and comes from the extracted alcap_core and the schematic of alcap_lpf. The thd bench removes a fitted trend from OUT before its fit, and the trend read over its window was -3.0 to -1.0 mV.
+
+The mismatch rows and their results are given in section 9.2.
+
+4. Typical curves
+=================
+
+The curves below are drawn by ``make plots`` from the runs that it keeps under ``build/plots`` (``signoff sim signoff/alcap.toml BENCH --corner C --samples 0 --out build/plots/BENCH-C``), with the extracted alcap_core and every other block as its schematic.
+
+.. figure:: plots/gain_phase.png
+   :width: 500
+
+   Gain and phase at OUT from the source (ac at tt, ss_cold and ff_hot, extracted core). The amplifier inverts, so the phase is -180 degrees in the band.
+
+.. figure:: plots/noise_density.png
+   :width: 500
+
+   Input noise density from 10 Hz to 10 kHz, the range of the noise bench's in-band analysis, referred to the input by the 1 kHz gain (noise at tt, ss_cold and ff_hot, extracted core).
+
+.. figure:: plots/lowpass.png
+   :width: 500
+
+   Gain from the source to COL at the lpf bench's tones, relative to 1 kHz, with the corner interpolated as the bench's post script does (lpf at tt, extracted core, clock running).
+
+5. Settling and modes
+=====================
+
+5.1 Modes
+---------
+
+The channel has three modes, set by RST and FAST as listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 10 62
+
+   * - Mode
+     - RST
+     - FAST
+     - Action
+   * - Recording
+     - low
+     - low
+     - R closes the DC loop, and the code sets the high-pass corner
+   * - Reset
+     - high
+     - high
+     - X is tied to REF, T to VT and OUT to VOREF, so no teraohm node is left floating
+   * - Fast settle
+     - low
+     - high
+     - an HV NMOS of 1.04 to 1.40 Gohm across R closes the DC loop through LS, so X settles at REF plus the OTA's offset without gain
+
+The gate of the FAST device is driven from VFAST, which a diode replica at 2.5 nA in alcap_bias sets. Its release leaves charge on X that only R removes, so the device has a half-size dummy, which keeps the step of OUT near 1 mV. With the default lengths RST is released while FAST is still high, so only FAST's release reaches OUT.
+
+5.2 Sequence
+------------
+
+alcap_ctrl starts the sequence after power-up, on a settle request and on every load of a new code. RST and FAST rise together on a CLK edge, RST falls RST_CYCLES edges later and FAST falls FAST_CYCLES edges after RST. The default lengths are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 16 46
+
+   * - Parameter
+     - Default
+     - At 200 kHz
+     - Reason
+   * - RST_CYCLES
+     - 400
+     - 2 ms
+     - T's 1.15 pF charges from VT through the tune chain's diodes, with a time constant near 0.5 ms
+   * - FAST_CYCLES
+     - 2000
+     - 10 ms
+     - ten time constants of the FAST path and the electrode's own tail after a step
+
+After power-up the sequence starts on the second CLK edge after RESET_N rises, so RST falls RST_CYCLES + 2 edges after it. A recording can start 12 ms after a request. The ports, the special cases and the controller's results are in `alcap_ctrl Controller <alcap_ctrl.rst>`__.
+
+5.3 Results
+-----------
+
+The settle bench ramps VDD and IBIAS from zero over 1 ms, with CLK held in phase 1 so that C6 loads OUT. It then applies power-up, a 50 mV electrode step with a settle request 0.1 ms after it, and a load of code 101, each followed by 2 ms of RST and 10 ms of FAST from the bench's own sources. Its figures are the worst of the three requests and are given in the table below (``settle --corner C``, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 15 15 15 15 18
+
+   * - Run
+     - Release step
+     - Window margin
+     - T offset
+     - Settling time
+     - Source
+   * - tt
+     - 0.90 mV
+     - 57.9 mV
+     - 2.5 mV
+     - 108 us
+     - this datasheet
+   * - ss_cold
+     - 0.53 mV
+     - 7.8 mV
+     - 2.0 mV
+     - 95 us
+     - Design Notes 3.2
+   * - ff_hot
+     - 0.85 mV
+     - 40.6 mV
+     - 2.3 mV
+     - 126 us
+     - Design Notes 3.2
+   * - tt, 10 samples
+     - 0.84 to 1.10 mV
+     - 48.6 to 60.6 mV
+     - 1.1 to 4.1 mV
+     - 4 to 183 us
+     - this datasheet
+
+At tt, X ends FAST 38 uV from REF, and OUT moves by 0.09 mV from 20 us to 0.5 ms after FAST's release. The release step compares OUT 20 us after the release of FAST with OUT 1 us before it, and the settling time runs from the release of RST to the last time OUT is 1 mV away from its level at the end of FAST.
+
+.. figure:: plots/settle.png
+   :width: 500
+
+   OUT and the offset of T from VT through the settle bench (settle at tt, extracted core). RST and FAST are high from the start of the supply ramp. RST falls at 3, 15.6 and 28.1 ms and FAST at 13, 25.6 and 38.1 ms. The electrode steps by 50 mV at 13.5 ms with a request at 13.6 ms, and code 101 is loaded at 26.1 ms. The band marks OUT's window of 0.50 to 0.65 V, and the lower panel is clipped at 10 mV.
+
+6. Layout
+=========
+
+alcap_core is drawn by ``layout/alcap_core.py`` in gdstk with the PDK's PCells, and measures 90.5 by 251 um (22,727 um², the figure alcap_core.area_um2). It passes DRC, LVS and extraction in ``signoff run signoff/alcap_core.toml``, and its planted layout fault fails LVS there. The floorplan is listed from top to bottom in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Rows
+     - Contents
+   * - MIM array
+     - 21 units of 125 fF in three rows of seven. C2 and C4 sit in the centre of the middle row with the seven C3 units around them, and the twelve C1 units fill the two outer columns on each side. No dummy ring is drawn.
+   * - 1 and 2
+     - input pair MIN and MIP in a common-centroid pattern, with the dummies MD at both ends, in the well on TAIL
+   * - 3
+     - reset switches SX and ST, the FAST device F and its dummy FD, R and RT each in its own well, output cascodes MCR and MCO
+   * - 4 and 5
+     - folding sinks MSR and MSO interleaved, LS and LSI, the OUT reset switch SO, the FAST gate drivers and the tail master's sink MTN
+   * - 6
+     - the cascode MTC of the tail master
+   * - 7 to 10
+     - rhigh degeneration of the folding sinks (RSR, RSO) and of MTN (RTN, six bars)
+   * - 11 and 12
+     - HV PMOS tail MT
+   * - 13
+     - tail master diode MTM, PMOS cascodes MQR and MQO, FAST gate drivers on VFAST
+   * - 14
+     - mirror loads MPR and MPO
+
+Nets run on vertical Metal4 trunks and on horizontal tracks under each row. X takes the track nearest the row and OUT the last, and the Metal5 gap between X and T plates is widened to 2.62 um, because every capacitance from X to OUT, Y or T adds to the feedback capacitance. The extracted netlist of that run holds 1097 fF of wiring capacitance, of which 0.21 fF lies from X to OUT and 0.50 fF from X to Y. Every port is labelled on metal in the top cell.
+
+.. figure:: alcap_core_layout.png
+   :width: 250
+
+   alcap_core, drawn by ``layout/plot_layout.py`` from ``build/gds/alcap_core.gds``.
+
+7. Model
+========
+
+The channel model computes the channel from block parameters that its bench takes from block simulations at the same corner: the OTA's transconductance, input capacitance and noise density, R's current against its voltage at the tune code, the capacitors, the filter's pole and the follower's gain. From these it gives the gain, the high-pass and low-pass corners, the integrated noise with the electrode and with folding at COL, the settled shift that R's rectification leaves at OUT, and the decay through R of the step left at FAST's release. Its integrated noise must agree with the channel's .noise within 15%. The model, its bench and its records are described in `the channel model <model.rst>`__.
+
+The model's figures, and its plots of the high-pass corner against code and of THD against amplitude, will be placed here from its records.
+
+8. Logic
+========
+
+alcap_ctrl is synthesisable SystemVerilog clocked by the 200 kHz filter clock, with a two-stage reset synchroniser, a down-counter, the registered RST and FAST outputs and the tune register. A Verilator bench compares four copies with different sequence lengths against a C++ reference (6.8 million checks, none failed), and an Icarus reset test finds no unknown output after reset (``logic --corner tt``, RTL). The routed layout from the OpenROAD flow has 499.6 ns of setup slack, 0.090 ns of hold slack and no routing violation over the slow and fast corners (``flow --corner tt``). The controller is described in `alcap_ctrl Controller <alcap_ctrl.rst>`__.
+
+9. Verification status
+======================
+
+9.1 Open items
+--------------
+
+CI runs ``signoff run`` on ``signoff/alcap.toml`` and ``signoff/alcap_core.toml``. The items that are not met yet are listed in ``signoff/pending`` and given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Reason
+   * - alcap:spec:model_noise
+     - the channel model is not built yet
+   * - alcap_core:spec:core_noise
+     - signoff fails the row because alcap_bias, alcap_tune, alcap_nonoverlap, alcap_lpf and alcap_buffer have no layout, although they stay schematic by design. The item core_noise/schematic, which simulates the extracted core, stands in and reads 6.90 to 8.73 uVrms.
+   * - fault_model
+     - the circuit fault that moves a model figure is not built yet
+
+9.2 Mismatch
+------------
+
+The mismatch rows are run at tt with fixed seeds. Their sample counts and results are given in the table below, from ``signoff sim signoff/alcap.toml BENCH --corner tt --samples N``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 14 50
+
+   * - Row
+     - Samples
+     - Limit
+     - Result
+   * - gain_sigma
+     - 30
+     - 1% at most
+     - not measured with the extracted core (6 of 30 operating points did not converge), 0.16% on the schematic
+   * - hp_corner_mismatch
+     - 10
+     - 0.3 to 50 Hz
+     - not measured with the extracted core (samples 5 and 9 did not converge), 0.49 to 2.59 Hz over 30 samples on the schematic
+   * - psrr_mismatch
+     - 10
+     - 50 dB at least
+     - not measured with the extracted core (samples 5 and 9 did not converge)
+   * - settle_step_mismatch
+     - 10
+     - 10 mV at most
+     - 0.84 to 1.10 mV
+   * - settle_window_mismatch
+     - 10
+     - 0 mV at least
+     - 48.6 to 60.6 mV
+   * - settle_t_offset_mismatch
+     - 10
+     - 5 mV at most
+     - 1.1 to 4.1 mV
+
+The ac and psrr benches stop when their operating point leaves X, REF or OUT outside its check. With the extracted core this happened in samples 5, 9, 16, 19, 22 and 29 of the ac bench and in samples 5 and 9 of the psrr bench, so signoff reports the three rows above as not measured. They are not listed in ``signoff/pending``. The same 30 samples of the ac bench converge on the schematic (``ac --corner tt --samples 30 --schematic``). The settle bench starts from a supply ramp and has no such operating point.
+
+9.3 Crossings
+-------------
+
+The shortest benches (ac, loop, psrr and channel) are run outside CI at the crossings of the supply and temperature ranges with ``make crossings``. Their results are recorded in `crossing results <crossings.rst>`__.
+
+9.4 Planted faults
+------------------
+
+The planted faults are applied to a copy of the project by ``signoff run``, and each must fail the check named in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 22 30
+
+   * - Patch
+     - Part
+     - Must fail
+     - Slip
+   * - ``tests/faults/c3_unit_on_out.patch``
+     - circuit
+     - spec:gain
+     - one C3 unit with its top plate on OUT, in the netlist and the drawn array
+   * - ``tests/faults/fast_ends_with_rst.patch``
+     - logic
+     - spec:logic_bench
+     - FAST given the threshold of RST
+   * - ``tests/faults/layout_pair_finger_swapped.patch``
+     - layout
+     - lvs (alcap_core)
+     - one input-pair finger drawn as MIN instead of MIP
+   * - none yet
+     - circuit
+     - a model figure
+     - listed as fault_model in section 9.1
