@@ -32,19 +32,19 @@ alcap_ctrl, the tune register and reset sequencer, is SystemVerilog in `rtl/alca
 
 ## Results
 
-The table below gives the figures of the channel schematic at the three corners (tt at 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ff_hot at 1.26 V and 70 C), each from `signoff sim signoff/alcap.toml BENCH --corner C --samples 0`. `signoff/pending` lists every row that is not met yet.
+The table below gives the figures of the channel at the three corners (tt at 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ff_hot at 1.26 V and 70 C), each from `signoff sim signoff/alcap.toml BENCH --corner C --samples 0` with the extracted alcap_core and every other block as its schematic. The mismatch rows are given in section 9.2 of the [ALCAP Datasheet](doc/datasheet.rst). `signoff/pending` lists every row that is not met yet.
 
 | Row | Bench | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| gain | ac | 39.86 dB | 39.98 dB | 39.67 dB | 39 to 41 dB |
-| hp_corner | ac | 0.99 Hz | 0.80 Hz | 0.98 Hz | 0.3 to 50 Hz |
-| noise | noise | 7.44 uVrms | 6.93 uVrms | 8.63 uVrms | 9 uVrms |
-| psrr | psrr | 70.1 dB | 64.7 dB | 71.8 dB | 50 dB |
-| phase_margin | loop | 83.7 deg | 86.3 deg | 82.4 deg | 60 deg |
-| lp_corner | lpf | 7582 Hz | | | 7125 to 7875 Hz |
-| thd | thd | 0.196% | 0.598% | 0.324% | 1% |
-| function | channel | 39.74 dB | 39.85 dB | 39.55 dB | 37 to 41 dB |
-| supply_current | channel | 13.59 uA | | | 14 uA at tt |
+| gain | ac | 39.64 dB | 39.76 dB | 39.47 dB | 39 to 41 dB |
+| hp_corner | ac | 1.03 Hz | 0.79 Hz | 1.20 Hz | 0.3 to 50 Hz |
+| noise | noise | 7.39 uVrms | 6.90 uVrms | 8.73 uVrms | 9 uVrms |
+| psrr | psrr | 72.3 dB | 66.4 dB | 74.9 dB | 50 dB |
+| phase_margin | loop | 82.6 deg | 85.0 deg | 81.4 deg | 60 deg |
+| lp_corner | lpf | 7566 Hz | 7557 Hz | 7561 Hz | 7125 to 7875 Hz |
+| thd | thd | 0.123% | 0.527% | 0.227% | 1% |
+| function | channel | 39.52 dB | 39.62 dB | 39.32 dB | 37 to 41 dB |
+| supply_current | channel | 13.58 uA | | | 14 uA at tt |
 | settle_step | settle | 0.90 mV | 0.53 mV | 0.85 mV | 10 mV |
 | settle_window | settle | 57.9 mV | 7.8 mV | 40.6 mV | 0 mV inside |
 | settle_t_offset | settle | 2.5 mV | 2.0 mV | 2.3 mV | 5 mV |
@@ -80,6 +80,7 @@ The flow needs ngspice, the IHP SG13G2 PDK under `$PDK_ROOT`, `signoff`, Python 
 
 ## Documents
 
+- [ALCAP Datasheet](doc/datasheet.rst) gives the channel's pins, characteristics over the corners, typical curves, modes, layout and verification status.
 - `doc/design_review.rst` keeps the findings of the design review with the run or test that covers each.
 - `doc/alcap_ctrl.rst` describes the controller, its sequence and its results.
 - `doc/design_notes.rst` records each design failure with its cause and fix.
