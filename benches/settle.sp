@@ -13,12 +13,12 @@
 * Plan
 * ------------------------------------------------------------------------------
 
-* The stimuli are placed for the controller's default sequence, 2 ms of RST
-* and 10 ms of FAST, while every release is read from its waveform. latency
+* The stimuli are placed for the controller's default sequence, 5 ms of RST
+* and 20 ms of FAST, while every release is read from its waveform. latency
 * covers the two synchroniser edges and the clock's phase, and the run stops
 * if a release comes outside it.
 .param ramp=1m edge=10n period=5u latency=10u
-.param rst_time=2m fast_time=10m gap=0.5m request=0.1m
+.param rst_time=5m fast_time=20m gap=0.5m request=0.1m
 .param step_mv=50
 
 .param t_step   = {ramp + latency + rst_time + fast_time + gap}

@@ -3,8 +3,8 @@
 // ==============================================================================
 
 module alcap_ctrl #(
-  parameter int RST_CYCLES  = 400,
-  parameter int FAST_CYCLES = 2000
+  parameter int RST_CYCLES  = 1000,
+  parameter int FAST_CYCLES = 4000
 ) (
   input  logic       CLK,
   input  logic       RESET_N,

@@ -7,8 +7,8 @@
 `timescale 1ns/1ps
 
 module alcap_ctrl_cosim #(
-  parameter RST_CYCLES  = 400,
-  parameter FAST_CYCLES = 2000
+  parameter RST_CYCLES  = 1000,
+  parameter FAST_CYCLES = 4000
 ) (
   input  wire [6:0] PINS_IN,    // CLK RESET_N SETTLE LOAD CODE[2:0]
   output wire [4:0] PINS_OUT    // TUNE[2:0] RST FAST
