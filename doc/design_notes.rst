@@ -135,6 +135,11 @@ ff_hot            0.80 mV       40.6 mV       2.2 mV        127 us        24 s
 tt, 10 samples    0.82 to 1.08  48.6 to 60.6  1.1 to 4.1    4 to 183 us   129 s
 ================  ============  ============  ============  ============  ========
 
+3.4 Lengths of RST and FAST from the model
+------------------------------------------
+
+The model needs 2.26 ms of RST at ss_cold for VT to charge T from VSS to within 1 mV, and 9.36 ms of FAST for the electrode's 2.3 ms tail after a 50 mV step to fall under 0.1 mV at OUT (``signoff sim signoff/alcap.toml model --corner C``, section 6). With twice that margin, RST_CYCLES is 1000 (5 ms) and FAST_CYCLES 4000 (20 ms). The 2 ms of RST left T up to 5.51 mV from VT in 2 of 10 mismatch samples at tt once the dummy was split (section 5.3), and with 5 ms the worst of the same 10 samples is 4.63 mV (``signoff sim signoff/alcap.toml settle --corner tt --samples 10``). The release step reads 5.50 mV and T 1.85 mV from VT at tt.
+
 4. Controller
 =============
 

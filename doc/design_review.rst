@@ -84,8 +84,8 @@ The revised plan added reset switches, the gate of R on T, the control logic, th
    * - R11
      - A tune-code load steps VT while T follows only through RT, over a second, and R's current meanwhile moves OUT by about 17 mV per code step.
      - medium
-     - A load starts RST and FAST, and RST sets T to the new VT. The settle bench still ends FAST with T 0.9 mV below VT after a load, 8 mV after an electrode-step reset and up to 27 mV after power-up, because VT charges T's 1.1 pF with nA currents and 0.5 ms of RST is too short. A longer RST (about 2 ms) or a stiffer VT is open.
-     - ``t_offset_mv`` of the settle bench, listed in ``signoff/pending``.
+     - A load starts RST and FAST, and RST sets T to the new VT. RST lasts 5 ms (1000 clock cycles), twice the 2.26 ms that the model needs at ss_cold, which leaves T 1.85 mV from VT at tt and at most 4.63 mV over 10 mismatch samples.
+     - Rows ``settle_t_offset`` and ``settle_t_offset_mismatch`` of the settle bench, which takes RST, FAST and the code from alcap_ctrl.
 
 3. Cases of the second reading
 ==============================
