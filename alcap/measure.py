@@ -88,15 +88,21 @@ def _is_number(text):
     return True
 
 
-def read_table(path, columns=(), scale=None, min_rows=2):
-    """Read an ngspice wrdata table into a dict of arrays keyed by lower-case vector name."""
+def read_text(path):
+    """Text of a file that must exist and be readable."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     try:
-        text = path.read_text()
+        return path.read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path}: cannot read ({error})") from None
+
+
+def read_table(path, columns=(), scale=None, min_rows=2):
+    """Read an ngspice wrdata table into a dict of arrays keyed by lower-case vector name."""
+    path = pathlib.Path(path)
+    text = read_text(path)
 
     lines = [(number, line.split())
              for number, line in enumerate(text.splitlines(), 1) if line.strip()]
@@ -412,7 +418,16 @@ def spice_number(text):
     return value
 
 
-def _logical_lines(text):
+def read_netlist(path):
+    """Text of a netlist file, which must exist and hold more than blanks."""
+    text = read_text(path)
+    if not text.strip():
+        raise MeasureError(f"{path}: empty file")
+    return text
+
+
+def logical_lines(text):
+    """Numbered netlist lines with comments dropped and continuations joined."""
     lines = []
     for number, raw in enumerate(text.splitlines(), 1):
         line = raw.strip()
@@ -431,19 +446,12 @@ def _logical_lines(text):
 def read_capacitors(path):
     """Return every cap_cmim instance of a netlist, with the subcircuit it sits in."""
     path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
-    if not text.strip():
-        raise MeasureError(f"{path}: empty file")
+    text = read_netlist(path)
 
     instances = []
     stack = []
     control = False
-    for number, line in _logical_lines(text):
+    for number, line in logical_lines(text):
         tokens = re.sub(r"\s*=\s*", "=", line.lower()).split()
         keyword = tokens[0]
 

@@ -9,7 +9,7 @@ import re
 import numpy as np
 from scipy import interpolate, optimize
 
-from alcap.measure import CMIM_AREA, CMIM_PERIMETER, MeasureError, spice_number
+from alcap.measure import CMIM_AREA, CMIM_PERIMETER, MeasureError, logical_lines, read_netlist, spice_number
 
 # ------------------------------------------------------------------------------
 # Constants
@@ -44,22 +44,6 @@ def four_kt(temp_c):
 # Netlist capacitances
 # ------------------------------------------------------------------------------
 
-def _logical_lines(text):
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        line = re.sub(r"(;|\s\$).*", "", line).strip()
-        if line.startswith("+"):
-            if not lines:
-                raise MeasureError(f"line {number}: continuation line with no line before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
-        elif line:
-            lines.append((number, line))
-    return lines
-
-
 def _parameters(tokens, where):
     values = {}
     for token in tokens:
@@ -83,14 +67,12 @@ def read_capacitances(path, subckt, cap_corner="typ"):
     if cap_corner not in CAP_CORNER_SCALE:
         raise MeasureError(f"unknown capacitor corner '{cap_corner}'")
     scale = CAP_CORNER_SCALE[cap_corner]
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    text = path.read_text()
+    text = read_netlist(path)
 
     pairs = {}
     inside = False
     found = False
-    for number, line in _logical_lines(text):
+    for number, line in logical_lines(text):
         tokens = re.sub(r"\s*=\s*", "=", line.lower()).split()
         keyword = tokens[0]
         where = f"{path}:{number}"
@@ -170,7 +152,7 @@ def find_device(path, subckt, nets, model):
     nets = [net.lower() for net in nets]
     inside = False
     matches = []
-    for _number, line in _logical_lines(path.read_text()):
+    for _number, line in logical_lines(path.read_text()):
         tokens = line.lower().split()
         if tokens[0] == ".subckt":
             inside = len(tokens) > 1 and tokens[1] == subckt.lower()
