@@ -164,17 +164,17 @@ In the first co-simulation deck the digital node tune2 and the analog pin TUNE2 
 5.1 Gain with the drawn core
 ----------------------------
 
-Every channel bench now simulates the extracted core. Its extraction holds 0.21 fF from X to OUT and 0.50 fF from X to Y. The table below compares the ac bench on the extracted core with the same bench on the core's schematic (``signoff sim signoff/alcap.toml ac --corner C --samples 0``, and with ``--schematic``).
+Every channel bench now simulates the extracted core. Its extraction holds 0.21 fF from X to OUT and 0.50 fF from X to Y. The table below compares the ac bench on the extracted core with the same bench on the core's schematic (``signoff sim signoff/alcap.toml ac --corner C --samples 0``, and with ``--schematic``), both with the dummy of section 5.3.
 
 =========  ==============  ==============  ==============  ==============
 Corner     Gain, schem.    Gain, extr.     HP, schem.      HP, extr.
 =========  ==============  ==============  ==============  ==============
-tt         39.91 dB        39.64 dB        1.00 Hz         1.03 Hz
-ss_cold    40.03 dB        39.76 dB        0.81 Hz         0.79 Hz
-ff_hot     39.72 dB        39.47 dB        0.98 Hz         1.20 Hz
+tt         39.91 dB        39.64 dB        1.00 Hz         0.97 Hz
+ss_cold    40.03 dB        39.76 dB        0.80 Hz         0.79 Hz
+ff_hot     39.72 dB        39.45 dB        0.99 Hz         0.96 Hz
 =========  ==============  ==============  ==============  ==============
 
-The drawn core loses 0.25 to 0.27 dB, which leaves 0.47 dB above the 39 dB limit at ff_hot. The high-pass corner at ff_hot rises by a fifth, from the leakage of the junctions that the extraction gives the nodes X and T.
+The drawn core loses 0.27 dB at every corner, which leaves 0.45 dB above the 39 dB limit at ff_hot.
 
 5.2 Device probes and the planted circuit fault
 -----------------------------------------------
