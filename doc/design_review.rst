@@ -20,12 +20,12 @@ The plan was reviewed before design work, against the specification and its lock
      - A thin-oxide gate on X leaks 2 to 96 pA, while the pseudo-resistor R carries at most UT/R (1 to 26 fA). X would have no DC point and OUT would rail.
      - high
      - Only HV devices touch X and T: the input pair, R, RT and the reset switches.
-     - ``tables/gate_current.csv`` (every corner and ff at 0 C), and ``x_current_fa`` printed by the ac bench: 0.19 fA at tt, 0.20 fA at ss_cold, 0.63 fA at ff_hot.
+     - ``tables/gate_current.csv`` (every corner and ff at 0 C), and ``x_current_fa`` of the model bench on the extracted core: 0.07 fA at tt, 0.02 fA at ss_cold and 1.84 fA at ff_hot, which is about twice UT/(5R) there and is listed in ``signoff/pending``.
    * - R2
      - An HV PMOS pair needs a VSG of 0.69 to 0.84 V at ss_cold, so it cannot work with REF at 0.50 V and VDD at 1.14 V.
      - high
      - REF is 0.25 V. The DC loop closes through the level-shift follower LS, so OUT sits at REF + VGS of LS, and the filter re-references the level to VSHIFT.
-     - The channel bench prints ``out_level``, ``f_level`` and ``col_level``. With the fast-settle path, OUT sat at 0.600 V at tt, 0.665 V at ss_cold and 0.563 V at ff_hot (``signoff sim signoff/alcap.toml channel --corner C``, schematic), so it stays 15 mV above the 0.50 to 0.65 V window of section 3 of the plan at ss_cold. The operating point there gives 0.632 V, and the remaining 33 mV is the step at the release of RST. The thd row reads 0.60% at ss_cold.
+     - The channel bench prints ``out_level``, ``f_level`` and ``col_level``, and the thd bench the extremes of OUT, F and COL under its tone. In the full sign-off run (``signoff run signoff/alcap.toml``, extracted core) OUT sat at 0.604 V at tt, 0.653 V at ss_cold and 0.555 V at ff_hot, 3 mV above the 0.50 to 0.65 V window of section 3 of the plan at ss_cold. Under the tone at ss_cold F reaches 0.576 V and COL 1.034 V, above the table's 0.48 V and 1.02 V, which ``signoff/pending`` lists. The thd row reads 0.36% at ss_cold.
    * - R3
      - A fixed-gate pseudo-resistor rectifies the 324 mVpp swing at OUT, so OUT walks down by 70 to 120 mV over seconds, while a 3 ms bench reads the walk as distortion.
      - high
@@ -40,7 +40,7 @@ The plan was reviewed before design work, against the specification and its lock
      - The gate-leakage check was set at ff_hot, while R is 20 times larger at cold.
      - medium
      - Every device on X and T must pass less than UT/(5R) at every corner and at ff with 0 C.
-     - ``tables/gate_current.csv`` holds ff at 0 C. The crossing run at ff and 0 C is not built yet.
+     - ``tables/gate_current.csv`` holds ff at 0 C, and the crossing run ff_cold_high (``make crossings``, Crossing Runs, section 2) gives a high-pass corner of 1.32 Hz there.
    * - R6
      - RT adds 0.48 uV at ff_hot, above its 0.3 uV allotment.
      - low
@@ -70,12 +70,12 @@ The revised plan added reset switches, the gate of R on T, the control logic, th
      - RST holds X at REF and OUT at VOREF with the loop open, so at release OUT moves by 117 to 153 times the OTA's offset, and 3 mV rails it.
      - high
      - A fast-settle phase FAST follows RST: an HV NMOS of about 1 Gohm across R, gate at VFAST from a diode replica in alcap_bias, closes the DC loop through LS, so X settles at REF plus the offset without gain. The replica runs at 2.5 nA, because a 25 nA replica gives about 1 Mohm rather than 1 Gohm, and the loop needs more than about 90 Mohm to keep its margin.
-     - The settle bench's ``window_margin_mv`` at every corner and over 10 mismatch samples, and ``pm_fast_deg`` of the loop bench (82.0 deg at tt, 84.5 at ss_cold, 80.7 at ff_hot).
+     - The settle bench's ``window_margin_mv`` at every corner and over 10 mismatch samples, and ``pm_fast_deg`` of the loop bench (81.0 deg at tt, 83.3 at ss_cold, 79.8 at ff_hot, extracted core).
    * - R9
      - The release of a switch on X leaves charge that only R removes, and a transient cannot prove a 1 mV settle.
      - high
      - RST releases under FAST, and FAST's own release gets a half-size dummy, so the only step left is under 10 mV. Its decay through R is the model's (tauR of 0.17 to 0.21 s at mid-code).
-     - ``release_step_mv`` of the settle bench: 1.13 mV at tt, 1.28 at ss_cold, 0.93 at ff_hot. The model's row fast_decay and its ``release_tau_s``.
+     - ``release_step_mv`` of the settle bench: 5.50 mV at tt, 5.03 at ss_cold, 6.56 at ff_hot, in the full sign-off run with the dummy drawn as two halves (Design Notes, section 5.3). The model's row fast_decay and its ``release_tau_s``.
    * - R10
      - Loads and sinks at a gm/ID of 10 need 0.2 V each and do not fit the OUT window at 1.14 V.
      - medium
