@@ -65,9 +65,11 @@ XMN5  REF    VBLS   VSS   VSS  sg13_lv_nmos w=1u l=8u
 * VSHIFT
 * ------------------------------------------------------------------------------
 
-* 0.5 uA in a long NMOS diode at 0.43 uA/um, about 0.30 V (lv_nmos tt, L 8u)
+* 0.5 uA in a long NMOS diode at 0.21 uA/um, about 0.28 V (lv_nmos tt, L 8u);
+* wide enough that COL keeps 20 mV of the follower's headroom under the thd
+* tone at ss_cold
 XMP5  VSHIFT VBP    VDD   VDD  sg13_lv_pmos w=2u l=2u
-XMN6  VSHIFT VSHIFT VSS   VSS  sg13_lv_nmos w=1.2u l=8u
+XMN6  VSHIFT VSHIFT VSS   VSS  sg13_lv_nmos w=2.4u l=8u
 
 * ------------------------------------------------------------------------------
 * VFAST

@@ -20,8 +20,10 @@ XMS1P OUT    PH1B   A      VDD  sg13_lv_pmos w=0.15u l=0.13u
 XMS3N VOREF  PH1E   B      VSS  sg13_lv_nmos w=0.15u l=0.13u
 XMS3P VOREF  PH1EB  B      VDD  sg13_lv_pmos w=0.15u l=0.13u
 
-* S2, A to F in phase 2; F stays below 0.5 V, so an NMOS suffices
+* S2, A to F in phase 2; a gate of both types, because F rises to 0.58 V
+* under the thd tone at ss_cold, where an NMOS alone runs out of overdrive
 XMS2  A      PH2    F      VSS  sg13_lv_nmos w=0.15u l=0.13u
+XMS2P A      PH2B   F      VDD  sg13_lv_pmos w=0.15u l=0.13u
 
 * S4, B to VSHIFT in phase 2
 XMS4  B      PH2    VSHIFT VSS  sg13_lv_nmos w=0.15u l=0.13u
