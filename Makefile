@@ -53,10 +53,10 @@ crossings: $(PYTHON) layout
 	  echo "== $$bench $$corner"; grep -E "^(row|$$bench )" build/crossings/$$bench.$$corner.log; \
 	done; done
 
-# datasheet plots under doc/plots, from runs kept under build/plots; hp_code
-# and thd_amplitude join PLOT_NAMES once the model's records are in doc/records
+# datasheet plots under doc/plots, from runs kept under build/plots and from
+# the records in doc/records, which `make records` must have brought up to date
 PLOT_RUNS  := ac.tt ac.ss_cold ac.ff_hot noise.tt noise.ss_cold noise.ff_hot lpf.tt settle.tt
-PLOT_NAMES := blocks gain noise lowpass settle
+PLOT_NAMES := blocks gain noise lowpass settle hp_code thd_amplitude
 PLOT_JOBS  ?= 2
 
 plots: $(PYTHON) layout
