@@ -135,6 +135,11 @@ ff_hot            0.80 mV       40.6 mV       2.2 mV        127 us        24 s
 tt, 10 samples    0.82 to 1.08  48.6 to 60.6  1.1 to 4.1    4 to 183 us   129 s
 ================  ============  ============  ============  ============  ========
 
+3.4 Lengths of RST and FAST from the model
+------------------------------------------
+
+The model needs 2.26 ms of RST at ss_cold for VT to charge T from VSS to within 1 mV, and 9.36 ms of FAST for the electrode's 2.3 ms tail after a 50 mV step to fall under 0.1 mV at OUT (``signoff sim signoff/alcap.toml model --corner C``, section 6). With twice that margin, RST_CYCLES is 1000 (5 ms) and FAST_CYCLES 4000 (20 ms). The 2 ms of RST left T up to 5.51 mV from VT in 2 of 10 mismatch samples at tt once the dummy was split (section 5.3), and with 5 ms the worst of the same 10 samples is 4.63 mV (``signoff sim signoff/alcap.toml settle --corner tt --samples 10``). The release step reads 5.50 mV and T 1.85 mV from VT at tt.
+
 4. Controller
 =============
 
@@ -159,17 +164,17 @@ In the first co-simulation deck the digital node tune2 and the analog pin TUNE2 
 5.1 Gain with the drawn core
 ----------------------------
 
-Every channel bench now simulates the extracted core. Its extraction holds 0.21 fF from X to OUT and 0.50 fF from X to Y. The table below compares the ac bench on the extracted core with the same bench on the core's schematic (``signoff sim signoff/alcap.toml ac --corner C --samples 0``, and with ``--schematic``).
+Every channel bench now simulates the extracted core. Its extraction holds 0.21 fF from X to OUT and 0.50 fF from X to Y. The table below compares the ac bench on the extracted core with the same bench on the core's schematic (``signoff sim signoff/alcap.toml ac --corner C --samples 0``, and with ``--schematic``), both with the dummy of section 5.3.
 
 =========  ==============  ==============  ==============  ==============
 Corner     Gain, schem.    Gain, extr.     HP, schem.      HP, extr.
 =========  ==============  ==============  ==============  ==============
-tt         39.91 dB        39.64 dB        1.00 Hz         1.03 Hz
-ss_cold    40.03 dB        39.76 dB        0.81 Hz         0.79 Hz
-ff_hot     39.72 dB        39.47 dB        0.98 Hz         1.20 Hz
+tt         39.91 dB        39.64 dB        1.00 Hz         0.97 Hz
+ss_cold    40.03 dB        39.76 dB        0.80 Hz         0.79 Hz
+ff_hot     39.72 dB        39.45 dB        0.99 Hz         0.96 Hz
 =========  ==============  ==============  ==============  ==============
 
-The drawn core loses 0.25 to 0.27 dB, which leaves 0.47 dB above the 39 dB limit at ff_hot. The high-pass corner at ff_hot rises by a fifth, from the leakage of the junctions that the extraction gives the nodes X and T.
+The drawn core loses 0.27 dB at every corner, which leaves 0.45 dB above the 39 dB limit at ff_hot.
 
 5.2 Device probes and the planted circuit fault
 -----------------------------------------------
