@@ -5,7 +5,7 @@ alcap_ctrl Controller
 1. Design
 =========
 
-alcap_ctrl holds the channel's 3-bit tune code and runs the reset sequence of the amplifier. After power-up, after a settle request and after every load of a new code, it asserts RST, which ties X to REF, T to VT and OUT to VOREF, and FAST, which closes the fast-settle path across R. RST is released first and FAST later. The block is synthesisable SystemVerilog (``rtl/alcap_ctrl.sv``) clocked by the 200 kHz filter clock. It contains a two-stage reset synchroniser, a down-counter of the edges left until FAST falls, the registered RST and FAST outputs and the tune register, 19 registers in all.
+alcap_ctrl holds the channel's 3-bit tune code and runs the reset sequence of the amplifier. After power-up, after a settle request and after every load of a new code, it asserts RST, which ties X to REF, T to VT and OUT to VOREF, and FAST, which closes the fast-settle path across R. RST is released first and FAST later. The block is synthesisable SystemVerilog (``rtl/alcap_ctrl.sv``) clocked by the 200 kHz filter clock. It contains a two-stage reset synchroniser, a down-counter of the edges left until FAST falls, the registered RST and FAST outputs and the tune register, 20 registers in all.
 
 2. Ports
 ========
@@ -81,12 +81,12 @@ The two parameters below set the length of the sequence. Both may be changed, an
      - At 200 kHz
      - Range
    * - RST_CYCLES
-     - 400
-     - 2 ms
+     - 1000
+     - 5 ms
      - at least 1
    * - FAST_CYCLES
-     - 2000
-     - 10 ms
+     - 4000
+     - 20 ms
      - at least 0, so FAST may end with RST
 
 5. Verification
@@ -125,7 +125,7 @@ The planted fault ``tests/faults/fast_ends_with_rst.patch`` gives FAST the thres
 5.2 Results
 -----------
 
-The results of the RTL simulation are given in the table below, from ``signoff sim signoff/alcap.toml logic --corner tt --samples 0`` (Verilator 5.046, Icarus 13.0), which took 8 s.
+The results of the RTL simulation are given in the table below, from the logic bench of the sign-off run (``signoff run signoff/alcap.toml``, Verilator 5.046, Icarus 13.0). The planted fault is the same bench in that run's fault group.
 
 .. list-table::
    :header-rows: 1
@@ -138,20 +138,20 @@ The results of the RTL simulation are given in the table below, from ``signoff s
    * - logic.bench_failures
      - 0
      - 0
-     - 6.8 million
+     - 7.4 million
    * - logic.reset_unknowns
      - 0
      - 0
      - 5,040 samples of 5 bits
    * - logic.bench_failures with the planted fault
-     - 1,635,955
+     - 1,413,855
      - 0
-     - 6.8 million
+     - 7.4 million
 
 6. Implementation
 =================
 
-``flow/run_flow.sh`` runs the kit's stock OpenROAD flow on alcap_ctrl with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners of the standard cells, a 5 us clock and 5% early and late derates (``flow/alcap_ctrl.sdc``). RESET_N is held to a delay of 500 ns, a tenth of the period, with no hold check, because its release passes the synchroniser. The table below gives the figures of the routed layout with OpenRCX parasitics, from ``signoff sim signoff/alcap.toml flow --corner tt --samples 0``, which took 85 s.
+``flow/run_flow.sh`` runs the kit's stock OpenROAD flow on alcap_ctrl with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners of the standard cells, a 5 us clock and 5% early and late derates (``flow/alcap_ctrl.sdc``). RESET_N is held to a delay of 500 ns, a tenth of the period, with no hold check, because its release passes the synchroniser. The table below gives the figures of the routed layout with OpenRCX parasitics, from the flow bench of the sign-off run (``signoff run signoff/alcap.toml``).
 
 .. list-table::
    :header-rows: 1
@@ -164,19 +164,19 @@ The results of the RTL simulation are given in the table below, from ``signoff s
      - 499.6 ns (slow)
      - 0 ns
    * - flow.hold_slack_ns
-     - 0.090 ns (fast)
+     - 0.101 ns (fast)
      - 0 ns
    * - flow.route_violations
      - 0
      - 0
    * - standard cells
-     - 125 (2012 um²)
+     - 130 (2094 um²)
      -
    * - die
-     - 110.3 by 110.3 um
+     - 111.8 by 111.8 um
      -
 
-The setup figure is set by the bound on RESET_N. At the slow corner the worst path from a data input, behind its 2000 ns input delay, has 2998 ns of slack, and the recovery check of the released reset 4999 ns. The flow adds 13 buffers, mostly at the ports, and 10 delay cells that meet hold on the paths from the inputs, whose minimum delay is taken as zero.
+The setup figure is set by the bound on RESET_N. At the slow corner the worst path from a data input, behind its 2000 ns input delay, has 2998 ns of slack, and the recovery check of the released reset 4999 ns. The flow adds 15 buffers, mostly at the ports, and 10 hold buffers on the paths from the inputs, whose minimum delay is taken as zero.
 
 7. Co-simulation
 ================
@@ -218,7 +218,7 @@ The controller counts its own clock, a digital oscillator whose first rising edg
 
 The bench's stimuli are placed for the default RST_CYCLES and FAST_CYCLES, and every release is read from the waveforms of RST and FAST at half the supply. A failed build is seen only as "Unable to open input file" in the log and as outputs that never move, and ngspice still exits 0. The bench therefore stops with an error unless RST is high at the end of the supply ramp, the code reads 100 before the load and 101 after it, and each release comes within 10 us after its planned time. A change of either parameter must be followed in the bench's plan.
 
-The requests and the releases are given in the table below, from ``signoff sim signoff/alcap.toml settle --corner tt --samples 0`` (RTL of alcap_ctrl with the extracted core). They are the same at every corner and in every mismatch sample.
+The requests and the releases are given in the table below, from the settle bench of the sign-off run (``signoff run signoff/alcap.toml``, RTL of alcap_ctrl with the extracted core). They are the same at every corner and in every mismatch sample.
 
 .. list-table::
    :header-rows: 1
@@ -230,13 +230,13 @@ The requests and the releases are given in the table below, from ``signoff sim s
      - FAST released
    * - power-up, RESET_N rises at 1.000 ms
      - 1.0075 ms (second edge)
-     - 3.0075 ms
-     - 13.0075 ms
+     - 6.0075 ms
+     - 26.0075 ms
    * - SETTLE after the electrode step
-     - 13.6125 ms
-     - 15.6125 ms
-     - 25.6125 ms
+     - 26.6125 ms
+     - 31.6125 ms
+     - 51.6125 ms
    * - LOAD of code 101
-     - 26.1225 ms
-     - 28.1225 ms
-     - 38.1225 ms
+     - 52.1225 ms
+     - 57.1225 ms
+     - 77.1225 ms

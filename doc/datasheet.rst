@@ -28,7 +28,7 @@ The blocks are listed in the table below with the form in which the benches simu
      - HV PMOS input pair, degenerated NMOS folding sinks, NMOS cascodes, cascoded PMOS mirror
      - extracted, in alcap_core
    * - alcap_pseudores
-     - R, RT, LS, reset switches on X and T, FAST device across R with its half-size dummy
+     - R, RT, LS, reset switches on X and T, FAST device across R with its half-size dummy, drawn as two halves in series
      - extracted, in alcap_core
    * - alcap_tune
      - replica HV PMOS chain and 3-bit code that set VT
@@ -110,7 +110,7 @@ The pins of alcap_channel are given in the table below, in the order of its subc
 3. Electrical characteristics
 =============================
 
-The figures below are from ``signoff sim signoff/alcap.toml BENCH --corner C --samples 0`` at tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C) and ff_hot (1.26 V, 70 C), on the channel with the extracted alcap_core and every other block as its schematic. signoff labels such a run "schematic", because not every block is drawn. Typical is tt, and minimum and maximum are taken over the three corners. The settle figures at ss_cold and ff_hot are those of the ALCAP Design Notes, section 3.2, and tt was run again with the same result. Noise is referred to the input by the 1 kHz gain and includes the electrode model's noise. The limits are the specification's.
+The figures below are from the sign-off run ``signoff run signoff/alcap.toml`` at tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C) and ff_hot (1.26 V, 70 C), on the channel with the extracted alcap_core and every other block as its schematic. signoff labels such a run "schematic", because not every block is drawn. Rows with a limit are the run's judged figures, and rows without one are printed by the same benches in the same run. Typical is tt, and minimum and maximum are taken over the three corners. Noise is referred to the input by the 1 kHz gain and includes the electrode model's noise. The limits are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -124,7 +124,7 @@ The figures below are from ``signoff sim signoff/alcap.toml BENCH --corner C --s
      - Limit
      - Run
    * - Midband gain at OUT, 1 kHz
-     - 39.47
+     - 39.45
      - 39.64
      - 39.76
      - dB
@@ -132,15 +132,15 @@ The figures below are from ``signoff sim signoff/alcap.toml BENCH --corner C --s
      - ac
    * - High-pass corner, code 100
      - 0.79
-     - 1.03
-     - 1.20
+     - 0.97
+     - 0.97
      - Hz
      - 0.3 to 50
      - ac
    * - Input noise, 10 Hz to 10 kHz
-     - 6.90
-     - 7.39
-     - 8.73
+     - 6.89
+     - 7.36
+     - 8.51
      - uVrms
      - 9 at most
      - noise
@@ -152,58 +152,58 @@ The figures below are from ``signoff sim signoff/alcap.toml BENCH --corner C --s
      -
      - noise
    * - Input noise at COL, folded estimate
-     - 10.09
-     - 10.96
-     - 12.64
+     - 10.08
+     - 10.94
+     - 12.48
      - uVrms
      -
      - noise
    * - PSRR, input-referred, 1 kHz
      - 66.4
-     - 72.3
-     - 74.9
+     - 72.2
+     - 74.8
      - dB
      - 50 at least
      - psrr
    * - Phase margin, FAST low
      - 81.4
-     - 82.6
+     - 82.7
      - 85.0
      - deg
      - 60 at least
      - loop
    * - Phase margin, FAST high
-     - 79.9
+     - 79.8
      - 81.0
      - 83.3
      - deg
      -
      - loop
    * - Loop crossover
-     - 228
-     - 246
+     - 229
+     - 247
      - 254
      - kHz
      -
      - loop
    * - Loop gain at 1 kHz
-     - 33.1
-     - 48.2
-     - 62.1
+     - 32.0
+     - 47.7
+     - 62.3
      - V/V
      -
      - loop
    * - Low-pass corner at COL
-     - 7557
-     - 7566
-     - 7566
+     - 7556
+     - 7568
+     - 7568
      - Hz
      - 7125 to 7875
      - lpf
    * - THD at COL, 3 mVpp at 2 kHz
      - 0.12
      - 0.12
-     - 0.53
+     - 0.36
      - %
      - 1 at most
      - thd
@@ -222,30 +222,30 @@ The figures below are from ``signoff sim signoff/alcap.toml BENCH --corner C --s
      - 37 to 41
      - channel
    * - Supply current, clock running
-     - 13.25
-     - 13.58
+     - 13.26
+     - 13.59
      - 14.10
      - uA
      - 14 at most, tt
      - channel
    * - OUT level, clock running
-     - 0.562
-     - 0.612
-     - 0.663
+     - 0.555
+     - 0.604
+     - 0.653
      - V
      -
      - channel
    * - COL level, clock running
-     - 0.644
-     - 0.762
-     - 0.864
+     - 0.637
+     - 0.754
+     - 0.855
      - V
      -
      - channel
    * - Release step of OUT at FAST's release
-     - 0.53
-     - 0.90
-     - 0.90
+     - 5.03
+     - 5.50
+     - 6.56
      - mV
      - 10 at most
      - settle
@@ -257,16 +257,16 @@ The figures below are from ``signoff sim signoff/alcap.toml BENCH --corner C --s
      - 0 at least
      - settle
    * - Offset of T from VT at the end of FAST
-     - 2.0
-     - 2.5
-     - 2.5
+     - 1.66
+     - 1.85
+     - 1.85
      - mV
      - 5 at most
      - settle
    * - Settling time after the release of RST
-     - 95
-     - 108
-     - 126
+     - 94
+     - 106
+     - 125
      - us
      -
      - settle
@@ -278,14 +278,14 @@ The figures below are from ``signoff sim signoff/alcap.toml BENCH --corner C --s
      - 17 at most
      - caps
 
-The supply current row holds at tt alone, where it reads 13.58 uA. At ff_hot the channel draws 14.10 uA. The noise row meets its limit, but not the stretch goal of 6 uVrms. ngspice has no periodic noise analysis, so the noise at COL is an estimate from .noise, in which OUT's noise from 100 kHz to 10 MHz is spread evenly over the band below 100 kHz. The capacitor ratio does not move with the corner, and comes from the extracted alcap_core and the schematic of alcap_lpf. The thd bench removes a fitted trend from OUT before its fit, and the trend read over its window was -3.0 to -1.0 mV.
+The supply current row holds at tt alone, where it reads 13.59 uA. At ff_hot the channel draws 14.10 uA. The noise row meets its limit, but not the stretch goal of 6 uVrms. ngspice has no periodic noise analysis, so the noise at COL is an estimate from .noise, in which OUT's noise from 100 kHz to 10 MHz is spread evenly over the band below 100 kHz. The capacitor ratio does not move with the corner, and comes from the extracted alcap_core and the schematic of alcap_lpf. The thd bench removes a fitted trend from OUT before its fit, and the trend read over its window was -2.7 to -1.5 mV.
 
 The mismatch rows and their results are given in section 9.2.
 
 4. Typical curves
 =================
 
-The curves below are drawn by ``make plots`` from the runs that it keeps under ``build/plots`` (``signoff sim signoff/alcap.toml BENCH --corner C --samples 0 --out build/plots/BENCH-C``), with the extracted alcap_core and every other block as its schematic.
+The curves below are drawn by ``make plots`` from the runs that it keeps under ``build/plots`` (``signoff sim signoff/alcap.toml BENCH --corner C --samples 0 --out build/plots/BENCH-C``), with the extracted alcap_core and every other block as its schematic. The figures of these runs agree with the sign-off run's.
 
 .. figure:: plots/gain_phase.png
    :width: 500
@@ -331,7 +331,7 @@ The channel has three modes, set by RST and FAST as listed in the table below.
      - high
      - an HV NMOS of 1.04 to 1.40 Gohm across R closes the DC loop through LS, so X settles at REF plus the OTA's offset without gain
 
-The gate of the FAST device is driven from VFAST, which a diode replica at 2.5 nA in alcap_bias sets. Its release leaves charge on X that only R removes, so the device has a half-size dummy, which keeps the step of OUT near 1 mV. With the default lengths RST is released while FAST is still high, so only FAST's release reaches OUT.
+The gate of the FAST device is driven from VFAST, which a diode replica at 2.5 nA in alcap_bias sets. Its release leaves charge on X that only R removes, and a half-size dummy, switched the other way, takes most of it back. The dummy is drawn as two halves in series, because the extraction gives a single dummy with both ends on X a false junction on X. Their inner node floats while FAST holds X and shares its charge with X at the release, so OUT steps by 5.0 to 6.6 mV over the corners, against the 10 mV limit. With the default lengths RST is released while FAST is still high, so only FAST's release reaches OUT.
 
 5.2 Sequence
 ------------
@@ -347,67 +347,62 @@ alcap_ctrl starts the sequence after power-up, on a settle request and on every 
      - At 200 kHz
      - Reason
    * - RST_CYCLES
-     - 400
-     - 2 ms
-     - T's 1.15 pF charges from VT through the tune chain's diodes, with a time constant near 0.5 ms
+     - 1000
+     - 5 ms
+     - twice the 2.26 ms that the model needs at ss_cold for T to come within 1 mV of VT
    * - FAST_CYCLES
-     - 2000
-     - 10 ms
-     - ten time constants of the FAST path and the electrode's own tail after a step
+     - 4000
+     - 20 ms
+     - twice the 9.37 ms that the model needs at ss_cold for the electrode's tail after a 50 mV step to fall below 0.1 mV at OUT
 
-After power-up the sequence starts on the second CLK edge after RESET_N rises, so RST falls RST_CYCLES + 2 edges after it. A recording can start 12 ms after a request. The ports, the special cases and the controller's results are in `alcap_ctrl Controller <alcap_ctrl.rst>`__.
+After power-up the sequence starts on the second CLK edge after RESET_N rises, so RST falls RST_CYCLES + 2 edges after it. A recording can start 25 ms after a request. The ports, the special cases and the controller's results are in `alcap_ctrl Controller <alcap_ctrl.rst>`__.
 
 5.3 Results
 -----------
 
-The settle bench ramps VDD and IBIAS from zero over 1 ms, with CLK held in phase 1 so that C6 loads OUT. It then applies power-up, a 50 mV electrode step with a settle request 0.1 ms after it, and a load of code 101, each followed by 2 ms of RST and 10 ms of FAST from the bench's own sources. Its figures are the worst of the three requests and are given in the table below (``settle --corner C``, extracted core).
+The settle bench ramps VDD and IBIAS from zero over 1 ms, with CLK held in phase 1 so that C6 loads OUT. It then applies power-up, a 50 mV electrode step with a settle request 0.1 ms after it, and a load of code 101, each followed by 5 ms of RST and 20 ms of FAST from alcap_ctrl. Its figures are the worst of the three requests and are given in the table below, from the settle bench of the sign-off run (extracted core).
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 15 15 15 15 18
+   :widths: 24 19 19 19 19
 
    * - Run
      - Release step
      - Window margin
      - T offset
      - Settling time
-     - Source
    * - tt
-     - 0.90 mV
+     - 5.50 mV
      - 57.9 mV
-     - 2.5 mV
-     - 108 us
-     - this datasheet
+     - 1.85 mV
+     - 106 us
    * - ss_cold
-     - 0.53 mV
+     - 5.03 mV
      - 7.8 mV
-     - 2.0 mV
-     - 95 us
-     - Design Notes 3.2
+     - 1.66 mV
+     - 94 us
    * - ff_hot
-     - 0.85 mV
+     - 6.56 mV
      - 40.6 mV
-     - 2.3 mV
-     - 126 us
-     - Design Notes 3.2
+     - 1.85 mV
+     - 125 us
    * - tt, 10 samples
-     - 0.84 to 1.10 mV
-     - 48.6 to 60.6 mV
-     - 1.1 to 4.1 mV
-     - 4 to 183 us
-     - this datasheet
+     - 5.39 to 5.57 mV
+     - 55.9 to 63.6 mV
+     - 0.56 to 4.63 mV
+     - 25 to 288 us
 
-At tt, X ends FAST 38 uV from REF, and OUT moves by 0.09 mV from 20 us to 0.5 ms after FAST's release. The release step compares OUT 20 us after the release of FAST with OUT 1 us before it, and the settling time runs from the release of RST to the last time OUT is 1 mV away from its level at the end of FAST.
+At tt, X ends FAST 38 uV from REF, and OUT moves by 0.06 mV from 20 us to 0.5 ms after FAST's release. The release step, a fall of OUT, compares OUT 20 us after the release of FAST with OUT 1 us before it, and the settling time runs from the release of RST to the last time OUT is 1 mV away from its level at the end of FAST.
 
 .. figure:: plots/settle.png
    :width: 500
 
-   OUT and the offset of T from VT through the settle bench (settle at tt, extracted core). RST and FAST are high from the start of the supply ramp. RST falls at 3, 15.6 and 28.1 ms and FAST at 13, 25.6 and 38.1 ms. The electrode steps by 50 mV at 13.5 ms with a request at 13.6 ms, and code 101 is loaded at 26.1 ms. The band marks OUT's window of 0.50 to 0.65 V, and the lower panel is clipped at 10 mV.
+   OUT and the offset of T from VT through the settle bench (settle at tt, extracted core). RST and FAST are high from the start of the supply ramp. RST falls at 6.0, 31.6 and 57.1 ms and FAST at 26.0, 51.6 and 77.1 ms. The electrode steps by 50 mV at 26.5 ms with a request at 26.6 ms, and code 101 is loaded at 52.1 ms. The band marks OUT's window of 0.50 to 0.65 V, and the lower panel is clipped at 10 mV.
 
 6. Layout
 =========
 
-alcap_core is drawn by ``layout/alcap_core.py`` in gdstk with the PDK's PCells, and measures 90.5 by 251 um (22,727 um², the figure alcap_core.area_um2). It passes DRC, LVS and extraction in ``signoff run signoff/alcap_core.toml``, and its planted layout fault fails LVS there. The floorplan is listed from top to bottom in the table below.
+alcap_core is drawn by ``layout/alcap_core.py`` in gdstk with the PDK's PCells, and measures 91.8 by 251.0 um (23,048 um², the figure alcap_core.area_um2). It passes DRC, LVS and extraction in ``signoff run signoff/alcap_core.toml``, and its planted layout fault fails LVS there. The floorplan is listed from top to bottom in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -420,7 +415,7 @@ alcap_core is drawn by ``layout/alcap_core.py`` in gdstk with the PDK's PCells, 
    * - 1 and 2
      - input pair MIN and MIP in a common-centroid pattern, with the dummies MD at both ends, in the well on TAIL
    * - 3
-     - reset switches SX and ST, the FAST device F and its dummy FD, R and RT each in its own well, output cascodes MCR and MCO
+     - reset switches SX and ST, the FAST device F and its dummy halves FD1 and FD2 with their inner node FM on Metal2, R and RT each in its own well, output cascodes MCR and MCO
    * - 4 and 5
      - folding sinks MSR and MSO interleaved, LS and LSI, the OUT reset switch SO, the FAST gate drivers and the tail master's sink MTN
    * - 6
@@ -434,7 +429,7 @@ alcap_core is drawn by ``layout/alcap_core.py`` in gdstk with the PDK's PCells, 
    * - 14
      - mirror loads MPR and MPO
 
-Nets run on vertical Metal4 trunks and on horizontal tracks under each row. X takes the track nearest the row and OUT the last, and the Metal5 gap between X and T plates is widened to 2.62 um, because every capacitance from X to OUT, Y or T adds to the feedback capacitance. The extracted netlist of that run holds 1097 fF of wiring capacitance, of which 0.21 fF lies from X to OUT and 0.50 fF from X to Y. Every port is labelled on metal in the top cell.
+Nets run on vertical Metal4 trunks and on horizontal tracks under each row. X takes the track nearest the row and OUT the last, and the Metal5 gap between X and T plates is widened to 2.62 um, because every capacitance from X to OUT, Y or T adds to the feedback capacitance. The extracted netlist of that run holds 1099 fF of wiring capacitance, of which 0.21 fF lies from X to OUT and 0.50 fF from X to Y. Every port is labelled on metal in the top cell.
 
 .. figure:: alcap_core_layout.png
    :width: 250
@@ -446,12 +441,64 @@ Nets run on vertical Metal4 trunks and on horizontal tracks under each row. X ta
 
 The channel model computes the channel from block parameters that its bench takes from block simulations at the same corner: the OTA's transconductance, input capacitance and noise density, R's current against its voltage at the tune code, the capacitors, the filter's pole and the follower's gain. From these it gives the gain, the high-pass and low-pass corners, the integrated noise with the electrode and with folding at COL, the settled shift that R's rectification leaves at OUT, and the decay through R of the step left at FAST's release. Its integrated noise must agree with the channel's .noise within 15%. The model, its bench and its records are described in `the channel model <model.rst>`__.
 
-The model's figures, and its plots of the high-pass corner against code and of THD against amplitude, will be placed here from its records.
+The model's figures at each corner are given in the table below, from ``signoff sim signoff/alcap.toml model --corner C --samples 0`` on the extracted core. The transistor figures beside them come from the channel's ``.noise`` in the same run, and the limits are those of the rows model_noise, settled_shift and fast_decay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - Gain at 1 kHz, model / transistors (V/V)
+     - 94.22 / 95.91
+     - 95.97 / 97.31
+     - 91.72 / 93.86
+     -
+   * - Noise 10 Hz to 10 kHz, model / transistors (uVrms)
+     - 7.66 / 7.36
+     - 7.12 / 6.89
+     - 8.89 / 8.51
+     -
+   * - Noise error (%)
+     - 4.1
+     - 3.3
+     - 4.4
+     - 15 at most
+   * - High-pass corner at code 100 (Hz)
+     - 0.94
+     - 0.75
+     - 0.92
+     -
+   * - Settled shift of OUT, 3 mVpp at 2 kHz (mV)
+     - 4.87 down
+     - 6.31 down
+     - 0.17 up
+     - 20 at most
+   * - Ten time constants of the FAST path (ms)
+     - 0.22
+     - 0.21
+     - 0.26
+     - 5 at most
+
+The two plots below are drawn by ``make plots`` from the model's records, which ``make records`` writes from the model at tt, ss_cold and ff_hot on the extracted core.
+
+.. figure:: plots/hp_code.png
+   :width: 500
+
+   High-pass corner against tune code, from the model (``doc/records/hp_codes.csv``). The corner rises with the code from 0.14 to 1.49 Hz over the three corners.
+
+.. figure:: plots/thd_amplitude.png
+   :width: 500
+
+   THD at COL against the input amplitude of a 2 kHz tone, from the model (``doc/records/thd_sweep.csv``). The dashed line marks the 1% limit and the dotted line the 3 mVpp of the thd row. The model holds only the static transfer of the OTA and the follower and the settled shift, so at 3 mVpp it reads 0.03 to 0.13% where the thd bench reads 0.12 to 0.36%. It shows where the swing runs into the OUT window, and the model's THD passes 1% between 4 and 5 mVpp at ff_hot and between 5 and 6 mVpp at tt and ss_cold.
 
 8. Logic
 ========
 
-alcap_ctrl is synthesisable SystemVerilog clocked by the 200 kHz filter clock, with a two-stage reset synchroniser, a down-counter, the registered RST and FAST outputs and the tune register. A Verilator bench compares four copies with different sequence lengths against a C++ reference (6.8 million checks, none failed), and an Icarus reset test finds no unknown output after reset (``logic --corner tt``, RTL). The routed layout from the OpenROAD flow has 499.6 ns of setup slack, 0.090 ns of hold slack and no routing violation over the slow and fast corners (``flow --corner tt``). The controller is described in `alcap_ctrl Controller <alcap_ctrl.rst>`__.
+alcap_ctrl is synthesisable SystemVerilog clocked by the 200 kHz filter clock, with a two-stage reset synchroniser, a down-counter, the registered RST and FAST outputs and the tune register. A Verilator bench compares four copies with different sequence lengths against a C++ reference (7.4 million checks, none failed), and an Icarus reset test finds no unknown output after reset (logic bench of the sign-off run, RTL). The routed layout from the OpenROAD flow has 499.6 ns of setup slack, 0.101 ns of hold slack and no routing violation over the slow and fast corners (flow bench of the same run). The controller is described in `alcap_ctrl Controller <alcap_ctrl.rst>`__.
 
 9. Verification status
 ======================
@@ -467,17 +514,19 @@ CI runs ``signoff run`` on ``signoff/alcap.toml`` and ``signoff/alcap_core.toml`
 
    * - Item
      - Reason
-   * - alcap:spec:model_noise
-     - the channel model is not built yet
    * - alcap_core:spec:core_noise
-     - signoff fails the row because alcap_bias, alcap_tune, alcap_nonoverlap, alcap_lpf and alcap_buffer have no layout, although they stay schematic by design. The item core_noise/schematic, which simulates the extracted core, stands in and reads 6.90 to 8.73 uVrms.
-   * - fault_model
-     - the circuit fault that moves a model figure is not built yet
+     - signoff fails the row because alcap_bias, alcap_tune, alcap_nonoverlap, alcap_lpf and alcap_buffer have no layout, although they stay schematic by design. The item core_noise/schematic, which simulates the extracted core, stands in and reads 6.89 to 8.51 uVrms (``signoff run signoff/alcap_core.toml``).
+   * - levels_ss_cold
+     - under the thd tone at ss_cold F reaches 0.576 V, above the 0.48 V that keeps S2 on, and COL 1.034 V, above the follower's 1.02 V of headroom, because VSHIFT sits near 0.39 V. The thd row still reads 0.36% there.
+   * - supply_target
+     - the channel draws 13.59 uA at tt against the 12 uA design target, while the locked limit of 14 uA is met. The noise closure gave the tail 7 uA, and the column follower takes 3.8 uA for the slew of the thd tone.
+
+The sign-off run of this datasheet ended with SIGNOFF FAIL for a cause outside this list. Its model bench gave no figures, so the rows model_noise, settled_shift and fast_decay had no value, and the planted fault fast_replica_on_vss could not be judged. The model's figures in section 7 come from separate runs of the model bench, in which every row is met except that signoff does not measure settled_shift at ff_hot. It reads the shift of 0.17 mV there as a figure that lacks its unit prefix, and will accept it only once the model bench lists shift_mv as printed.
 
 9.2 Mismatch
 ------------
 
-The mismatch rows are run at tt with fixed seeds. Their sample counts and results are given in the table below, from ``signoff sim signoff/alcap.toml BENCH --corner tt --samples N``.
+The mismatch rows are run at tt with fixed seeds. Their sample counts and results are given in the table below, from the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -490,34 +539,55 @@ The mismatch rows are run at tt with fixed seeds. Their sample counts and result
    * - gain_sigma
      - 30
      - 1% at most
-     - not measured with the extracted core (6 of 30 operating points did not converge), 0.16% on the schematic
+     - 0.14%
    * - hp_corner_mismatch
      - 10
      - 0.3 to 50 Hz
-     - not measured with the extracted core (samples 5 and 9 did not converge), 0.49 to 2.59 Hz over 30 samples on the schematic
+     - 0.59 to 1.10 Hz
    * - psrr_mismatch
      - 10
      - 50 dB at least
-     - not measured with the extracted core (samples 5 and 9 did not converge)
+     - 71.6 to 73.7 dB
    * - settle_step_mismatch
      - 10
      - 10 mV at most
-     - 0.84 to 1.10 mV
+     - 5.39 to 5.57 mV
    * - settle_window_mismatch
      - 10
      - 0 mV at least
-     - 48.6 to 60.6 mV
+     - 55.9 to 63.6 mV
    * - settle_t_offset_mismatch
      - 10
      - 5 mV at most
-     - 1.1 to 4.1 mV
+     - 0.56 to 4.63 mV
 
-The ac and psrr benches stop when their operating point leaves X, REF or OUT outside its check. With the extracted core this happened in samples 5, 9, 16, 19, 22 and 29 of the ac bench and in samples 5 and 9 of the psrr bench, so signoff reports the three rows above as not measured. They are not listed in ``signoff/pending``. The same 30 samples of the ac bench converge on the schematic (``ac --corner tt --samples 30 --schematic``). The settle bench starts from a supply ramp and has no such operating point.
+The operating point of the ac and psrr benches converged in every sample with the extracted core, since FAST's dummy no longer gives X a false junction (ALCAP Design Notes, section 5.3).
 
 9.3 Crossings
 -------------
 
-The shortest benches (ac, loop, psrr and channel) are run outside CI at the crossings of the supply and temperature ranges with ``make crossings``. Their results are recorded in `crossing results <crossings.rst>`__.
+The shortest benches (ac, loop, psrr and channel) are run outside CI at the crossings of the supply and temperature ranges with ``make crossings``. Their results are recorded in `crossing results <crossings.rst>`__. The crossing of ff, 70 C and a 1.14 V supply is also held by three rows of the sign-off run, whose figures are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Row
+     - Result
+     - Limit
+     - Bench
+   * - gain_ff_low_supply
+     - 39.45 dB
+     - 39 to 41 dB
+     - ac
+   * - psrr_ff_low_supply
+     - 72.3 dB
+     - 50 dB at least
+     - psrr
+   * - phase_margin_ff_low_supply
+     - 81.5 deg
+     - 60 deg at least
+     - loop
 
 9.4 Planted faults
 ------------------
@@ -544,7 +614,7 @@ The planted faults are applied to a copy of the project by ``signoff run``, and 
      - layout
      - lvs (alcap_core)
      - one input-pair finger drawn as MIN instead of MIP
-   * - none yet
+   * - ``tests/faults/fast_replica_on_vss.patch``
      - circuit
-     - a model figure
-     - listed as fault_model in section 9.1
+     - spec:fast_decay
+     - source of the VFAST replica on VSS instead of REF, which starves the FAST device

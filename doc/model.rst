@@ -87,25 +87,25 @@ The table below gives the block parameters at each corner, from the model bench 
      - ss_cold
      - ff_hot
    * - C1, C2, C3, C4 (fF)
-     - 1527, 130.7, 910.6, 127.2
-     - 1676, 143.1, 997.1, 139.6
-     - 1379, 118.3, 824.0, 114.9
+     - 1527, 130.7, 910.9, 127.2
+     - 1676, 143.1, 997.5, 139.6
+     - 1379, 118.3, 824.3, 114.9
    * - X to OUT, X to Y (fF)
      - 0.213, 0.496
      - 0.213, 0.496
      - 0.213, 0.496
    * - Ideal gain with the extracted C1 to C4
-     - 107.31
-     - 107.37
-     - 107.24
+     - 107.33
+     - 107.39
+     - 107.26
    * - OTA gm (uS)
      - 58.32
      - 63.42
      - 50.87
    * - OTA Cin, Crev (fF)
-     - 434.5, 0.913
-     - 425.4, 0.848
-     - 440.2, 0.981
+     - 434.8, 0.914
+     - 425.7, 0.849
+     - 440.4, 0.982
    * - OTA gain at 1 Hz, 1 kHz
      - 6117, 6010
      - 8034, 7801
@@ -120,7 +120,7 @@ The table below gives the block parameters at each corner, from the model bench 
      - 2257, 1.122
    * - R at mid-code, RT (S)
      - 1.13e-13, 1.46e-13
-     - 9.49e-14, 6.13e-15
+     - 9.49e-14, 6.19e-15
      - 1.77e-13, 7.70e-12
    * - FAST device (S), VFAST (V)
      - 8.47e-10, 0.681
@@ -131,7 +131,7 @@ The table below gives the block parameters at each corner, from the model bench 
      - 0.8633
      - 0.8599
    * - Filter corner from its pole per clock in the block run (Hz)
-     - 7517
+     - 7508
      - 7536
      - 7519
    * - Follower gain
@@ -142,7 +142,7 @@ The table below gives the block parameters at each corner, from the model bench 
 4. Model against transistors
 ============================
 
-The table below compares the model with the transistors at each corner. The transistor gain and noise come from the channel's ``.noise`` in the same model bench run, the high-pass corner from ``signoff sim signoff/alcap.toml ac --corner C --samples 0``, and the THD from the thd row of the schematic in the README. All transistor figures except THD are on the extracted core.
+The table below compares the model with the transistors at each corner. The transistor gain and noise come from the channel's ``.noise`` in the same model bench run, and the high-pass corner and THD from the ac and thd benches of the sign-off run (``signoff run signoff/alcap.toml``). The model's THD is read from ``doc/records/thd_sweep.csv`` at 3 mVpp (``make records-thd_sweep``). Every transistor figure is on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -153,48 +153,48 @@ The table below compares the model with the transistors at each corner. The tran
      - ss_cold
      - ff_hot
    * - Gain at 1 kHz, model / transistors
-     - 94.19 / 95.94
-     - 95.94 / 97.27
-     - 91.69 / 94.03
+     - 94.22 / 95.91
+     - 95.97 / 97.31
+     - 91.72 / 93.86
    * - Gain error (dB)
-     - -0.16
+     - -0.15
      - -0.12
-     - -0.22
+     - -0.20
    * - Noise 10 Hz to 10 kHz, model / transistors (uVrms)
-     - 7.66 / 7.39
-     - 7.12 / 6.90
-     - 8.88 / 8.73
+     - 7.66 / 7.36
+     - 7.12 / 6.89
+     - 8.89 / 8.51
    * - Noise error (%)
-     - 3.7
-     - 3.2
-     - 1.7
+     - 4.1
+     - 3.3
+     - 4.4
    * - Model shares: electrode, OTA, R, RT (uVrms)
      - 3.64, 6.59, 1.42, 0.18
      - 3.48, 6.10, 1.14, 0.03
      - 3.90, 7.54, 2.12, 1.56
    * - Estimate at COL, model / transistors (uVrms)
-     - 10.88 / 10.96
-     - 9.98 / 10.09
-     - 12.47 / 12.64
+     - 10.88 / 10.94
+     - 9.98 / 10.08
+     - 12.47 / 12.48
    * - High-pass corner at mid-code, model / ac bench (Hz)
-     - 0.94 / 1.03
+     - 0.94 / 0.97
      - 0.75 / 0.79
-     - 0.92 / 1.20
+     - 0.92 / 0.96
    * - Low-pass corner from C6 and C7 (Hz)
      - 7576
      - 7576
      - 7576
    * - THD at 3 mVpp and 2 kHz, model / thd row (%)
-     - 0.060 / 0.196
-     - 0.034 / 0.598
-     - 0.130 / 0.324
+     - 0.060 / 0.124
+     - 0.034 / 0.357
+     - 0.128 / 0.229
 
-The model's noise stays within 4% of ``.noise`` at every corner, against the specification's 15%. The gain falls 0.12 to 0.22 dB short of the transistors. The high-pass corner is low by 23% at ff_hot because the model takes R's conductance at zero voltage, while the extracted core's leakage into X (7.0 fA at ff_hot) holds R 40 mV off zero, where it conducts more. The THD of the model holds only the static transfer of the OTA and the follower and the settled shift, so it is well below the transistors' and serves to show where the swing runs into the OUT window.
+The model's noise stays within 4.4% of ``.noise`` at every corner, against the specification's 15%. The gain falls 0.12 to 0.20 dB short of the transistors, and the high-pass corner 3 to 6% short of the ac bench's. The THD of the model holds only the static transfer of the OTA and the follower and the settled shift, so it is well below the transistors' and serves to show where the swing runs into the OUT window.
 
 5. Figures
 ==========
 
-The model bench prints the figures below at every corner. The rows settled_shift and fast_decay of ``signoff/alcap.toml`` judge the model's figures, and model_noise of the specification judges noise_error_pct.
+The model bench prints the figures below at every corner (``signoff sim signoff/alcap.toml model --corner C --samples 0``, extracted core). The rows settled_shift and fast_decay of ``signoff/alcap.toml`` judge the model's figures, and model_noise of the specification judges noise_error_pct.
 
 .. list-table::
    :header-rows: 1
@@ -206,14 +206,14 @@ The model bench prints the figures below at every corner. The rows settled_shift
      - ff_hot
      - Row
    * - noise_error_pct (%)
-     - 3.73
-     - 3.19
-     - 1.73
+     - 4.07
+     - 3.29
+     - 4.35
      - at most 15
    * - shift_mv, settled shift of OUT (mV)
-     - 4.19 (down)
-     - 5.99 (down)
-     - 2.33 (up)
+     - 4.87 (down)
+     - 6.31 (down)
+     - 0.17 (up)
      - at most 20
    * - fast_decay_ms, ten tauF (ms)
      - 0.22
@@ -222,7 +222,7 @@ The model bench prints the figures below at every corner. The rows settled_shift
      - at most 5
    * - tail_settle_ms, electrode tail to 0.1 mV (ms)
      - 9.11
-     - 9.36
+     - 9.37
      - 8.81
      -
    * - rst_settle_ms, T within 1 mV of VT (ms)
@@ -236,12 +236,12 @@ The model bench prints the figures below at every corner. The rows settled_shift
      - 0.173
      -
    * - x_current_fa, R's current at the operating point (fA)
-     - 1.32
-     - 0.11
-     - 7.04
+     - 0.068
+     - 0.020
+     - 1.84
      -
 
-A whole model bench took 25.0 s at tt, 22.4 s at ss_cold and 19.7 s at ff_hot on one core.
+A whole model bench took 24.1 s at tt, 26.3 s at ss_cold and 23.9 s at ff_hot on one core. signoff does not accept the shift of 0.17 mV at ff_hot, because a figure that small against a limit of 20 mV looks to it like a missing unit prefix, so settled_shift is not measured there and the run exits 1.
 
 6. Reset and settle times
 =========================
@@ -261,16 +261,16 @@ The controller needs RST and FAST for the times below, each twice the longest th
      - 4.5 ms
      - 904 or more
    * - FAST
-     - 9.36 ms (ss_cold)
+     - 9.37 ms (ss_cold)
      - 18.7 ms
      - 3,746 or more
 
-RST_CYCLES of 100 (0.5 ms) is shorter than the model's RST time, which agrees with the settle bench's finding that T is left up to 27 mV below VT. FAST_CYCLES of 2,000 (10 ms) covers the model's FAST time without its margin.
+RST_CYCLES of 1000 (5 ms) and FAST_CYCLES of 4000 (20 ms) cover both.
 
 7. Records
 ==========
 
-Sweeps too long for sign-off are make targets that run the model at tt, ss_cold and ff_hot through ``records/model.toml`` and write the files below. A corner that fails is written into its file as a failure.
+Sweeps too long for sign-off are make targets that run the model at tt, ss_cold and ff_hot through ``records/model.toml`` and write the files below. A corner that fails is written into its file as a failure. ``make plots`` draws the datasheet's plots of the high-pass corner against code and of THD against amplitude from the first two, and stops on a failed corner.
 
 .. list-table::
    :header-rows: 1

@@ -19,7 +19,7 @@ Each block is one SPICE subcircuit under `cells/`.
 | Cell | Contents |
 |---|---|
 | alcap_ota | HV PMOS input pair, degenerated NMOS folding sinks, HV NMOS cascodes, cascoded PMOS mirror |
-| alcap_pseudores | R and RT (HV PMOS), level-shift follower LS, reset switches on X and T, fast-settle device across R with its dummy |
+| alcap_pseudores | R and RT (HV PMOS), level-shift follower LS, reset switches on X and T, fast-settle device across R with its dummy in two halves |
 | alcap_core | OTA, C1 to C4 as 21 unit MIM capacitors of 125 fF, alcap_pseudores, OUT reset switch |
 | alcap_tune | replica HV PMOS chain and 3-bit code that set VT |
 | alcap_bias | cascoded mirror from IBIAS, cascode gates, VOREF, VSHIFT and VFAST |
@@ -32,34 +32,36 @@ alcap_ctrl, the tune register and reset sequencer, is SystemVerilog in `rtl/alca
 
 ## Results
 
-The table below gives the figures of the channel at the three corners (tt at 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ff_hot at 1.26 V and 70 C), each from `signoff sim signoff/alcap.toml BENCH --corner C --samples 0` with the extracted alcap_core and every other block as its schematic. The mismatch rows are given in section 9.2 of the [ALCAP Datasheet](doc/datasheet.rst). `signoff/pending` lists every row that is not met yet.
+The table below gives the figures of the channel at the three corners (tt at 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ff_hot at 1.26 V and 70 C) from the sign-off run `signoff run signoff/alcap.toml`, with the extracted alcap_core and every other block as its schematic. The mismatch rows are given in section 9.2 of the [ALCAP Datasheet](doc/datasheet.rst). `signoff/pending` lists every row that is not met yet.
 
 | Row | Bench | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| gain | ac | 39.64 dB | 39.76 dB | 39.47 dB | 39 to 41 dB |
-| hp_corner | ac | 1.03 Hz | 0.79 Hz | 1.20 Hz | 0.3 to 50 Hz |
-| noise | noise | 7.39 uVrms | 6.90 uVrms | 8.73 uVrms | 9 uVrms |
-| psrr | psrr | 72.3 dB | 66.4 dB | 74.9 dB | 50 dB |
-| phase_margin | loop | 82.6 deg | 85.0 deg | 81.4 deg | 60 deg |
-| lp_corner | lpf | 7566 Hz | 7557 Hz | 7561 Hz | 7125 to 7875 Hz |
-| thd | thd | 0.123% | 0.527% | 0.227% | 1% |
+| gain | ac | 39.64 dB | 39.76 dB | 39.45 dB | 39 to 41 dB |
+| hp_corner | ac | 0.97 Hz | 0.79 Hz | 0.96 Hz | 0.3 to 50 Hz |
+| noise | noise | 7.36 uVrms | 6.89 uVrms | 8.51 uVrms | 9 uVrms |
+| psrr | psrr | 72.2 dB | 66.4 dB | 74.8 dB | 50 dB |
+| phase_margin | loop | 82.7 deg | 85.0 deg | 81.4 deg | 60 deg |
+| lp_corner | lpf | 7568 Hz | 7556 Hz | 7564 Hz | 7125 to 7875 Hz |
+| thd | thd | 0.124% | 0.357% | 0.229% | 1% |
 | function | channel | 39.52 dB | 39.62 dB | 39.32 dB | 37 to 41 dB |
-| supply_current | channel | 13.58 uA | | | 14 uA at tt |
-| settle_step | settle | 0.90 mV | 0.53 mV | 0.85 mV | 10 mV |
+| supply_current | channel | 13.59 uA | | | 14 uA at tt |
+| settle_step | settle | 5.50 mV | 5.03 mV | 6.56 mV | 10 mV |
 | settle_window | settle | 57.9 mV | 7.8 mV | 40.6 mV | 0 mV inside |
-| settle_t_offset | settle | 2.4 mV | 2.0 mV | 2.2 mV | 5 mV |
+| settle_t_offset | settle | 1.85 mV | 1.66 mV | 1.85 mV | 5 mV |
 | cap_ratio | caps | 14.2 | | | 17 |
-| model_noise | model | 3.7% | 3.2% | 1.7% | 15% |
-| settled_shift | model | 4.19 mV | 5.99 mV | 2.33 mV | 20 mV |
+| model_noise | model | 4.1% | 3.3% | 4.4% | 15% |
+| settled_shift | model | 4.87 mV | 6.31 mV | 0.17 mV | 20 mV |
 | fast_decay | model | 0.22 ms | 0.21 ms | 0.26 ms | 5 ms |
 
-The model rows come from `signoff sim signoff/alcap.toml model --corner C --samples 0` on the extracted core. The model bench simulates each block alone at the corner and compares the model's noise with the channel's `.noise` (7.39, 6.90 and 8.73 uVrms), in about 25 s a corner.
+At ff, 70 C and a 1.14 V supply the same run gives 39.45 dB of gain, 72.3 dB of PSRR and 81.5 deg of phase margin (rows gain_ff_low_supply, psrr_ff_low_supply and phase_margin_ff_low_supply).
 
-The settle rows come from the channel with the extracted core, whose RST, FAST and tune code are driven by the RTL of alcap_ctrl, run in Icarus through ngspice's d_cosim (alcap_ctrl Controller, section 7.2). RST is held for 2 ms (400 clock cycles) after power-up, after the electrode step and after a code load.
+The model bench gave no figures in that sign-off run, so the model rows come from `signoff sim signoff/alcap.toml model --corner C --samples 0` on the extracted core. The model bench simulates each block alone at the corner and compares the model's noise with the channel's `.noise` (7.36, 6.89 and 8.51 uVrms), in about 25 s a corner. signoff takes the settled shift of 0.17 mV at ff_hot for a figure without its unit prefix and leaves settled_shift unmeasured there (section 9.1 of the datasheet).
 
-alcap_ctrl meets its logic rows with no failed check against its reference and no unknown output after reset (`signoff sim signoff/alcap.toml logic --corner tt --samples 0`, RTL). Its routed layout from the OpenROAD flow has 499.6 ns of setup slack, 0.090 ns of hold slack and no routing violation over the slow and fast corners (`signoff sim signoff/alcap.toml flow --corner tt --samples 0`).
+The settle rows come from the channel with the extracted core, whose RST, FAST and tune code are driven by the RTL of alcap_ctrl, run in Icarus through ngspice's d_cosim (alcap_ctrl Controller, section 7.2). RST is held for 5 ms (1000 clock cycles) and FAST for a further 20 ms (4000 cycles) after power-up, after the electrode step and after a code load. FAST's dummy is drawn as two halves in series, whose inner node shares its charge with X at the release, and OUT steps by 5.0 to 6.6 mV there.
 
-The drawn core (`layout/alcap_core.py`, 90.5 by 251 um) passes DRC and LVS in `signoff/alcap_core.toml`. Its extracted capacitance from X to OUT is 0.21 fF and from X to Y 0.50 fF. With only alcap_core extracted, the noise row reads 6.90 to 8.73 uVrms over the corners (`signoff run signoff/alcap_core.toml`). A whole `.ci/run` took 11.6 minutes on 8 cores.
+In the sign-off run alcap_ctrl meets its logic rows with no failed check against its reference and no unknown output after reset (RTL). Its routed layout from the OpenROAD flow has 499.6 ns of setup slack, 0.101 ns of hold slack and no routing violation over the slow and fast corners.
+
+The drawn core (`layout/alcap_core.py`, 91.8 by 251.0 um) passes DRC and LVS in `signoff run signoff/alcap_core.toml`, where its noise row reads 6.89 to 8.51 uVrms over the corners. Its extracted capacitance from X to OUT is 0.21 fF and from X to Y 0.50 fF.
 
 ![alcap_core layout](doc/alcap_core_layout.png)
 
@@ -81,6 +83,7 @@ The flow needs ngspice with its XSPICE code models, Icarus Verilog, the IHP SG13
 | `make flow` | runs the OpenROAD flow on alcap_ctrl and prints its slack and routing figures |
 | `make crossings` | runs the shortest benches at the crossings of the supply and temperature ranges, outside CI |
 | `make records` | runs the model's sweeps at tt, ss_cold and ff_hot into `doc/records/`, outside CI |
+| `make plots` | runs the benches behind the datasheet's curves and draws them, with the model's records, into `doc/plots/` |
 
 `.ci/run` installs what the flow uses, calls `make test` and prints `signoff/pending`.
 
