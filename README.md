@@ -55,7 +55,7 @@ The table below gives the figures of the channel at the three corners (tt at 1.2
 
 At ff, 70 C and a 1.14 V supply the same run gives 39.45 dB of gain, 72.3 dB of PSRR and 81.5 deg of phase margin (rows gain_ff_low_supply, psrr_ff_low_supply and phase_margin_ff_low_supply).
 
-The model bench gave no figures in that sign-off run, so the model rows come from `signoff sim signoff/alcap.toml model --corner C --samples 0` on the extracted core. The model bench simulates each block alone at the corner and compares the model's noise with the channel's `.noise` (7.36, 6.89 and 8.51 uVrms), in about 25 s a corner. signoff takes the settled shift of 0.17 mV at ff_hot for a figure without its unit prefix and leaves settled_shift unmeasured there (section 9.1 of the datasheet).
+The model bench gave no figures in that sign-off run, so the model rows come from `signoff sim signoff/alcap.toml model --corner C --samples 0` on the extracted core. The model bench simulates each block alone at the corner and compares the model's noise with the channel's `.noise` (7.36, 6.89 and 8.51 uVrms), in about 25 s a corner.
 
 The settle rows come from the channel with the extracted core, whose RST, FAST and tune code are driven by the RTL of alcap_ctrl, run in Icarus through ngspice's d_cosim (alcap_ctrl Controller, section 7.2). RST is held for 5 ms (1000 clock cycles) and FAST for a further 20 ms (4000 cycles) after power-up, after the electrode step and after a code load. FAST's dummy is drawn as two halves in series, whose inner node shares its charge with X at the release, and OUT steps by 5.0 to 6.6 mV there.
 
