@@ -188,7 +188,7 @@ The planted circuit fault was a netlist slip (a C3 unit with its top plate on X)
 
 The ac and psrr benches lost their operating point in 6 of 30 and 2 of 10 mismatch samples at tt, and the ac, loop and psrr benches at ff and 70 C with a 1.14 V supply, once the core was extracted. The extraction gave FAST's dummy, whose drain and source are both X, a source junction of 3.12 um2 and 35.6 um, which is the Metal1 area and perimeter of the net X and not diffusion. That diode leaked 1.3 fA into X at tt and 7 fA at ff_hot, against 0.2 and 0.6 fA on the schematic, pushed R off its rest point and raised the high-pass corner at ff_hot from 0.98 to 1.20 Hz. With the junction set to the drawn 0.1 um2 by hand in a copy of the netlist, all 30 samples and both ff corners converged.
 
-A resistor of rhigh from the dummy's source to X also removed the false junction, but the operating point then failed at tt itself, so it was dropped. The dummy is now two 0.3 by 4 um halves in series with their inner node FM joined on Metal2 beside them. Every bench then converges, at ff_hot_low and ff_hot_wcs too, and the high-pass corner at ff_hot is 0.96 Hz. FM floats while FAST holds X and shares its charge with X at the release, so the release step grew from about 1 mV to 4.8 to 6.0 mV over the corners (``signoff sim signoff/alcap.toml settle``), inside the 10 mV row. Halves of 1, 2, 6 and 8 um gave 10, 5.9, 5.6 and 6.3 mV at tt.
+A resistor of rhigh from the dummy's source to X also removed the false junction, but the operating point then failed at tt itself, so it was dropped. The dummy is now two 0.3 by 4 um halves in series with their inner node FM joined on Metal2 beside them. Every bench then converges, at ff_hot_low and ff_hot_wcs too, and the high-pass corner at ff_hot is 0.96 Hz. FM floats while FAST holds X and shares its charge with X at the release, so the release step grew from about 1 mV to 5.0 to 6.6 mV over the corners (full sign-off run with RST and FAST of section 3.4), inside the 10 mV row. Halves of 1, 2, 6 and 8 um gave 10, 5.9, 5.6 and 6.3 mV at tt.
 
 6. Channel model
 ================
@@ -213,9 +213,9 @@ The record benches were first named thd and noise, and the locked rows of those 
 6.4 RT conducts more than R at tt and ff_hot
 --------------------------------------------
 
-The T-node conductance that the pseudores testbench measures is RT's alone (removing the reset switch on T changes it by less than 0.1%). It is 6.1e-15 S at ss_cold, 1.5e-13 S at tt and 7.7e-12 S at ff_hot, against R's 9.5e-14, 1.1e-13 and 1.8e-13 S at mid-code. RT sits at VSG = 0, while the tune loop holds R's VSG slightly negative, so RT is not ten times R except at ss_cold. At ff_hot the T node's pole (about 1.2 Hz) lies near the high-pass corner and RT adds 1.56 uVrms of noise against its 0.5 uV allotment, and the noise row is still met (8.73 uVrms). No fix has been made, because RT sits in the drawn core. A longer RT, or its gate above VT, would restore the ratio.
+The T-node conductance that the pseudores testbench measures is RT's alone (removing the reset switch on T changes it by less than 0.1%). It is 6.1e-15 S at ss_cold, 1.5e-13 S at tt and 7.7e-12 S at ff_hot, against R's 9.5e-14, 1.1e-13 and 1.8e-13 S at mid-code. RT sits at VSG = 0, while the tune loop holds R's VSG slightly negative, so RT is not ten times R except at ss_cold. At ff_hot the T node's pole (about 1.2 Hz) lies near the high-pass corner and RT adds 1.56 uVrms of noise against its 0.5 uV allotment, and the noise row is still met (8.73 uVrms before the dummy of section 5.3, 8.51 uVrms after). No fix has been made, because RT sits in the drawn core. A longer RT, or its gate above VT, would restore the ratio.
 
 6.5 Leakage into X of the extracted core
 ----------------------------------------
 
-R carries 1.32 fA at tt, 0.11 fA at ss_cold and 7.0 fA at ff_hot at the channel's operating point, against 0.19, 0.20 and 0.63 fA on the schematic. At ff_hot this is about seven times UT/(5R) (1.0 fA) and holds Y 40 mV above X, where R conducts about 30% more than at rest, so the ac bench's corner (1.20 Hz) lies above the model's (0.92 Hz). The extracted netlist gave the dummy FD a false 3.1 um2 source junction on X, which section 5.3 removes.
+Before the dummy of section 5.3 was split, R carried 1.32 fA at tt, 0.11 fA at ss_cold and 7.0 fA at ff_hot at the channel's operating point, against 0.19, 0.20 and 0.63 fA on the schematic. At ff_hot this is about seven times UT/(5R) (1.0 fA) and holds Y 40 mV above X, where R conducts about 30% more than at rest, so the ac bench's corner (1.20 Hz) lies above the model's (0.92 Hz). The extracted netlist gave the dummy FD a false 3.1 um2 source junction on X, which section 5.3 removes. With the split dummy R carries 0.07, 0.02 and 1.84 fA, and the ac bench's corner at ff_hot is 0.96 Hz against the model's 0.92 Hz. The 1.84 fA at ff_hot is still about twice UT/(5R) and is listed in signoff/pending.

@@ -30,7 +30,7 @@ The plan was reviewed before design work, against the specification and its lock
      - A fixed-gate pseudo-resistor rectifies the 324 mVpp swing at OUT, so OUT walks down by 70 to 120 mV over seconds, while a 3 ms bench reads the walk as distortion.
      - high
      - R has its gate on T, which carries OUT/9, so its VSG follows the swing and its current stays nearly odd. The thd post script removes a fitted trend before its FFT.
-     - The thd row, ``out_trend_mv`` of the thd bench, and the trend tests in ``tests/test_measure.py``. The settled shift is the model's row settled_shift (4.2, 6.0 and 2.3 mV at tt, ss_cold and ff_hot, extracted core).
+     - The thd row, ``out_trend_mv`` of the thd bench, and the trend tests in ``tests/test_measure.py``. The settled shift is the model's row settled_shift (4.87, 6.31 and 0.17 mV at tt, ss_cold and ff_hot, extracted core, ``signoff sim signoff/alcap.toml model --corner C``).
    * - R4
      - A closed-loop pole at 40 to 100 kHz would need 1.5 to 1.9 pF more at OUT.
      - medium
@@ -106,5 +106,5 @@ A second reading of the plan raised two cases. Both held for the plan as read.
      - The settle bench (rows ``settle_step`` and ``settle_window``, at every corner and over 10 mismatch samples).
    * - 2
      - With R's gate on a teraohm midpoint, the gate stands still at 2 kHz and R rectifies, so OUT walks down by up to 120 mV.
-     - Handled by the design. R's gate is on T, a capacitive divider of OUT with a low impedance at signal frequencies. The model gives a settled shift of 6.0 mV or less at 3 mVpp.
+     - Handled by the design. R's gate is on T, a capacitive divider of OUT with a low impedance at signal frequencies. The model gives a settled shift of 6.31 mV or less at 3 mVpp.
      - ``out_trend_mv`` of the thd bench, which starts after FAST's release at 0.25 ms, and the model's row settled_shift.
