@@ -110,7 +110,7 @@ The pins of alcap_channel are given in the table below, in the order of its subc
 3. Electrical characteristics
 =============================
 
-The figures below are from the sign-off run ``signoff run signoff/alcap.toml`` at tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C) and ff_hot (1.26 V, 70 C), on the channel with the extracted alcap_core and every other block as its schematic. signoff labels such a run "schematic", because not every block is drawn. Rows with a limit are the run's judged figures, and rows without one are printed by the same benches in the same run. Typical is tt, and minimum and maximum are taken over the three corners. Noise is referred to the input by the 1 kHz gain and includes the electrode model's noise. The limits are the specification's.
+The figures below are from the sign-off run that ``.ci/run`` makes on a clean clone (``signoff run signoff/alcap.toml``) at tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C) and ff_hot (1.26 V, 70 C), on the channel with the extracted alcap_core and every other block as its schematic. signoff labels such a run "schematic", because not every block is drawn. Rows with a limit are the run's judged figures, and rows without one are printed by the same benches in the same run. Typical is tt, and minimum and maximum are taken over the three corners. Noise is referred to the input by the 1 kHz gain and includes the electrode model's noise. The limits are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -194,16 +194,16 @@ The figures below are from the sign-off run ``signoff run signoff/alcap.toml`` a
      -
      - loop
    * - Low-pass corner at COL
-     - 7556
-     - 7568
-     - 7568
+     - 7539
+     - 7565
+     - 7573
      - Hz
      - 7125 to 7875
      - lpf
    * - THD at COL, 3 mVpp at 2 kHz
-     - 0.12
-     - 0.12
-     - 0.36
+     - 0.085
+     - 0.124
+     - 0.203
      - %
      - 1 at most
      - thd
@@ -215,16 +215,16 @@ The figures below are from the sign-off run ``signoff run signoff/alcap.toml`` a
      -
      - thd
    * - Gain from source to COL, 1 kHz
-     - 39.32
+     - 39.31
      - 39.52
-     - 39.62
+     - 39.63
      - dB
      - 37 to 41
      - channel
    * - Supply current, clock running
-     - 13.26
-     - 13.59
-     - 14.10
+     - 13.28
+     - 13.60
+     - 14.11
      - uA
      - 14 at most, tt
      - channel
@@ -236,9 +236,9 @@ The figures below are from the sign-off run ``signoff run signoff/alcap.toml`` a
      -
      - channel
    * - COL level, clock running
-     - 0.637
-     - 0.754
-     - 0.855
+     - 0.582
+     - 0.701
+     - 0.803
      - V
      -
      - channel
@@ -278,7 +278,7 @@ The figures below are from the sign-off run ``signoff run signoff/alcap.toml`` a
      - 17 at most
      - caps
 
-The supply current row holds at tt alone, where it reads 13.59 uA. At ff_hot the channel draws 14.10 uA. The noise row meets its limit, but not the stretch goal of 6 uVrms. ngspice has no periodic noise analysis, so the noise at COL is an estimate from .noise, in which OUT's noise from 100 kHz to 10 MHz is spread evenly over the band below 100 kHz. The capacitor ratio does not move with the corner, and comes from the extracted alcap_core and the schematic of alcap_lpf. The thd bench removes a fitted trend from OUT before its fit, and the trend read over its window was -2.7 to -1.5 mV.
+The supply current row holds at tt alone, where it reads 13.60 uA. At ff_hot the channel draws 14.11 uA. The noise row meets its limit, but not the stretch goal of 6 uVrms. ngspice has no periodic noise analysis, so the noise at COL is an estimate from .noise, in which OUT's noise from 100 kHz to 10 MHz is spread evenly over the band below 100 kHz. The capacitor ratio does not move with the corner, and comes from the extracted alcap_core and the schematic of alcap_lpf. The thd bench removes a fitted trend from OUT before its fit, and the trend read over its window was -2.7 to -1.5 mV.
 
 The mismatch rows and their results are given in section 9.2.
 
@@ -516,14 +516,12 @@ CI runs ``signoff run`` on ``signoff/alcap.toml`` and ``signoff/alcap_core.toml`
      - Reason
    * - alcap_core:spec:core_noise
      - signoff fails the row because alcap_bias, alcap_tune, alcap_nonoverlap, alcap_lpf and alcap_buffer have no layout, although they stay schematic by design. The item core_noise/schematic, which simulates the extracted core, stands in and reads 6.89 to 8.51 uVrms (``signoff run signoff/alcap_core.toml``).
-   * - levels_ss_cold
-     - under the thd tone at ss_cold F reaches 0.576 V, above the 0.48 V that keeps S2 on, and COL 1.034 V, above the follower's 1.02 V of headroom, because VSHIFT sits near 0.39 V. The thd row still reads 0.36% there.
    * - supply_target
-     - the channel draws 13.59 uA at tt against the 12 uA design target, while the locked limit of 14 uA is met. The noise closure gave the tail 7 uA, and the column follower takes 3.8 uA for the slew of the thd tone.
+     - the channel draws 13.60 uA at tt against the 12 uA design target, while the locked limit of 14 uA is met. The noise closure gave the tail 7 uA, and the column follower takes 3.8 uA for the slew of the thd tone.
    * - x_leakage_ff_hot
      - the DC current through R into X is 1.84 fA at ff_hot, about twice the UT/(5R) that finding R5 of the ALCAP Design Review of the Plan (section 1) allows, against 0.07 fA at tt and 0.02 fA at ss_cold (model bench). The high-pass corner there is 0.96 Hz.
 
-The sign-off run of this datasheet ended with SIGNOFF FAIL for a cause outside this list. Its model bench gave no figures, so the rows model_noise, settled_shift and fast_decay had no value, and the planted fault fast_replica_on_vss could not be judged. The model's figures in section 7 come from separate runs of the model bench, which meet all three rows at every corner.
+The sign-off run of ``.ci/run`` on a clean clone ends with SIGNOFF OPEN for both configurations, so everything that fails stands in the list above.
 
 9.2 Mismatch
 ------------

@@ -190,6 +190,11 @@ The ac and psrr benches lost their operating point in 6 of 30 and 2 of 10 mismat
 
 A resistor of rhigh from the dummy's source to X also removed the false junction, but the operating point then failed at tt itself, so it was dropped. The dummy is now two 0.3 by 4 um halves in series with their inner node FM joined on Metal2 beside them. Every bench then converges, at ff_hot_low and ff_hot_wcs too, and the high-pass corner at ff_hot is 0.96 Hz. FM floats while FAST holds X and shares its charge with X at the release, so the release step grew from about 1 mV to 5.0 to 6.6 mV over the corners (full sign-off run with RST and FAST of section 3.4), inside the 10 mV row. Halves of 1, 2, 6 and 8 um gave 10, 5.9, 5.6 and 6.3 mV at tt.
 
+5.4 Levels under the tone at ss_cold
+------------------------------------
+
+Under the thd tone at ss_cold F reached 0.576 V and COL 1.034 V, above the 0.48 V at which the NMOS switch S2 runs out of overdrive and the 1.02 V that leaves the follower's current source saturated (Crossing Runs, section 3.2). VSHIFT sat near 0.39 V there, because its NMOS diode of 1.2 by 8 um carries 0.5 uA at ss and 0 C. S2 now has a PMOS beside its NMOS, and the diode is 2.4 um wide, which lowers VSHIFT by about 50 mV. The thd bench at ss_cold then reads 0.085% instead of 0.36%, with F from 0.238 to 0.525 V and COL from 0.702 to 0.985 V (``signoff sim signoff/alcap.toml thd --corner ss_cold --samples 0``). At tt the thd row reads 0.124% and at ff_hot 0.203%, where F falls to 0.151 V, and the low-pass corner moves by at most 17 Hz (7539 to 7573 Hz over the corners).
+
 6. Channel model
 ================
 

@@ -32,7 +32,7 @@ alcap_ctrl, the tune register and reset sequencer, is SystemVerilog in `rtl/alca
 
 ## Results
 
-The table below gives the figures of the channel at the three corners (tt at 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ff_hot at 1.26 V and 70 C) from the sign-off run `signoff run signoff/alcap.toml`, with the extracted alcap_core and every other block as its schematic. The mismatch rows are given in section 9.2 of the [ALCAP Datasheet](doc/datasheet.rst). `signoff/pending` lists every row that is not met yet.
+The table below gives the figures of the channel at the three corners (tt at 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ff_hot at 1.26 V and 70 C) from the sign-off run that `.ci/run` makes on a clean clone (`signoff run signoff/alcap.toml`), with the extracted alcap_core and every other block as its schematic. The mismatch rows are given in section 9.2 of the [ALCAP Datasheet](doc/datasheet.rst). `signoff/pending` lists every row that is not met yet.
 
 | Row | Bench | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
@@ -41,10 +41,10 @@ The table below gives the figures of the channel at the three corners (tt at 1.2
 | noise | noise | 7.36 uVrms | 6.89 uVrms | 8.51 uVrms | 9 uVrms |
 | psrr | psrr | 72.2 dB | 66.4 dB | 74.8 dB | 50 dB |
 | phase_margin | loop | 82.7 deg | 85.0 deg | 81.4 deg | 60 deg |
-| lp_corner | lpf | 7568 Hz | 7556 Hz | 7564 Hz | 7125 to 7875 Hz |
-| thd | thd | 0.124% | 0.357% | 0.229% | 1% |
-| function | channel | 39.52 dB | 39.62 dB | 39.32 dB | 37 to 41 dB |
-| supply_current | channel | 13.59 uA | | | 14 uA at tt |
+| lp_corner | lpf | 7565 Hz | 7539 Hz | 7573 Hz | 7125 to 7875 Hz |
+| thd | thd | 0.124% | 0.085% | 0.203% | 1% |
+| function | channel | 39.52 dB | 39.63 dB | 39.31 dB | 37 to 41 dB |
+| supply_current | channel | 13.60 uA | | | 14 uA at tt |
 | settle_step | settle | 5.50 mV | 5.03 mV | 6.56 mV | 10 mV |
 | settle_window | settle | 57.9 mV | 7.8 mV | 40.6 mV | 0 mV inside |
 | settle_t_offset | settle | 1.85 mV | 1.66 mV | 1.85 mV | 5 mV |
@@ -55,7 +55,7 @@ The table below gives the figures of the channel at the three corners (tt at 1.2
 
 At ff, 70 C and a 1.14 V supply the same run gives 39.45 dB of gain, 72.3 dB of PSRR and 81.5 deg of phase margin (rows gain_ff_low_supply, psrr_ff_low_supply and phase_margin_ff_low_supply).
 
-The model bench gave no figures in that sign-off run, so the model rows come from `signoff sim signoff/alcap.toml model --corner C --samples 0` on the extracted core. The model bench simulates each block alone at the corner and compares the model's noise with the channel's `.noise` (7.36, 6.89 and 8.51 uVrms), in about 25 s a corner.
+The model bench simulates each block alone at the corner and compares the model's noise with the channel's `.noise` (7.36, 6.89 and 8.51 uVrms), in about 25 s a corner.
 
 The settle rows come from the channel with the extracted core, whose RST, FAST and tune code are driven by the RTL of alcap_ctrl, run in Icarus through ngspice's d_cosim (alcap_ctrl Controller, section 7.2). RST is held for 5 ms (1000 clock cycles) and FAST for a further 20 ms (4000 cycles) after power-up, after the electrode step and after a code load. FAST's dummy is drawn as two halves in series, whose inner node shares its charge with X at the release, and OUT steps by 5.0 to 6.6 mV there.
 
