@@ -520,8 +520,12 @@ CI runs ``signoff run`` on ``signoff/alcap.toml`` and ``signoff/alcap_core.toml`
      - the channel draws 13.60 uA at tt against the 12 uA design target, while the locked limit of 14 uA is met. The noise closure gave the tail 7 uA, and the column follower takes 3.8 uA for the slew of the thd tone.
    * - x_leakage_ff_hot
      - the DC current through R into X is 1.84 fA at ff_hot, about twice the UT/(5R) that finding R5 of the ALCAP Design Review of the Plan (section 1) allows, against 0.07 fA at tt and 0.02 fA at ss_cold (model bench). The high-pass corner there is 0.96 Hz.
+   * - alcap:spec:gain_sigma
+     - samples 16 and 24 of the 30 at tt find no operating point in the ac bench, so the row has no value (section 9.2).
+   * - alcap:faults:fast_replica_on_vss
+     - with the planted replica fault the channel's operating point fails at ss_cold, so the model bench stops there and signoff counts fast_decay as unmeasured rather than failed. At tt and ff_hot the row reads 1057 and 508 ms against its 5 ms limit.
 
-The sign-off run of ``.ci/run`` on a clean clone ends with SIGNOFF OPEN for both configurations, so everything that fails stands in the list above.
+The sign-off run of ``.ci/run`` on a clean clone ends with SIGNOFF OPEN for both configurations when everything that fails stands in the list above.
 
 9.2 Mismatch
 ------------
@@ -539,11 +543,11 @@ The mismatch rows are run at tt with fixed seeds. Their sample counts and result
    * - gain_sigma
      - 30
      - 1% at most
-     - 0.14%
+     - not measured, samples 16 and 24 found no operating point
    * - hp_corner_mismatch
      - 10
      - 0.3 to 50 Hz
-     - 0.59 to 1.10 Hz
+     - 0.59 to 1.11 Hz
    * - psrr_mismatch
      - 10
      - 50 dB at least
@@ -561,7 +565,7 @@ The mismatch rows are run at tt with fixed seeds. Their sample counts and result
      - 5 mV at most
      - 0.56 to 4.63 mV
 
-The operating point of the ac and psrr benches converged in every sample with the extracted core, since FAST's dummy no longer gives X a false junction (ALCAP Design Notes, section 5.3).
+Two samples of the ac bench lose their operating point, because Newton stalls while the PDK's rhigh resistors pass their vmax and ngspice's transient fallback ends in the false state with OUT at VDD (ALCAP Design Notes, section 5.5). The row gain_sigma is therefore listed in signoff/pending.
 
 9.3 Crossings
 -------------
@@ -617,4 +621,4 @@ The planted faults are applied to a copy of the project by ``signoff run``, and 
    * - ``tests/faults/fast_replica_on_vss.patch``
      - circuit
      - spec:fast_decay
-     - source of the VFAST replica on VSS instead of REF, which starves the FAST device
+     - source of the VFAST replica on VSS instead of REF, which starves the FAST device (listed in signoff/pending, because the run at ss_cold stops)

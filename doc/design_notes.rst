@@ -195,6 +195,16 @@ A resistor of rhigh from the dummy's source to X also removed the false junction
 
 Under the thd tone at ss_cold F reached 0.576 V and COL 1.034 V, above the 0.48 V at which the NMOS switch S2 runs out of overdrive and the 1.02 V that leaves the follower's current source saturated (Crossing Runs, section 3.2). VSHIFT sat near 0.39 V there, because its NMOS diode of 1.2 by 8 um carries 0.5 uA at ss and 0 C. S2 now has a PMOS beside its NMOS, and the diode is 2.4 um wide, which lowers VSHIFT by about 50 mV. The thd bench at ss_cold then reads 0.085% instead of 0.36%, with F from 0.238 to 0.525 V and COL from 0.702 to 0.985 V (``signoff sim signoff/alcap.toml thd --corner ss_cold --samples 0``). At tt the thd row reads 0.124% and at ff_hot 0.203%, where F falls to 0.151 V, and the low-pass corner moves by at most 17 Hz (7539 to 7573 Hz over the corners).
 
+5.5 Operating point of the mismatch samples
+-------------------------------------------
+
+After the dummy was split all 30 samples of the ac bench converged, but after VSHIFT and S2 changed (section 5.4), which moves the seeds' draws onto other devices, samples 16 and 24 of the sign-off run lost their operating point again (``.ci/run`` on a clean clone). ngspice's gmin and source stepping fail while the kit's rhigh resistors, which are compact models without voltage limiting, warn that their voltages pass vmax, and the transient fallback ends with OUT at VDD. Nodesets at the tt levels of T and VT, a pivot tolerance of 1e-21 and the KLU solver did not help (KLU lost 22 of 30). The case is listed in signoff/pending.
+
+5.6 Column buffer current
+-------------------------
+
+Note 1.7 set the follower's source by its slew, but 2 pF at the 2 V/ms of the thd tone takes 4 nA, not microamperes, and the distortion at ss_cold that it was meant to cure was the level of section 5.4. With 4 bias units instead of 9 the channel draws 11.12 uA at tt, under the 12 uA design target, and the thd row reads 0.129%, 0.112% and 0.203% at tt, ss_cold and ff_hot, with the low-pass corner at 7568 Hz at tt (``signoff sim signoff/alcap.toml thd``, ``channel`` and ``lpf``). The same change left 11 of 30 mismatch samples of the ac bench without an operating point (section 5.5), so the source stays at 9 units until that is mended.
+
 6. Channel model
 ================
 
