@@ -145,11 +145,11 @@ def capacitance_to_others(pairs, net, exclude=()):
 
 
 def find_device(path, subckt, nets, model):
-    """Instance name of the one device of a model on the given nets, in order."""
+    """Instance name of the one device of a model on the given nets, in order; None matches any net."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
-    nets = [net.lower() for net in nets]
+    nets = [None if net is None else net.lower() for net in nets]
     inside = False
     matches = []
     for _number, line in logical_lines(path.read_text()):
@@ -160,10 +160,13 @@ def find_device(path, subckt, nets, model):
             inside = False
         elif inside and tokens[0].startswith("x") and model.lower() in tokens:
             position = tokens.index(model.lower())
-            if tokens[1:position] == nets:
+            terminals = tokens[1:position]
+            if len(terminals) == len(nets) and all(net in (None, terminal)
+                                                   for net, terminal in zip(nets, terminals)):
                 matches.append(tokens[0])
     if len(matches) != 1:
-        raise MeasureError(f"{path}: {len(matches)} {model} devices on {' '.join(nets)} "
+        wanted = " ".join(net or "*" for net in nets)
+        raise MeasureError(f"{path}: {len(matches)} {model} devices on {wanted} "
                            f"in {subckt}, exactly one expected")
     return matches[0]
 

@@ -622,3 +622,7 @@ The planted faults are applied to a copy of the project by ``signoff run``, and 
      - circuit
      - spec:fast_decay
      - source of the VFAST replica on VSS instead of REF, which starves the FAST device (listed in signoff/pending, because the run at ss_cold stops)
+   * - ``tests/faults/r_gate_on_vt.patch``
+     - circuit
+     - spec:settled_shift
+     - R's gate on VT instead of T, in the netlist and the drawn rows, so the model's settled shift passes 20 mV

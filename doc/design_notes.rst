@@ -234,3 +234,8 @@ The T-node conductance that the pseudores testbench measures is RT's alone (remo
 ----------------------------------------
 
 Before the dummy of section 5.3 was split, R carried 1.32 fA at tt, 0.11 fA at ss_cold and 7.0 fA at ff_hot at the channel's operating point, against 0.19, 0.20 and 0.63 fA on the schematic. At ff_hot this is about seven times UT/(5R) (1.0 fA) and holds Y 40 mV above X, where R conducts about 30% more than at rest, so the ac bench's corner (1.20 Hz) lies above the model's (0.92 Hz). The extracted netlist gave the dummy FD a false 3.1 um2 source junction on X, which section 5.3 removes. With the split dummy R carries 0.07, 0.02 and 1.84 fA, and the ac bench's corner at ff_hot is 0.96 Hz against the model's 0.92 Hz. The 1.84 fA at ff_hot is still about twice UT/(5R) and is listed in signoff/pending.
+
+6.6 Planted faults of the model
+-------------------------------
+
+The first planted fault of the model put the source of the VFAST replica on VSS, which fast_decay catches at tt (1057 ms) and ff_hot (508 ms). With it the channel's operating point fails at ss_cold, the model bench stops there, and signoff counts the row as unmeasured rather than failed, so the fault is listed in signoff/pending. A second one ties R's gate to VT instead of T in the netlist and the drawn rows alike. The model bench finds R in the extracted core by its drain, source and well, so it still probes R, and settled_shift reads 20.2 mV at tt and 23.0 mV at ss_cold against 20 mV (11.2 mV at ff_hot), which the row catches (``signoff sim signoff/alcap.toml model --corner C`` on a copy with the patch applied).

@@ -153,7 +153,8 @@ class Transistors:
 
     def __init__(self, parameters):
         corner = parameters.corner
-        resistor = model.find_device(corner.netlist, "alcap_core", ["x", "t", "y", "y"],
+        # R is known by its drain, source and well, whatever drives its gate
+        resistor = model.find_device(corner.netlist, "alcap_core", ["x", None, "y", "y"],
                                      "sg13_hv_pmos")
         start = time.monotonic()
         log = blocks.run_deck(corner, "channel", blocks.channel_deck(corner, resistor))

@@ -205,6 +205,11 @@ def test_find_device():
     with pytest.raises(MeasureError, match="0 sg13_hv_pmos"):
         model.find_device(path, "alcap_core", ["y", "t", "x", "x"], "sg13_hv_pmos")
 
+    # a gate left open matches R whatever drives it, and the drain still must
+    assert model.find_device(path, "alcap_core", ["x", None, "y", "y"], "sg13_hv_pmos") == "xr"
+    with pytest.raises(MeasureError, match=r"0 sg13_hv_pmos devices on y \* x x"):
+        model.find_device(path, "alcap_core", ["y", None, "x", "x"], "sg13_hv_pmos")
+
 
 @pytest.mark.parametrize("text, message", [
     (".subckt alcap_core a b\nCw0 a b\n.ends\n", "needs two nets"),
