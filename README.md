@@ -85,7 +85,7 @@ The flow needs ngspice with its XSPICE code models, Icarus Verilog, the IHP SG13
 | `make records` | runs the model's sweeps at tt, ss_cold and ff_hot into `doc/records/`, outside CI |
 | `make plots` | runs the benches behind the datasheet's curves and draws them, with the model's records, into `doc/plots/` |
 
-`.ci/run` installs what the flow uses, calls `make test` and prints `signoff/pending`. A whole `.ci/run` on a clean clone with an empty HOME took 18.8 minutes of wall time on 8 cores, most of it in the clocked transient benches and the mismatch samples.
+`.ci/run` installs what the flow uses, calls `make test` and prints `signoff/pending`. A whole `.ci/run` on a clean clone with an empty HOME took 16.8 minutes of wall time on 8 cores, most of it in the clocked transient benches and the mismatch samples.
 
 ## Documents
 
