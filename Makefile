@@ -83,13 +83,14 @@ flow:
 
 # model records at tt, ss_cold and ff_hot, outside CI, joined into
 # doc/records/NAME.csv; a corner that fails is written there as a failure
-RECORD_CORNERS := tt ss_cold ff_hot
+RECORD_CORNERS = $(shell $(PYTHON) scripts/model_records.py corners)
 RECORDS        := thd_sweep hp_codes noise_density shift_sweep
 
 records: $(addprefix records-,$(RECORDS))
 
 records-%: $(PYTHON) layout
 	@mkdir -p build/records
+	@test -n "$(RECORD_CORNERS)" || { echo "records: no corners read from signoff/alcap.limits.toml"; exit 1; }
 	@for corner in $(RECORD_CORNERS); do \
 	  rm -f build/records/$*.$$corner.csv; \
 	  signoff sim records/model.toml $* --corner $$corner --samples 0 \

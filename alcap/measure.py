@@ -99,6 +99,24 @@ def read_text(path):
         raise MeasureError(f"{path}: cannot read ({error})") from None
 
 
+def numeric_rows(path, lines, width, expected, min_rows):
+    """Array of the numbered, split lines of a table, each of width finite numbers."""
+    rows = []
+    for number, fields in lines:
+        if len(fields) != width:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, {expected}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: non-numeric field") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasureError(f"{path}:{number}: NaN or infinite value")
+        rows.append(row)
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path}: {len(rows)} data rows, at least {min_rows} needed")
+    return np.array(rows)
+
+
 def read_table(path, columns=(), scale=None, min_rows=2):
     """Read an ngspice wrdata table into a dict of arrays keyed by lower-case vector name."""
     path = pathlib.Path(path)
@@ -122,23 +140,7 @@ def read_table(path, columns=(), scale=None, min_rows=2):
         raise MeasureError(f"{path}: no column {', '.join(missing)} "
                            f"(header has {' '.join(names)})")
 
-    # rows
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, "
-                               f"the header names {len(names)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: non-numeric field") from None
-        if not all(math.isfinite(value) for value in row):
-            raise MeasureError(f"{path}:{number}: NaN or infinite value")
-        rows.append(row)
-    if len(rows) < min_rows:
-        raise MeasureError(f"{path}: {len(rows)} data rows, at least {min_rows} needed")
-
-    data = np.array(rows)
+    data = numeric_rows(path, lines[1:], len(names), f"the header names {len(names)}", min_rows)
     if np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: {names[0]} is not increasing "
                            f"(more than one analysis in the file?)")

@@ -13,13 +13,29 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from alcap import measure  # noqa: E402
 
-CORNERS = ("slow", "fast")
+CONFIG  = ROOT / "flow/config.mk"
 REPORT  = "6_report.json"
 ROUTE   = "5_2_route.json"
 
 
 class MetricsError(RuntimeError):
     pass
+
+
+def flow_corners(config=CONFIG):
+    """The corners that the flow's configuration gives in CORNERS."""
+    try:
+        lines = pathlib.Path(config).read_text().splitlines()
+    except OSError as error:
+        raise MetricsError(f"{config}: cannot read ({error})") from None
+    for line in lines:
+        name, equals, value = line.removeprefix("export").partition("=")
+        if equals and name.strip() == "CORNERS" and value.split():
+            return tuple(value.split())
+    raise MetricsError(f"{config}: no CORNERS setting")
+
+
+CORNERS = flow_corners()
 
 
 # ------------------------------------------------------------------------------

@@ -67,33 +67,11 @@ def read_pairs(path, names, min_rows=2):
     """Read a wrdata table written without wr_singlescale and wr_vecnames, in which each
     vector follows its own copy of the scale, into the scale and the named vectors."""
     path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
-
-    rows = []
+    text = measure.read_text(path)
     width = 2 * len(names)
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != width:
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, {width} expected "
-                               f"for {' '.join(names)} each with its scale")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: non-numeric field") from None
-        if not all(math.isfinite(value) for value in row):
-            raise MeasureError(f"{path}:{number}: NaN or infinite value")
-        rows.append(row)
-    if len(rows) < min_rows:
-        raise MeasureError(f"{path}: {len(rows)} data rows, at least {min_rows} needed")
-
-    data = np.array(rows)
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    data = measure.numeric_rows(path, lines, width,
+                                f"{width} expected for {' '.join(names)} each with its scale", min_rows)
     scale = data[:, 0]
     for index in range(2, width, 2):
         if not np.array_equal(data[:, index], scale):

@@ -137,3 +137,13 @@ def test_violations_not_a_count():
         flow_metrics.route_violations({"detailedroute__route__drc_errors": 1.5})
     with pytest.raises(MetricsError, match="no detailedroute__route__drc_errors"):
         flow_metrics.route_violations({"detailedroute__route__drc_errors__iter:0": 0})
+
+
+def test_flow_corners(tmp_path):
+    assert flow_metrics.flow_corners() == ("slow", "fast")
+    config = tmp_path / "config.mk"
+    config.write_text("export PLATFORM = ihp-sg13g2\nexport CORNERS  = fast slow typ\n")
+    assert flow_metrics.flow_corners(config) == ("fast", "slow", "typ")
+    config.write_text("export PLATFORM = ihp-sg13g2\n")
+    with pytest.raises(flow_metrics.MetricsError, match="no CORNERS"):
+        flow_metrics.flow_corners(config)

@@ -393,3 +393,19 @@ def test_collect_nothing(tmp_path):
     with pytest.raises(MeasureError, match="no corner"):
         model_records.collect("thd_sweep", "records-thd_sweep", tmp_path, output)
     assert output.read_text().count("failed, no result") == 3
+
+
+def test_record_corners(tmp_path):
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import model_records
+
+    assert model_records.corner_names() == ["tt", "ss_cold", "ff_hot"]
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "ss_cold"\n\n[[corner]]\nname = "tt"\n')
+    assert model_records.corner_names(limits) == ["ss_cold", "tt"]
+    limits.write_text('kind = "models"\n')
+    with pytest.raises(MeasureError, match="no named"):
+        model_records.corner_names(limits)
+    limits.write_text("[[corner\n")
+    with pytest.raises(MeasureError, match="cannot read"):
+        model_records.corner_names(limits)
