@@ -14,6 +14,13 @@ import gdstk
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/python"
 sys.path += [str(KIT), str(KIT / "pycell4klayout-api/source/python")]
 
+# The kit's PCell library writes each preprocessed module to
+# <temp dir>/<module>_pre.py, runs it and deletes it. Two layout builds at once
+# (sign-off builds its faults side by side) would delete each other's copies,
+# so this run takes a temp dir of its own before the import.
+_PRIVATE_TMP = tempfile.TemporaryDirectory(prefix="alcap_layout_")
+tempfile.tempdir = _PRIVATE_TMP.name
+
 import klayout.db as kdb  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
