@@ -163,7 +163,7 @@ XBIAS IBIAS REF VBNC VBP VBPC VBLS VOREF VSHIFT VDD 0 VFAST alcap_bias
 
 # X and T are teraohm nodes, as in the channel's fixture
 SOLVER = """
-.option gmin=1e-18 abstol=1e-18
+.option gmin=1e-18 abstol=1e-18 itl1=1000
 """
 
 

@@ -50,8 +50,10 @@ CCOL  COL   0     2p
 
 * X and T are teraohm nodes: the default gmin (1 Tohm) and abstol (1 pA)
 * would set their levels, so both are taken far below the pseudo-resistors'
-* currents; the nodesets start Newton near the loop's own solution
-.option gmin=1e-18 abstol=1e-18
+* currents. Newton then needs more than ngspice's 100 iterations from some
+* mismatch samples, as R's current grows exponentially with X - Y, so the
+* limit is 1000. The nodesets start it near the loop's own solution at tt.
+.option gmin=1e-18 abstol=1e-18 itl1=1000
 .nodeset v(xdut.xcore.x)=0.25 v(xdut.xcore.y)=0.25 v(xdut.out)=0.6
-.nodeset v(xdut.xcore.t)=0.226 v(xdut.vt)=0.226 v(xdut.xtune.b)=0.52
+.nodeset v(xdut.xcore.t)=0.26 v(xdut.vt)=0.26
 .nodeset v(xdut.f)=0.3 v(xdut.xlpf.a)=0.6 v(xdut.xlpf.b)=0.6

@@ -198,7 +198,11 @@ Under the thd tone at ss_cold F reached 0.576 V and COL 1.034 V, above the 0.48 
 5.5 Operating point of the mismatch samples
 -------------------------------------------
 
-After the dummy was split all 30 samples of the ac bench converged, but after VSHIFT and S2 changed (section 5.4), which moves the seeds' draws onto other devices, samples 16 and 24 of the sign-off run lost their operating point again (``.ci/run`` on a clean clone). ngspice's gmin and source stepping fail while the kit's rhigh resistors, which are compact models without voltage limiting, warn that their voltages pass vmax, and the transient fallback ends with OUT at VDD. Nodesets at the tt levels of T and VT, a pivot tolerance of 1e-21 and the KLU solver did not help (KLU lost 22 of 30). The case is listed in signoff/pending.
+After the dummy was split all 30 samples of the ac bench converged, but after VSHIFT and S2 changed (section 5.4), which moves the seeds' draws onto other devices, samples 16 and 24 of the sign-off run lost their operating point again (``.ci/run`` on a clean clone). ngspice's gmin and source stepping fail while the kit's rhigh resistors, which are compact models without voltage limiting, warn that their voltages pass vmax, and the transient fallback ends with OUT at VDD. Nodesets at the tt levels of T and VT, a pivot tolerance of 1e-21 and the KLU solver did not help (KLU lost 22 of 30).
+
+Two causes were found by rerunning the decks of samples 1, 3, 16 and 24 and of tt at 1.14 V by hand. The fixture's nodesets of T and VT were still 0.226 V, the level of an earlier tune block, while VT now sits at 0.261 V at tt and 0.280 V in sample 16, and its nodeset on the tune block's node B named a node that no longer exists. Sample 16 converged with the VT nodeset anywhere from 0.25 to 0.29 V and failed at 0.226 and 0.30 V. And Newton's 100 iterations, ngspice's default, run out from some samples, since R's current grows exponentially with X - Y. A first pass in reset (RST ties X to REF, T to VT and OUT to VOREF, which converges at once) whose levels then set the nodesets of the free run made samples 1, 3 and 16 and the 1.14 V case fail instead. With the nodesets at 0.26 V and an iteration limit of 1000 the ac and psrr benches converged in all 30 samples at tt and at 1.14 V (``signoff sim signoff/alcap.toml ac --corner tt --samples 30``): gain sigma/mean 0.0014, the high-pass corner 0.61 to 3.01 Hz, PSRR 71.4 to 73.7 dB. The VFAST replica fault of section 6.6 then converges at ss_cold too.
+
+The operating point found this way sets X - Y only to within about 10 mV, because R's current there is a few fA and the solver's tolerances on the devices' currents are far coarser. The same deck of sample 16 gave OUT between 0.575 and 0.587 V for different nodesets, the gain within 0.003 dB and R's current in the model bench between 0.07 and 0.62 fA at tt.
 
 5.6 Column buffer current
 -------------------------
@@ -238,4 +242,4 @@ Before the dummy of section 5.3 was split, R carried 1.32 fA at tt, 0.11 fA at s
 6.6 Planted faults of the model
 -------------------------------
 
-The first planted fault of the model put the source of the VFAST replica on VSS, which fast_decay catches at tt (1057 ms) and ff_hot (508 ms). With it the channel's operating point fails at ss_cold, the model bench stops there, and signoff counts the row as unmeasured rather than failed, so the fault is listed in signoff/pending. A second one ties R's gate to VT instead of T in the netlist and the drawn rows alike. The model bench finds R in the extracted core by its drain, source and well, so it still probes R, and settled_shift reads 20.2 mV at tt and 23.0 mV at ss_cold against 20 mV (11.2 mV at ff_hot), which the row catches (``signoff sim signoff/alcap.toml model --corner C`` on a copy with the patch applied).
+The first planted fault of the model put the source of the VFAST replica on VSS, which fast_decay catches at tt (1057 ms) and ff_hot (508 ms). With it the channel's operating point first failed at ss_cold, the model bench stopped there, and signoff counted the row as unmeasured rather than failed. Since the solver change of section 5.5 the operating point converges and the row reads 1619 ms at ss_cold. A second one ties R's gate to VT instead of T in the netlist and the drawn rows alike. The model bench finds R in the extracted core by its drain, source and well, so it still probes R, and settled_shift reads 20.2 mV at tt and 23.0 mV at ss_cold against 20 mV (11.2 mV at ff_hot), which the row catches (``signoff sim signoff/alcap.toml model --corner C`` on a copy with the patch applied).
