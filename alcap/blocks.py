@@ -451,6 +451,8 @@ def channel_deck(corner, resistor, band=(10, 10e3), points=50):
     netlist renumbers.
     """
     return _head("channel", corner, "cells/alcap_channel.spice", "benches/fixture.sp") + f"""
+* clock held still, F held at VSHIFT's level (see the fixture)
+.param clock_held=1
 VDD   VDD   0 {{vdd}}
 VSRC  VSRC  0 dc 0 ac 1
 VCLK  CLKIN 0 {{vdd}}

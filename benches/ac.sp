@@ -6,6 +6,9 @@
 .include cells/alcap_channel.spice
 .include benches/fixture.sp
 
+* clock held still, F held at VSHIFT's level (see the fixture)
+.param clock_held=1
+
 VDD   VDD   0 {vdd}
 VSRC  VSRC  0 dc 0 ac 1
 

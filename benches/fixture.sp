@@ -33,6 +33,16 @@ VTN0  TUNE0 0     0
 .endif
 
 VSEL  SEL   0     {vdd}
+
+* A bench that holds CLK still sets clock_held=1. F then floats between C7
+* and the open S2, and its level is left to the leakage of S2's junctions and
+* of the follower's thin gate, which ngspice cannot solve with gmin at 1e-18.
+* The clock would hold F at VSHIFT's level, so 1 Gohm holds it there; F and
+* COL reach no figure of such a bench, and the resistor is silent.
+.param clock_held=0
+.if (clock_held == 1)
+RFHOLD xdut.f xdut.vshift 1g noisy=0
+.endif
 RRST  RSTIN RST   1k
 RFAST FASTIN FAST 1k
 RCLK  CLKIN CLK   1k

@@ -15,11 +15,12 @@ XMSN  SELB   SEL    VSS    VSS  sg13_lv_nmos w=0.15u l=0.13u
 * Current source
 * ------------------------------------------------------------------------------
 
-* 9 bias units, 3.8 uA at tt: the column must rise 2 V/ms for the 324 mVpp,
-* 2 kHz swing, and only this source pulls it up (lv_pmos tt, L 2u)
-XMI   SRC    VBP    VDD    VDD  sg13_lv_pmos w=18u  l=2u ng=9
+* 4 bias units, 1.7 uA at tt: only this source pulls the column up, and the
+* 2 pF column at the 2 V/ms of the 324 mVpp, 2 kHz swing takes 4 nA; the
+* rest keeps the follower's gm far above the column's (lv_pmos tt, L 2u)
+XMI   SRC    VBP    VDD    VDD  sg13_lv_pmos w=8u   l=2u ng=4
 
-* series select switch, 10 mV at 4.5 uA, so the source keeps its VSD,sat
+* series select switch, 5 mV at 2 uA, so the source keeps its VSD,sat
 * below a 0.98 V column at 1.14 V
 XMSS  COL    SELB   SRC    VDD  sg13_lv_pmos w=4u   l=0.13u
 

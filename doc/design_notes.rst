@@ -207,7 +207,9 @@ The operating point found this way sets X - Y only to within about 10 mV, becaus
 5.6 Column buffer current
 -------------------------
 
-Note 1.7 set the follower's source by its slew, but 2 pF at the 2 V/ms of the thd tone takes 4 nA, not microamperes, and the distortion at ss_cold that it was meant to cure was the level of section 5.4. With 4 bias units instead of 9 the channel draws 11.12 uA at tt, under the 12 uA design target, and the thd row reads 0.129%, 0.112% and 0.203% at tt, ss_cold and ff_hot, with the low-pass corner at 7568 Hz at tt (``signoff sim signoff/alcap.toml thd``, ``channel`` and ``lpf``). The same change left 11 of 30 mismatch samples of the ac bench without an operating point (section 5.5), so the source stays at 9 units until that is mended.
+Note 1.7 set the follower's source by its slew, but 2 pF at the 2 V/ms of the thd tone takes 4 nA, not microamperes, and the distortion at ss_cold that it was meant to cure was the level of section 5.4. With 4 bias units instead of 9 the channel draws 11.12 uA at tt, under the 12 uA design target, and the thd row reads 0.129%, 0.112% and 0.203% at tt, ss_cold and ff_hot, with the low-pass corner at 7568 Hz at tt (``signoff sim signoff/alcap.toml thd``, ``channel`` and ``lpf``). The same change left 11 of 30 mismatch samples of the ac bench without an operating point (section 5.5), so the source first stayed at 9 units.
+
+With the solver settings of section 5.5 the 4-unit source still lost 10 of 30 samples and the tt run itself. Even the operating point in reset failed, and full nodesets from that point's transient fallback did not help. The node that cannot be solved is F: with the clock held still, F sits between C7 and the open S2, and its level is left to the leakage of S2's junctions and of the follower's thin-oxide gate, which ngspice cannot balance with gmin at 1e-18. F came out at 0.62 V there against 0.30 V under the clock, and with 9 units Newton had found it by chance. The benches that hold the clock still (ac, psrr, noise, loop and the model's channel deck) now hold F at VSHIFT's level through a silent 1 Gohm resistor, which stands for the clock's charge transfer and reaches none of their figures. Then every sample and corner converged with 4 units: gain sigma/mean 0.0014 and PSRR 71.4 to 73.7 dB over 30 samples at tt, the supply 11.12, 10.92 and 11.47 uA at tt, ss_cold and ff_hot, THD 0.130, 0.113 and 0.203 %, the low-pass corner 7563, 7537 and 7579 Hz, and COL from 0.44 to 0.95 V under the tone (``signoff sim signoff/alcap.toml BENCH --corner C``).
 
 6. Channel model
 ================
