@@ -444,12 +444,17 @@ wrdata follower_transfer.txt f_offset col_level
 # Channel
 # ------------------------------------------------------------------------------
 
-def channel_deck(corner, resistor, band=(10, 10e3), points=50):
-    """The whole channel's .noise, as the noise bench runs it, with R's current.
+def channel_deck(corner, probes=(), band=(10, 10e3), points=50):
+    """The whole channel's .noise, as the noise bench runs it, with device currents.
 
-    resistor is the instance name of R inside alcap_core, which the extracted
-    netlist renumbers.
+    probes holds (instance, model) of devices inside alcap_core, whose instance
+    names the extracted netlist renumbers. Each prints the DC currents that flow
+    into its drain, gate, source and bulk as {instance}_id and so on; the kit's
+    PSP gives drain and source after swapping them so that VDS >= 0.
     """
+    currents = "".join(f"let {instance}_i{letter} = @n.xdut.xcore.{instance}.n{model}[i{letter}e]\n"
+                       f"print {instance}_i{letter}\n"
+                       for instance, model in probes for letter in "dgsb")
     return _head("channel", corner, "cells/alcap_channel.spice", "benches/fixture.sp") + f"""
 * clock held still, F held at VSHIFT's level (see the fixture)
 .param clock_held=1
@@ -470,14 +475,13 @@ if op_ok = 0
   quit 1
 end
 
-* levels and the leakage into X, which R carries
+* levels, and the DC current of each device on X and T
 let channel_out = v(xdut.out)
 let channel_x = v(xdut.xcore.x) - v(ref)
 let channel_y = v(xdut.xcore.y) - v(xdut.xcore.x)
 let channel_t = v(xdut.xcore.t) - v(xdut.vt)
-let x_current = @n.xdut.xcore.{resistor}.nsg13_hv_pmos[ids]
-print channel_out channel_x channel_y channel_t x_current
-
+print channel_out channel_x channel_y channel_t
+{currents}
 ac dec 20 0.01 1meg
 let channel_gain = mag(v(xdut.out))
 wrdata channel_gain.txt channel_gain

@@ -36,8 +36,23 @@ TAIL_LIMIT_V        = 0.1e-3
 RST_LIMIT_V         = 1e-3
 
 
+ELECTRON_CHARGE = 1.602176634e-19
+
+# the review's bound on each device's DC current into X or T, as a fraction of UT/R
+LEAKAGE_FRACTION = 0.2
+
+
 def four_kt(temp_c):
     return 4 * BOLTZMANN * (temp_c + 273.15)
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN * (temp_c + 273.15) / ELECTRON_CHARGE
+
+
+def leakage_limit(temp_c, conductance):
+    """UT/(5R): the most DC current that one device may pass into X or T."""
+    return LEAKAGE_FRACTION * thermal_voltage(temp_c) * conductance
 
 
 # ------------------------------------------------------------------------------
@@ -169,6 +184,64 @@ def find_device(path, subckt, nets, model):
         raise MeasureError(f"{path}: {len(matches)} {model} devices on {wanted} "
                            f"in {subckt}, exactly one expected")
     return matches[0]
+
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+MOS_TERMINALS = "dgsb"
+
+
+def devices_on(path, subckt, net):
+    """Every MOS device of subckt with a terminal on net, as (instance, model, terminals).
+
+    terminals holds the letters d, g, s and b of those on net.
+    """
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    net = net.lower()
+    inside = found = False
+    devices = []
+    for number, line in logical_lines(path.read_text()):
+        tokens = line.lower().split()
+        if tokens[0] == ".subckt":
+            inside = len(tokens) > 1 and tokens[1] == subckt.lower()
+            found = found or inside
+        elif tokens[0] == ".ends":
+            inside = False
+        elif inside and tokens[0].startswith("x"):
+            models = [token for token in tokens[1:] if token in MOS_MODELS]
+            if not models:
+                continue
+            position = tokens.index(models[0])
+            if position != len(MOS_TERMINALS) + 1:
+                raise MeasureError(f"{path}:{number}: {tokens[0]} has {position - 1} nets "
+                                   f"before {models[0]}, four expected")
+            letters = "".join(letter for letter, terminal in zip(MOS_TERMINALS, tokens[1:position])
+                              if terminal == net)
+            if letters:
+                devices.append((tokens[0], models[0], letters))
+    if not found:
+        raise MeasureError(f"{path}: no subcircuit {subckt}")
+    return devices
+
+
+def terminal_current(currents, letters):
+    """DC current from a net into a MOS device, from its d, g, s and b currents.
+
+    letters names the device's terminals on the net. PSP swaps drain and source
+    so that VDS >= 0, so a net on only one of them gets the larger of the two
+    currents: a bound that is exact when the net is the one at higher potential.
+    """
+    total = 0.0
+    channel = [currents[letter] for letter in "ds"]
+    if "d" in letters and "s" in letters:
+        total += sum(channel)
+    elif "d" in letters or "s" in letters:
+        total += max(channel, key=abs)
+    for letter in "gb":
+        if letter in letters:
+            total += currents[letter]
+    return total
 
 
 # ------------------------------------------------------------------------------

@@ -245,3 +245,8 @@ Before the dummy of section 5.3 was split, R carried 1.32 fA at tt, 0.11 fA at s
 -------------------------------
 
 The first planted fault of the model put the source of the VFAST replica on VSS, which fast_decay catches at tt (1057 ms) and ff_hot (508 ms). With it the channel's operating point first failed at ss_cold, the model bench stopped there, and signoff counted the row as unmeasured rather than failed. Since the solver change of section 5.5 the operating point converges and the row reads 1619 ms at ss_cold. A second one ties R's gate to VT instead of T in the netlist and the drawn rows alike. The model bench finds R in the extracted core by its drain, source and well, so it still probes R, and settled_shift reads 20.2 mV at tt and 23.0 mV at ss_cold against 20 mV (11.2 mV at ff_hot), which the row catches (``signoff sim signoff/alcap.toml model --corner C`` on a copy with the patch applied).
+
+6.7 Leakage into X read from R's current
+----------------------------------------
+
+The model bench first took the DC current into X as R's drain current at the channel's operating point, and listed 1.84 fA at ff_hot, about twice UT/(5R), in signoff/pending. That figure rests on X - Y, which the operating point sets only to within about 10 mV (section 5.5), and it read 0.07, 0.62 and 0.96 fA at tt in three runs with different nodesets. The bench now reads the currents of the devices themselves on X and T (every MOS terminal there except R's and RT's channel, the nets' DC paths), which depend on X's and T's levels and not on R's bias. The kit's PSP reports drain and source after swapping them so that VDS >= 0, so a device with only one of them on X is given the larger of the two, a bound. The largest device current is 0.10 fA at tt, 0.04 fA at ss_cold, 0.58 fA at ff_hot (each half of FAST's dummy, whose inner node's junction drains through its channel) and 0.04 fA at ff and 0 C, against UT/(5R) of 0.58, 0.45, 1.05 and 0.66 fA (``signoff sim signoff/alcap.toml model --corner C``, and ``--at temp=0`` at ff_hot). Every device thus meets the rule of the review's finding R5, which the rows leakage and leakage_ff_cold now hold. Their sum into X is at most 0.35, 0.13, 1.98 and 0.14 fA, so at ff_hot R still carries about twice UT/(5R) and sits about 8 mV off its rest point; the ac bench's high-pass corner there (0.96 Hz) lies within 5% of the model's (0.92 Hz).

@@ -153,15 +153,32 @@ class Transistors:
 
     def __init__(self, parameters):
         corner = parameters.corner
-        # R is known by its drain, source and well, whatever drives its gate
+        # R is known by its drain, source and well, whatever drives its gate, and
+        # RT by its gate, source and well on VT. They are X's and T's DC paths, so
+        # every other device's current on X and T is leakage that they carry.
         resistor = model.find_device(corner.netlist, "alcap_core", ["x", None, "y", "y"],
                                      "sg13_hv_pmos")
+        resistor_t = model.find_device(corner.netlist, "alcap_core", ["t", "vt", "vt", "vt"],
+                                       "sg13_hv_pmos")
+        on_net = {net: [device for device in model.devices_on(corner.netlist, "alcap_core", net)
+                        if device[0] != path]
+                  for net, path in (("x", resistor), ("t", resistor_t))}
+        if not on_net["x"]:
+            raise MeasureError(f"{corner.netlist}: no device on X besides R")
+        probes = sorted({(instance, name) for devices in on_net.values()
+                         for instance, name, _letters in devices})
         start = time.monotonic()
-        log = blocks.run_deck(corner, "channel", blocks.channel_deck(corner, resistor))
+        log = blocks.run_deck(corner, "channel", blocks.channel_deck(corner, probes))
         parameters.times["channel"] = time.monotonic() - start
-        figures = blocks.read_figures(log, ["x_current", "channel_gain_1k", "channel_noise",
-                                            "channel_noise_high"], "channel")
-        self.x_current = figures["x_current"]
+        names = [f"{instance}_i{letter}" for instance, _name in probes for letter in "dgsb"]
+        figures = blocks.read_figures(log, ["channel_gain_1k", "channel_noise",
+                                            "channel_noise_high"] + names, "channel")
+        # current from the net into each device, over its terminals there
+        self.leakage = {net: {instance: model.terminal_current(
+                                  {letter: figures[f"{instance}_i{letter}"] for letter in "dgsb"},
+                                  letters)
+                              for instance, _name, letters in devices}
+                        for net, devices in on_net.items()}
         self.gain = figures["channel_gain_1k"]
         if not 10 < self.gain < 200:
             raise MeasureError(f"channel gain {self.gain:.3g} at 1 kHz is not a gain near 108")
@@ -225,6 +242,12 @@ def main():
         fast_tau = model.time_constant(fast_hz)
         release_tau = model.time_constant(corners[blocks.MID_CODE])
         tail = model.tail_settle_s(gain, core.c1)
+
+        # DC current of each device on X and T against UT/(5R) at mid-code
+        leak_limit = model.leakage_limit(temp, parameters.r_conductance[blocks.MID_CODE])
+        currents = [(abs(value), f"{net.upper()} {instance}")
+                    for net in ("x", "t") for instance, value in transistors.leakage[net].items()]
+        worst_leak, worst_device = max(currents)
     except MeasureError as error:
         sys.exit(f"model_bench: {error}")
 
@@ -246,6 +269,10 @@ def main():
     print(f"note: R {parameters.r_conductance[blocks.MID_CODE]:.3e} S at mid-code, "
           f"RT {parameters.rt_conductance:.3e} S, FAST {parameters.fast_conductance:.3e} S, "
           f"VFAST {parameters.vfast:.4f} V, level shift gain {parameters.ls_gain:.4f}")
+    print(f"note: largest DC current into a device on X or T {worst_leak * 1e15:.3f} fA "
+          f"({worst_device}), UT/(5R) {leak_limit * 1e15:.3f} fA; "
+          + ", ".join(f"{net.upper()} {instance} {value * 1e15:.3f} fA"
+                      for net in ("x", "t") for instance, value in transistors.leakage[net].items()))
     print("note: noise shares "
           + ", ".join(f"{name} {value * 1e6:.3f}" for name, value in shares.items())
           + " uVrms")
@@ -276,7 +303,10 @@ def main():
         "tail_settle_ms":         tail * 1e3,
         "rst_settle_ms":          rst_settle * 1e3,
         "release_tau_s":          release_tau,
-        "x_current_fa":           transistors.x_current * 1e15,
+        "x_leak_sum_fa":          sum(transistors.leakage["x"].values()) * 1e15,
+        "leak_max_fa":            worst_leak * 1e15,
+        "leak_limit_fa":          leak_limit * 1e15,
+        "leak_ratio":             worst_leak / leak_limit,
     }
     for code, value in corners.items():
         figures[f"hp_code{code}_hz"] = value

@@ -118,10 +118,8 @@ def record(name, corner):
     elif name == "noise_density":
         parameters = Parameters(corner, grid=False)
         channel = parameters.channel()
-        resistor = model.find_device(corner.netlist, "alcap_core", ["x", None, "y", "y"],
-                                     "sg13_hv_pmos")
-        blocks.run_deck(corner, "channel", blocks.channel_deck(corner, resistor,
-                                                               band=NOISE_BAND_HZ, points=5))
+        blocks.run_deck(corner, "channel", blocks.channel_deck(corner, band=NOISE_BAND_HZ,
+                                                               points=5))
         table = blocks.read_columns(corner.folder / "channel_noise.txt",
                                     ["frequency", "channel_density"], min_rows=20)
         gain_log = blocks.read_figures((corner.folder / "channel.log").read_text(),

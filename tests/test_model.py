@@ -211,6 +211,47 @@ def test_find_device():
         model.find_device(path, "alcap_core", ["y", None, "x", "x"], "sg13_hv_pmos")
 
 
+def test_devices_on():
+    path = CASES / "model_core.spice"
+    assert model.devices_on(path, "alcap_core", "x") == [
+        ("xr", "sg13_hv_pmos", "d"), ("xfd", "sg13_hv_nmos", "ds")]
+    assert model.devices_on(path, "alcap_core", "T") == [
+        ("xr", "sg13_hv_pmos", "g"), ("xrt", "sg13_hv_pmos", "d")]
+    assert model.devices_on(path, "alcap_core", "elec") == []
+
+
+def test_devices_on_bad_input(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        model.devices_on(tmp_path / "absent.spice", "alcap_core", "x")
+    with pytest.raises(MeasureError, match="no subcircuit alcap_core"):
+        model.devices_on(CASES / "model_core.spice", "alcap_corex", "x")
+    path = tmp_path / "garbled.spice"
+    path.write_text(".subckt alcap_core x y\nXM1 x y y sg13_hv_nmos w=1u l=1u\n.ends\n")
+    with pytest.raises(MeasureError, match="3 nets before sg13_hv_nmos, four expected"):
+        model.devices_on(path, "alcap_core", "x")
+
+
+def test_terminal_current():
+    currents = {"d": 2e-16, "g": 5e-17, "s": -3e-16, "b": 7e-16}
+    # one of drain and source on the net: the larger, with its sign
+    assert model.terminal_current(currents, "d") == -3e-16
+    assert model.terminal_current(currents, "s") == -3e-16
+    assert model.terminal_current({"d": -3e-16, "g": 0, "s": 2e-16, "b": 0}, "d") == -3e-16
+    # both on the net: their sum
+    assert model.terminal_current(currents, "ds") == pytest.approx(-1e-16)
+    assert model.terminal_current(currents, "g") == 5e-17
+    assert model.terminal_current(currents, "db") == pytest.approx(4e-16)
+    assert model.terminal_current(currents, "") == 0.0
+
+
+def test_leakage_limit():
+    # UT is 25.86 mV at 27 C, so UT/(5R) of 10 Tohm is 0.517 fA
+    assert model.thermal_voltage(27) == pytest.approx(25.865e-3, rel=1e-4)
+    assert model.leakage_limit(27, 1e-13) == pytest.approx(0.517e-15, rel=1e-3)
+    assert model.leakage_limit(27, 2e-13) == pytest.approx(2 * model.leakage_limit(27, 1e-13))
+    assert model.leakage_limit(85, 1e-13) > model.leakage_limit(27, 1e-13)
+
+
 @pytest.mark.parametrize("text, message", [
     (".subckt alcap_core a b\nCw0 a b\n.ends\n", "needs two nets"),
     (".subckt alcap_core a b\nCw0 a b 1q\n.ends\n", "cannot read"),

@@ -12,6 +12,7 @@ XC3 VSS t cap_cmim l=10u w=10u m=2
 XC4 OUT t cap_cmim l=5u w=5u
 XR x t y y sg13_hv_pmos ad=0.1p pd=1.28u as=0.1p ps=1.28u w=0.3u l=2u
 XRT t vt vt vt sg13_hv_pmos w=0.3u l=2u
+XFD x gd x VSS sg13_hv_nmos w=0.3u l=4u
 XW1 t VSS cparasitic c=2f
 Cw0 ELEC x 1e-15
 Cw1 x OUT 2.5e-16
