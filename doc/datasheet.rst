@@ -131,16 +131,16 @@ The figures below are from the sign-off run that ``.ci/run`` makes on a clean cl
      - 39 to 41
      - ac
    * - High-pass corner, code 100
-     - 0.79
-     - 0.97
-     - 0.97
+     - 0.81
+     - 1.01
+     - 1.01
      - Hz
      - 0.3 to 50
      - ac
    * - Input noise, 10 Hz to 10 kHz
      - 6.89
-     - 7.36
-     - 8.51
+     - 7.37
+     - 8.52
      - uVrms
      - 9 at most
      - noise
@@ -173,7 +173,7 @@ The figures below are from the sign-off run that ``.ci/run`` makes on a clean cl
      - 60 at least
      - loop
    * - Phase margin, FAST high
-     - 79.8
+     - 79.9
      - 81.0
      - 83.3
      - deg
@@ -181,28 +181,28 @@ The figures below are from the sign-off run that ``.ci/run`` makes on a clean cl
      - loop
    * - Loop crossover
      - 229
-     - 247
+     - 246
      - 254
      - kHz
      -
      - loop
    * - Loop gain at 1 kHz
-     - 32.0
-     - 47.7
-     - 62.3
+     - 32.1
+     - 48.1
+     - 62.5
      - V/V
      -
      - loop
    * - Low-pass corner at COL
      - 7539
-     - 7565
-     - 7573
+     - 7567
+     - 7578
      - Hz
      - 7125 to 7875
      - lpf
    * - THD at COL, 3 mVpp at 2 kHz
-     - 0.085
-     - 0.124
+     - 0.114
+     - 0.130
      - 0.203
      - %
      - 1 at most
@@ -215,16 +215,16 @@ The figures below are from the sign-off run that ``.ci/run`` makes on a clean cl
      -
      - thd
    * - Gain from source to COL, 1 kHz
-     - 39.31
-     - 39.52
-     - 39.63
+     - 39.33
+     - 39.54
+     - 39.65
      - dB
      - 37 to 41
      - channel
    * - Supply current, clock running
-     - 13.28
-     - 13.60
-     - 14.11
+     - 10.92
+     - 11.12
+     - 11.47
      - uA
      - 14 at most, tt
      - channel
@@ -236,9 +236,9 @@ The figures below are from the sign-off run that ``.ci/run`` makes on a clean cl
      -
      - channel
    * - COL level, clock running
-     - 0.582
-     - 0.701
-     - 0.803
+     - 0.539
+     - 0.663
+     - 0.769
      - V
      -
      - channel
@@ -277,8 +277,15 @@ The figures below are from the sign-off run that ``.ci/run`` makes on a clean cl
      -
      - 17 at most
      - caps
+   * - Largest DC current into one device on X or T, over UT/(5R)
+     - 0.085
+     - 0.174
+     - 0.555
+     -
+     - 1 at most
+     - model
 
-The supply current row holds at tt alone, where it reads 13.60 uA. At ff_hot the channel draws 14.11 uA. The noise row meets its limit, but not the stretch goal of 6 uVrms. ngspice has no periodic noise analysis, so the noise at COL is an estimate from .noise, in which OUT's noise from 100 kHz to 10 MHz is spread evenly over the band below 100 kHz. The capacitor ratio does not move with the corner, and comes from the extracted alcap_core and the schematic of alcap_lpf. The thd bench removes a fitted trend from OUT before its fit, and the trend read over its window was -2.7 to -1.5 mV.
+The supply current row holds at tt alone, where it reads 11.12 uA, under the 12 uA design target. At ff_hot the channel draws 11.47 uA. The noise row meets its limit, but not the stretch goal of 6 uVrms. ngspice has no periodic noise analysis, so the noise at COL is an estimate from .noise, in which OUT's noise from 100 kHz to 10 MHz is spread evenly over the band below 100 kHz. The capacitor ratio does not move with the corner, and comes from the extracted alcap_core and the schematic of alcap_lpf. The thd bench removes a fitted trend from OUT before its fit, and the trend read over its window was -2.7 to -1.2 mV.
 
 The mismatch rows and their results are given in section 9.2.
 
@@ -453,19 +460,19 @@ The model's figures at each corner are given in the table below, from ``signoff 
      - ff_hot
      - Limit
    * - Gain at 1 kHz, model / transistors (V/V)
-     - 94.22 / 95.91
-     - 95.97 / 97.31
-     - 91.72 / 93.86
+     - 94.22 / 95.96
+     - 95.97 / 97.33
+     - 91.70 / 93.88
      -
    * - Noise 10 Hz to 10 kHz, model / transistors (uVrms)
-     - 7.66 / 7.36
+     - 7.66 / 7.37
      - 7.12 / 6.89
-     - 8.89 / 8.51
+     - 8.89 / 8.52
      -
    * - Noise error (%)
-     - 4.1
+     - 4.0
      - 3.3
-     - 4.4
+     - 4.3
      - 15 at most
    * - High-pass corner at code 100 (Hz)
      - 0.94
@@ -493,7 +500,7 @@ The two plots below are drawn by ``make plots`` from the model's records, which 
 .. figure:: plots/thd_amplitude.png
    :width: 500
 
-   THD at COL against the input amplitude of a 2 kHz tone, from the model (``doc/records/thd_sweep.csv``). The dashed line marks the 1% limit and the dotted line the 3 mVpp of the thd row. The model holds only the static transfer of the OTA and the follower and the settled shift, so at 3 mVpp it reads 0.03 to 0.13% where the thd bench reads 0.12 to 0.36%. It shows where the swing runs into the OUT window, and the model's THD passes 1% between 4 and 5 mVpp at ff_hot and between 5 and 6 mVpp at tt and ss_cold.
+   THD at COL against the input amplitude of a 2 kHz tone, from the model (``doc/records/thd_sweep.csv``). The dashed line marks the 1% limit and the dotted line the 3 mVpp of the thd row. The model holds only the static transfer of the OTA and the follower and the settled shift, so at 3 mVpp it reads 0.03 to 0.13% where the thd bench reads 0.11 to 0.20%. It shows where the swing runs into the OUT window, and the model's THD passes 1% between 4 and 5 mVpp at ff_hot and between 5 and 6 mVpp at tt and ss_cold.
 
 8. Logic
 ========
@@ -515,17 +522,9 @@ CI runs ``signoff run`` on ``signoff/alcap.toml`` and ``signoff/alcap_core.toml`
    * - Item
      - Reason
    * - alcap_core:spec:core_noise
-     - signoff fails the row because alcap_bias, alcap_tune, alcap_nonoverlap, alcap_lpf and alcap_buffer have no layout, although they stay schematic by design. The item core_noise/schematic, which simulates the extracted core, stands in and reads 6.89 to 8.51 uVrms (``signoff run signoff/alcap_core.toml``).
-   * - supply_target
-     - the channel draws 13.60 uA at tt against the 12 uA design target, while the locked limit of 14 uA is met. The noise closure gave the tail 7 uA, and the column follower takes 3.8 uA for the slew of the thd tone.
-   * - x_leakage_ff_hot
-     - the DC current through R into X is 1.84 fA at ff_hot, about twice the UT/(5R) that finding R5 of the ALCAP Design Review of the Plan (section 1) allows, against 0.07 fA at tt and 0.02 fA at ss_cold (model bench). The high-pass corner there is 0.96 Hz.
-   * - alcap:spec:gain_sigma
-     - samples 16 and 24 of the 30 at tt find no operating point in the ac bench, so the row has no value (section 9.2).
-   * - alcap:faults:fast_replica_on_vss
-     - with the planted replica fault the channel's operating point fails at ss_cold, so the model bench stops there and signoff counts fast_decay as unmeasured rather than failed. At tt and ff_hot the row reads 1057 and 508 ms against its 5 ms limit.
+     - signoff fails the row because alcap_bias, alcap_tune, alcap_nonoverlap, alcap_lpf and alcap_buffer have no layout, although they stay schematic by design. The item core_noise/schematic, which simulates the extracted core, stands in and reads 6.89 to 8.52 uVrms (``signoff run signoff/alcap_core.toml``).
 
-The sign-off run of ``.ci/run`` on a clean clone ends with SIGNOFF OPEN for both configurations when everything that fails stands in the list above.
+The sign-off run of ``.ci/run`` on a clean clone ends with SIGNOFF PASS for ``signoff/alcap.toml`` and SIGNOFF OPEN for ``signoff/alcap_core.toml``, whose one open item is the row above.
 
 9.2 Mismatch
 ------------
@@ -543,11 +542,11 @@ The mismatch rows are run at tt with fixed seeds. Their sample counts and result
    * - gain_sigma
      - 30
      - 1% at most
-     - not measured, samples 16 and 24 found no operating point
+     - 0.14%
    * - hp_corner_mismatch
      - 10
      - 0.3 to 50 Hz
-     - 0.59 to 1.11 Hz
+     - 0.60 to 1.11 Hz
    * - psrr_mismatch
      - 10
      - 50 dB at least
@@ -565,7 +564,7 @@ The mismatch rows are run at tt with fixed seeds. Their sample counts and result
      - 5 mV at most
      - 0.56 to 4.63 mV
 
-Two samples of the ac bench lose their operating point, because Newton stalls while the PDK's rhigh resistors pass their vmax and ngspice's transient fallback ends in the false state with OUT at VDD (ALCAP Design Notes, section 5.5). The row gain_sigma is therefore listed in signoff/pending.
+Every sample finds its operating point: the nodesets start Newton at VT's present level at tt, Newton may take 1000 iterations, and the benches that hold the clock still hold F at VSHIFT's level (ALCAP Design Notes, sections 5.5 and 5.6).
 
 9.3 Crossings
 -------------
@@ -589,7 +588,7 @@ The shortest benches (ac, loop, psrr and channel) are run outside CI at the cros
      - 50 dB at least
      - psrr
    * - phase_margin_ff_low_supply
-     - 81.5 deg
+     - 81.6 deg
      - 60 deg at least
      - loop
 
@@ -621,7 +620,7 @@ The planted faults are applied to a copy of the project by ``signoff run``, and 
    * - ``tests/faults/fast_replica_on_vss.patch``
      - circuit
      - spec:fast_decay
-     - source of the VFAST replica on VSS instead of REF, which starves the FAST device (listed in signoff/pending, because the run at ss_cold stops)
+     - source of the VFAST replica on VSS instead of REF, which starves the FAST device
    * - ``tests/faults/r_gate_on_vt.patch``
      - circuit
      - spec:settled_shift

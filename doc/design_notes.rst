@@ -211,7 +211,7 @@ Note 1.7 set the follower's source by its slew, but 2 pF at the 2 V/ms of the th
 
 With the solver settings of section 5.5 the 4-unit source still lost 10 of 30 samples and the tt run itself. Even the operating point in reset failed, and full nodesets from that point's transient fallback did not help. The node that cannot be solved is F: with the clock held still, F sits between C7 and the open S2, and its level is left to the leakage of S2's junctions and of the follower's thin-oxide gate, which ngspice cannot balance with gmin at 1e-18. F came out at 0.62 V there against 0.30 V under the clock, and with 9 units Newton had found it by chance. The benches that hold the clock still (ac, psrr, noise, loop and the model's channel deck) now hold F at VSHIFT's level through a silent 1 Gohm resistor, which stands for the clock's charge transfer and reaches none of their figures. Then every sample and corner converged with 4 units: gain sigma/mean 0.0014 and PSRR 71.4 to 73.7 dB over 30 samples at tt, the supply 11.12, 10.92 and 11.47 uA at tt, ss_cold and ff_hot, THD 0.130, 0.113 and 0.203 %, the low-pass corner 7563, 7537 and 7579 Hz, and COL from 0.44 to 0.95 V under the tone (``signoff sim signoff/alcap.toml BENCH --corner C``).
 
-The clocked benches (lpf, thd and channel) then found their operating point only through ngspice's transient fallback, which signoff's whole run noted, since F floats at their start as well. They start in reset and release RST at 20 us, so the fixture now holds F at VSHIFT's level through 1 Gohm until then, with a switch that opens at the release, and the clock sets F afterwards. Newton then converged at every corner, and the figures moved by at most 0.0012 points of THD and 2 Hz of the low-pass corner.
+The clocked benches (lpf, thd and channel) then found their operating point only through ngspice's transient fallback, which signoff's whole run noted, since F floats at their start as well. They start in reset and release RST at 20 us, so the fixture now holds F at VSHIFT's level through 1 Gohm until then, with a switch that opens at the release, and the clock sets F afterwards. Newton then converged at every corner, and the figures moved by at most 0.0012 points of THD and 4 Hz of the low-pass corner (sign-off run of ``.ci/run``).
 
 6. Channel model
 ================

@@ -20,12 +20,12 @@ The plan was reviewed before design work, against the specification and its lock
      - A thin-oxide gate on X leaks 2 to 96 pA, while the pseudo-resistor R carries at most UT/R (1 to 26 fA). X would have no DC point and OUT would rail.
      - high
      - Only HV devices touch X and T: the input pair, R, RT and the reset switches.
-     - ``tables/gate_current.csv`` (every corner and ff at 0 C), and ``x_current_fa`` of the model bench on the extracted core: 0.07 fA at tt, 0.02 fA at ss_cold and 1.84 fA at ff_hot, which is about twice UT/(5R) there and is listed in ``signoff/pending``.
+     - ``tables/gate_current.csv`` (every corner and ff at 0 C), and the rows leakage and leakage_ff_cold of the model bench on the extracted core, which hold the largest DC current into one device on X or T to UT/(5R): 0.10 fA at tt, 0.04 fA at ss_cold, 0.58 fA at ff_hot and 0.04 fA at ff and 0 C, against 0.58, 0.45, 1.05 and 0.66 fA (sign-off run of ``.ci/run``). The sum into X is 1.98 fA at ff_hot, which R carries about 8 mV off its rest point (ALCAP Design Notes, section 6.7).
    * - R2
      - An HV PMOS pair needs a VSG of 0.69 to 0.84 V at ss_cold, so it cannot work with REF at 0.50 V and VDD at 1.14 V.
      - high
      - REF is 0.25 V. The DC loop closes through the level-shift follower LS, so OUT sits at REF + VGS of LS, and the filter re-references the level to VSHIFT.
-     - The channel bench prints ``out_level``, ``f_level`` and ``col_level``, and the thd bench the extremes of OUT, F and COL under its tone. In the full sign-off run (``signoff run signoff/alcap.toml``, extracted core) OUT sat at 0.604 V at tt, 0.653 V at ss_cold and 0.555 V at ff_hot, 3 mV above the 0.50 to 0.65 V window of section 3 of the plan at ss_cold. Under the tone at ss_cold F reaches 0.576 V and COL 1.034 V, above the table's 0.48 V and 1.02 V, which ``signoff/pending`` lists. The thd row reads 0.36% at ss_cold.
+     - The channel bench prints ``out_level``, ``f_level`` and ``col_level``, and the thd bench the extremes of OUT, F and COL under its tone. In the full sign-off run (``signoff run signoff/alcap.toml``, extracted core) OUT sat at 0.604 V at tt, 0.653 V at ss_cold and 0.555 V at ff_hot, 3 mV above the 0.50 to 0.65 V window of section 3 of the plan at ss_cold, with the clock running; at the end of FAST the settle rows hold it inside with 7.8 mV to spare at ss_cold. Under the tone F reaches at most 0.525 V and COL 0.951 V (ss_cold), inside the table's 1.02 V for COL; S2 has a PMOS beside its NMOS, so F may pass the NMOS's 0.48 V (ALCAP Design Notes, section 5.4). The thd row reads 0.114% at ss_cold.
    * - R3
      - A fixed-gate pseudo-resistor rectifies the 324 mVpp swing at OUT, so OUT walks down by 70 to 120 mV over seconds, while a 3 ms bench reads the walk as distortion.
      - high
@@ -40,7 +40,7 @@ The plan was reviewed before design work, against the specification and its lock
      - The gate-leakage check was set at ff_hot, while R is 20 times larger at cold.
      - medium
      - Every device on X and T must pass less than UT/(5R) at every corner and at ff with 0 C.
-     - ``tables/gate_current.csv`` holds ff at 0 C, and the crossing run ff_cold_high (``make crossings``, Crossing Runs, section 2) gives a high-pass corner of 1.32 Hz there.
+     - ``tables/gate_current.csv`` holds ff at 0 C, and the crossing run ff_cold_high (``make crossings``, Crossing Runs, section 2) gives a high-pass corner of 1.32 Hz there. The row leakage_ff_cold of the sign-off run holds every device on X and T to UT/(5R) at ff and 0 C on the extracted core, where the largest reads 0.065 of it.
    * - R6
      - RT adds 0.48 uV at ff_hot, above its 0.3 uV allotment.
      - low

@@ -131,13 +131,13 @@ The table below gives the block parameters at each corner, from the model bench 
      - 0.8633
      - 0.8599
    * - Filter corner from its pole per clock in the block run (Hz)
-     - 7508
-     - 7536
-     - 7519
+     - 7518
+     - 7540
+     - 7527
    * - Follower gain
-     - 0.9916
-     - 0.9899
-     - 0.9918
+     - 0.9937
+     - 0.9930
+     - 0.9936
 
 4. Model against transistors
 ============================
@@ -153,21 +153,21 @@ The table below compares the model with the transistors at each corner. The tran
      - ss_cold
      - ff_hot
    * - Gain at 1 kHz, model / transistors
-     - 94.22 / 95.91
-     - 95.97 / 97.31
-     - 91.72 / 93.86
+     - 94.22 / 95.96
+     - 95.97 / 97.33
+     - 91.70 / 93.88
    * - Gain error (dB)
-     - -0.15
+     - -0.16
      - -0.12
      - -0.20
    * - Noise 10 Hz to 10 kHz, model / transistors (uVrms)
-     - 7.66 / 7.36
+     - 7.66 / 7.37
      - 7.12 / 6.89
-     - 8.89 / 8.51
+     - 8.89 / 8.52
    * - Noise error (%)
-     - 4.1
+     - 4.0
      - 3.3
-     - 4.4
+     - 4.3
    * - Model shares: electrode, OTA, R, RT (uVrms)
      - 3.64, 6.59, 1.42, 0.18
      - 3.48, 6.10, 1.14, 0.03
@@ -177,24 +177,24 @@ The table below compares the model with the transistors at each corner. The tran
      - 9.98 / 10.08
      - 12.47 / 12.48
    * - High-pass corner at mid-code, model / ac bench (Hz)
-     - 0.94 / 0.97
-     - 0.75 / 0.79
+     - 0.94 / 1.01
+     - 0.75 / 0.81
      - 0.92 / 0.96
    * - Low-pass corner from C6 and C7 (Hz)
      - 7576
      - 7576
      - 7576
    * - THD at 3 mVpp and 2 kHz, model / thd row (%)
-     - 0.060 / 0.124
-     - 0.034 / 0.357
-     - 0.128 / 0.229
+     - 0.067 / 0.130
+     - 0.033 / 0.114
+     - 0.127 / 0.203
 
-The model's noise stays within 4.4% of ``.noise`` at every corner, against the specification's 15%. The gain falls 0.12 to 0.20 dB short of the transistors, and the high-pass corner 3 to 6% short of the ac bench's. The THD of the model holds only the static transfer of the OTA and the follower and the settled shift, so it is well below the transistors' and serves to show where the swing runs into the OUT window.
+The model's noise stays within 4.4% of ``.noise`` at every corner, against the specification's 15%. The gain falls 0.12 to 0.20 dB short of the transistors, and the high-pass corner 5 to 8% short of the ac bench's. The ac bench's corner rests on R's bias at its operating point, which ngspice sets only to within about 10 mV of X - Y (ALCAP Design Notes, section 5.5). The THD of the model holds only the static transfer of the OTA and the follower and the settled shift, so it is well below the transistors' and serves to show where the swing runs into the OUT window.
 
 5. Figures
 ==========
 
-The model bench prints the figures below at every corner (``signoff sim signoff/alcap.toml model --corner C --samples 0``, extracted core). The rows settled_shift and fast_decay of ``signoff/alcap.toml`` judge the model's figures, and model_noise of the specification judges noise_error_pct.
+The model bench prints the figures below at every corner (the sign-off run of ``.ci/run``, extracted core). The rows settled_shift, fast_decay, leakage and leakage_ff_cold of ``signoff/alcap.toml`` judge the model bench's figures, and model_noise of the specification judges noise_error_pct.
 
 .. list-table::
    :header-rows: 1
@@ -206,9 +206,9 @@ The model bench prints the figures below at every corner (``signoff sim signoff/
      - ff_hot
      - Row
    * - noise_error_pct (%)
-     - 4.07
-     - 3.29
-     - 4.35
+     - 3.99
+     - 3.26
+     - 4.31
      - at most 15
    * - shift_mv, settled shift of OUT (mV)
      - 4.87 (down)
@@ -235,13 +235,28 @@ The model bench prints the figures below at every corner (``signoff sim signoff/
      - 0.213
      - 0.173
      -
-   * - x_current_fa, R's current at the operating point (fA)
-     - 0.068
-     - 0.020
-     - 1.84
+   * - leak_max_fa, largest DC current into one device on X or T, R and RT aside (fA)
+     - 0.101
+     - 0.038
+     - 0.580
+     -
+   * - leak_limit_fa, UT/(5R) at mid-code (fA)
+     - 0.584
+     - 0.447
+     - 1.045
+     -
+   * - leak_ratio, their ratio
+     - 0.174
+     - 0.085
+     - 0.555
+     - at most 1 (0.065 at ff and 0 C)
+   * - x_leak_sum_fa, sum of the device currents into X (fA)
+     - 0.354
+     - 0.127
+     - 1.978
      -
 
-A whole model bench took 24.1 s at tt, 26.3 s at ss_cold and 23.9 s at ff_hot on one core.
+The kit's PSP gives a device's drain and source currents after swapping them so that VDS >= 0, so a device with only one of them on X or T is given the larger of the two, which bounds its current there. A whole model bench took 36.1 s at tt, 43.3 s at ss_cold and 30.3 s at ff_hot on one core in that run.
 
 6. Reset and settle times
 =========================

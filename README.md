@@ -37,31 +37,32 @@ The table below gives the figures of the channel at the three corners (tt at 1.2
 | Row | Bench | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
 | gain | ac | 39.64 dB | 39.76 dB | 39.45 dB | 39 to 41 dB |
-| hp_corner | ac | 0.97 Hz | 0.79 Hz | 0.96 Hz | 0.3 to 50 Hz |
-| noise | noise | 7.36 uVrms | 6.89 uVrms | 8.51 uVrms | 9 uVrms |
+| hp_corner | ac | 1.01 Hz | 0.81 Hz | 0.96 Hz | 0.3 to 50 Hz |
+| noise | noise | 7.37 uVrms | 6.89 uVrms | 8.52 uVrms | 9 uVrms |
 | psrr | psrr | 72.2 dB | 66.4 dB | 74.8 dB | 50 dB |
 | phase_margin | loop | 82.7 deg | 85.0 deg | 81.4 deg | 60 deg |
-| lp_corner | lpf | 7565 Hz | 7539 Hz | 7573 Hz | 7125 to 7875 Hz |
-| thd | thd | 0.124% | 0.085% | 0.203% | 1% |
-| function | channel | 39.52 dB | 39.63 dB | 39.31 dB | 37 to 41 dB |
-| supply_current | channel | 13.60 uA | | | 14 uA at tt |
+| lp_corner | lpf | 7567 Hz | 7539 Hz | 7578 Hz | 7125 to 7875 Hz |
+| thd | thd | 0.130% | 0.114% | 0.203% | 1% |
+| function | channel | 39.54 dB | 39.65 dB | 39.33 dB | 37 to 41 dB |
+| supply_current | channel | 11.12 uA | | | 14 uA at tt |
 | settle_step | settle | 5.50 mV | 5.03 mV | 6.56 mV | 10 mV |
 | settle_window | settle | 57.9 mV | 7.8 mV | 40.6 mV | 0 mV inside |
 | settle_t_offset | settle | 1.85 mV | 1.66 mV | 1.85 mV | 5 mV |
 | cap_ratio | caps | 14.2 | | | 17 |
-| model_noise | model | 4.1% | 3.3% | 4.4% | 15% |
+| model_noise | model | 4.0% | 3.3% | 4.3% | 15% |
 | settled_shift | model | 4.87 mV | 6.31 mV | 0.17 mV | 20 mV |
 | fast_decay | model | 0.22 ms | 0.21 ms | 0.26 ms | 5 ms |
+| leakage | model | 0.17 | 0.08 | 0.56 | 1 |
 
-At ff, 70 C and a 1.14 V supply the same run gives 39.45 dB of gain, 72.3 dB of PSRR and 81.5 deg of phase margin (rows gain_ff_low_supply, psrr_ff_low_supply and phase_margin_ff_low_supply).
+At ff, 70 C and a 1.14 V supply the same run gives 39.45 dB of gain, 72.3 dB of PSRR and 81.6 deg of phase margin (rows gain_ff_low_supply, psrr_ff_low_supply and phase_margin_ff_low_supply). At ff and 0 C the largest DC current into a device on X or T is 0.065 of UT/(5R) (row leakage_ff_cold), where the review's rule holds every such device below 1.
 
-The model bench simulates each block alone at the corner and compares the model's noise with the channel's `.noise` (7.36, 6.89 and 8.51 uVrms), in about 25 s a corner.
+The model bench simulates each block alone at the corner and compares the model's noise with the channel's `.noise` (7.37, 6.89 and 8.52 uVrms), in 30 to 43 s a corner. It also reads the DC current into each device on X and T (row leakage).
 
 The settle rows come from the channel with the extracted core, whose RST, FAST and tune code are driven by the RTL of alcap_ctrl, run in Icarus through ngspice's d_cosim (alcap_ctrl Controller, section 7.2). RST is held for 5 ms (1000 clock cycles) and FAST for a further 20 ms (4000 cycles) after power-up, after the electrode step and after a code load. FAST's dummy is drawn as two halves in series, whose inner node shares its charge with X at the release, and OUT steps by 5.0 to 6.6 mV there.
 
 In the sign-off run alcap_ctrl meets its logic rows with no failed check against its reference and no unknown output after reset (RTL). Its routed layout from the OpenROAD flow has 499.6 ns of setup slack, 0.101 ns of hold slack and no routing violation over the slow and fast corners.
 
-The drawn core (`layout/alcap_core.py`, 91.8 by 251.0 um) passes DRC and LVS in `signoff run signoff/alcap_core.toml`, where its noise row reads 6.89 to 8.51 uVrms over the corners. Its extracted capacitance from X to OUT is 0.21 fF and from X to Y 0.50 fF.
+The drawn core (`layout/alcap_core.py`, 91.8 by 251.0 um) passes DRC and LVS in `signoff run signoff/alcap_core.toml`, where its noise row reads 6.89 to 8.52 uVrms over the corners. Its extracted capacitance from X to OUT is 0.21 fF and from X to Y 0.50 fF.
 
 ![alcap_core layout](doc/alcap_core_layout.png)
 
@@ -85,7 +86,7 @@ The flow needs ngspice with its XSPICE code models, Icarus Verilog, the IHP SG13
 | `make records` | runs the model's sweeps at tt, ss_cold and ff_hot into `doc/records/`, outside CI |
 | `make plots` | runs the benches behind the datasheet's curves and draws them, with the model's records, into `doc/plots/` |
 
-`.ci/run` installs what the flow uses, calls `make test` and prints `signoff/pending`. A whole `.ci/run` on a clean clone with an empty HOME took 16.8 minutes of wall time on 8 cores, most of it in the clocked transient benches and the mismatch samples.
+`.ci/run` installs what the flow uses, calls `make test` and prints `signoff/pending`. A whole `.ci/run` on a clean clone with an empty HOME took 16.6 minutes of wall time on 8 cores, most of it in the clocked transient benches and the mismatch samples.
 
 ## Documents
 
