@@ -55,11 +55,15 @@ crossings: $(PYTHON) layout
 
 # datasheet plots under doc/plots, from runs kept under build/plots and from
 # the records in doc/records, which `make records` must have brought up to date
-PLOT_RUNS  := ac.tt ac.ss_cold ac.ff_hot noise.tt noise.ss_cold noise.ff_hot lpf.tt settle.tt
+# the corners of the locked limits, and the typical one (listed first) for the
+# low-pass and settle curves
+PLOT_RUNS   = $(foreach corner,$(RECORD_CORNERS),ac.$(corner) noise.$(corner)) \
+              lpf.$(firstword $(RECORD_CORNERS)) settle.$(firstword $(RECORD_CORNERS))
 PLOT_NAMES := blocks gain noise lowpass settle hp_code thd_amplitude
 PLOT_JOBS  ?= 2
 
 plots: $(PYTHON) layout
+	@test -n "$(RECORD_CORNERS)" || { echo "plots: no corners read from signoff/alcap.limits.toml"; exit 1; }
 	@mkdir -p build/plots
 	@for run in $(PLOT_RUNS); do echo "$${run%.*} $${run#*.}"; done | \
 	  xargs -P $(PLOT_JOBS) -L 1 sh -c 'echo "$$0 $$1"; signoff sim signoff/alcap.toml $$0 --corner $$1 --samples 0 -j 1 \

@@ -6,6 +6,7 @@ import math
 import os
 import pathlib
 import re
+import tomllib
 
 import numpy as np
 
@@ -23,6 +24,9 @@ GRID_LIMIT      = 200_000       # cap on a grid sized by the raw samples
 STEP_PER_PERIOD = 10            # raw samples per period of the highest tone, at least
 MIN_PERIODS     = 2             # periods of the lowest tone in a window, at least
 RESOLUTION      = 1e-8          # smallest tone counted, relative to the peak sample
+
+# the channel's corners, typical first, as the locked limits give them
+LIMITS          = pathlib.Path(__file__).resolve().parents[1] / "signoff/alcap.limits.toml"
 
 CMIM_AREA       = 1.5e-15       # F/um^2
 CMIM_PERIMETER  = 40e-18        # F/um
@@ -524,3 +528,19 @@ def capacitance_ratio(capacitors):
     if len(values) < 2:
         raise MeasureError(f"{len(values)} capacitor(s) found, at least 2 needed for a ratio")
     return max(values) / min(values)
+
+
+# ------------------------------------------------------------------------------
+# Corners
+# ------------------------------------------------------------------------------
+
+def corner_names(path=LIMITS):
+    """Names of the corners of the locked limits, in their order (typical first)."""
+    try:
+        corners = tomllib.loads(pathlib.Path(path).read_text()).get("corner", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+    names = [corner.get("name") for corner in corners]
+    if not names or not all(isinstance(name, str) and name for name in names):
+        raise MeasureError(f"{path}: no named [[corner]] tables")
+    return names

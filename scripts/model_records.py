@@ -8,7 +8,6 @@ import csv
 import math
 import pathlib
 import sys
-import tomllib
 
 import numpy as np
 
@@ -16,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 from alcap import blocks, model  # noqa: E402
-from alcap.measure import MeasureError, print_figure  # noqa: E402
+from alcap.measure import MeasureError, corner_names, print_figure  # noqa: E402
 from model_bench import THD_TONE_HZ, Parameters  # noqa: E402
 
 AMPLITUDES_VPP = (0.5e-3, 1e-3, 2e-3, 3e-3, 4e-3, 5e-3, 6e-3, 8e-3, 10e-3)
@@ -24,19 +23,6 @@ HARMONICS      = range(2, 10)
 SAMPLES        = 512
 NOISE_BAND_HZ  = (1.0, 100e3)
 RECORDS        = ("thd_sweep", "hp_codes", "noise_density", "shift_sweep")
-LIMITS         = ROOT / "signoff/alcap.limits.toml"
-
-
-def corner_names(path=LIMITS):
-    """Names of the corners of the locked limits, in their order."""
-    try:
-        corners = tomllib.loads(pathlib.Path(path).read_text()).get("corner", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
-    names = [corner.get("name") for corner in corners]
-    if not names or not all(isinstance(name, str) and name for name in names):
-        raise MeasureError(f"{path}: no named [[corner]] tables")
-    return names
 
 
 # ------------------------------------------------------------------------------

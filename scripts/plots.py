@@ -26,8 +26,14 @@ from alcap.measure import MeasureError  # noqa: E402
 # Constants
 # ------------------------------------------------------------------------------
 
-CORNERS      = ("tt", "ss_cold", "ff_hot")
-COLOURS      = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+# the corners of the locked limits; the typical one, listed first, also gives
+# the low-pass and settle curves
+CORNERS      = tuple(measure.corner_names())
+TYPICAL      = CORNERS[0]
+PALETTE      = ("tab:blue", "tab:green", "tab:red", "tab:purple", "tab:brown")
+if len(CORNERS) > len(PALETTE):
+    raise MeasureError(f"{measure.LIMITS}: {len(CORNERS)} corners, colours for {len(PALETTE)} at most")
+COLOURS      = dict(zip(CORNERS, PALETTE))
 SIZE_INCHES  = (5.0, 3.2)
 DPI          = 100
 
@@ -296,9 +302,9 @@ def plot_noise(runs, out):
 
 def plot_lowpass(runs, out):
     fig, (axis,) = figure()
-    tones, relative, corner_hz = read_lowpass(runs, "tt")
-    axis.semilogx(tones / 1e3, relative, "o", color=COLOURS["tt"], markersize=4,
-                  label="tt, tones at COL")
+    tones, relative, corner_hz = read_lowpass(runs, TYPICAL)
+    axis.semilogx(tones / 1e3, relative, "o", color=COLOURS[TYPICAL], markersize=4,
+                  label=f"{TYPICAL}, tones at COL")
     axis.axhline(-3, color="grey", linestyle="--", linewidth=0.8)
     axis.axvline(corner_hz / 1e3, color="grey", linestyle=":", linewidth=0.8)
     axis.annotate(f"{corner_hz:.0f} Hz", (corner_hz / 1e3, -3), textcoords="offset points",
@@ -316,9 +322,9 @@ def plot_lowpass(runs, out):
 
 def plot_settle(runs, out):
     fig, (out_axis, offset_axis) = figure(2)
-    time, output, offset = read_settle(runs, "tt")
+    time, output, offset = read_settle(runs, TYPICAL)
     out_axis.axhspan(*SETTLE_WINDOW_V, color="tab:green", alpha=0.12, linewidth=0)
-    out_axis.plot(1e3 * time, output, color=COLOURS["tt"], linewidth=0.8)
+    out_axis.plot(1e3 * time, output, color=COLOURS[TYPICAL], linewidth=0.8)
     out_axis.set_ylabel("OUT (V)")
     out_axis.set_ylim(0, 0.8)
 

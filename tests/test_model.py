@@ -13,7 +13,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from alcap import blocks, model  # noqa: E402
+from alcap import blocks, measure, model  # noqa: E402
 from alcap.measure import MeasureError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -441,12 +441,13 @@ def test_record_corners(tmp_path):
     import model_records
 
     assert model_records.corner_names() == ["tt", "ss_cold", "ff_hot"]
+    corner_names = measure.corner_names
     limits = tmp_path / "limits.toml"
     limits.write_text('[[corner]]\nname = "ss_cold"\n\n[[corner]]\nname = "tt"\n')
-    assert model_records.corner_names(limits) == ["ss_cold", "tt"]
+    assert corner_names(limits) == ["ss_cold", "tt"]
     limits.write_text('kind = "models"\n')
     with pytest.raises(MeasureError, match="no named"):
-        model_records.corner_names(limits)
+        corner_names(limits)
     limits.write_text("[[corner\n")
     with pytest.raises(MeasureError, match="cannot read"):
-        model_records.corner_names(limits)
+        corner_names(limits)
