@@ -39,16 +39,11 @@ VSEL  SEL   0     {vdd}
 * of the follower's thin gate, which ngspice cannot solve with gmin at 1e-18.
 * The clock would hold F at VSHIFT's level, so 1 Gohm holds it there; F and
 * COL reach no figure of such a bench, and the resistor is silent. A bench
-* whose clock runs starts in reset and releases RST at 20 us; F is held the
-* same way until then, so that its operating point has no floating node, and
-* the clock sets F afterwards.
+* whose clock runs sets F's start with .ic instead, which holds it only while
+* the transient finds its operating point.
 .param clock_held=0
 .if (clock_held == 1)
 RFHOLD xdut.f xdut.vshift 1g noisy=0
-.else
-SFHOLD xdut.f xdut.vshift FHOLD 0 fhold
-VFHOLD FHOLD 0 pwl(0 1 20u 1 20.01u 0)
-.model fhold sw vt=0.5 ron=1g roff=1e20
 .endif
 RRST  RSTIN RST   1k
 RFAST FASTIN FAST 1k

@@ -194,16 +194,16 @@ The figures below are from the sign-off run that ``.ci/run`` makes on a clean cl
      -
      - loop
    * - Low-pass corner at COL
-     - 7539
+     - 7540
      - 7567
-     - 7578
+     - 7585
      - Hz
      - 7125 to 7875
      - lpf
    * - THD at COL, 3 mVpp at 2 kHz
      - 0.114
-     - 0.130
-     - 0.203
+     - 0.129
+     - 0.204
      - %
      - 1 at most
      - thd
@@ -285,7 +285,7 @@ The figures below are from the sign-off run that ``.ci/run`` makes on a clean cl
      - 1 at most
      - model
 
-The supply current row holds at tt alone, where it reads 11.12 uA, under the 12 uA design target. At ff_hot the channel draws 11.47 uA. The noise row meets its limit, but not the stretch goal of 6 uVrms. ngspice has no periodic noise analysis, so the noise at COL is an estimate from .noise, in which OUT's noise from 100 kHz to 10 MHz is spread evenly over the band below 100 kHz. The capacitor ratio does not move with the corner, and comes from the extracted alcap_core and the schematic of alcap_lpf. The thd bench removes a fitted trend from OUT before its fit, and the trend read over its window was -2.7 to -1.2 mV.
+The supply current row holds at tt alone, where it reads 11.12 uA, under the 12 uA design target. At ff_hot the channel draws 11.47 uA. The noise row meets its limit, but not the stretch goal of 6 uVrms. ngspice has no periodic noise analysis, so the noise at COL is an estimate from .noise, in which OUT's noise from 100 kHz to 10 MHz is spread evenly over the band below 100 kHz. The capacitor ratio does not move with the corner, and comes from the extracted alcap_core and the schematic of alcap_lpf. The thd bench removes a fitted trend from OUT before its fit, and the trend read over its window was -2.7 to -1.5 mV.
 
 The mismatch rows and their results are given in section 9.2.
 

@@ -211,7 +211,7 @@ Note 1.7 set the follower's source by its slew, but 2 pF at the 2 V/ms of the th
 
 With the solver settings of section 5.5 the 4-unit source still lost 10 of 30 samples and the tt run itself. Even the operating point in reset failed, and full nodesets from that point's transient fallback did not help. The node that cannot be solved is F: with the clock held still, F sits between C7 and the open S2, and its level is left to the leakage of S2's junctions and of the follower's thin-oxide gate, which ngspice cannot balance with gmin at 1e-18. F came out at 0.62 V there against 0.30 V under the clock, and with 9 units Newton had found it by chance. The benches that hold the clock still (ac, psrr, noise, loop and the model's channel deck) now hold F at VSHIFT's level through a silent 1 Gohm resistor, which stands for the clock's charge transfer and reaches none of their figures. Then every sample and corner converged with 4 units: gain sigma/mean 0.0014 and PSRR 71.4 to 73.7 dB over 30 samples at tt, the supply 11.12, 10.92 and 11.47 uA at tt, ss_cold and ff_hot, THD 0.130, 0.113 and 0.203 %, the low-pass corner 7563, 7537 and 7579 Hz, and COL from 0.44 to 0.95 V under the tone (``signoff sim signoff/alcap.toml BENCH --corner C``).
 
-The clocked benches (lpf, thd and channel) then found their operating point only through ngspice's transient fallback, which signoff's whole run noted, since F floats at their start as well. They start in reset and release RST at 20 us, so the fixture now holds F at VSHIFT's level through 1 Gohm until then, with a switch that opens at the release, and the clock sets F afterwards. Newton then converged at every corner, and the figures moved by at most 0.0012 points of THD and 4 Hz of the low-pass corner (sign-off run of ``.ci/run``).
+The clocked benches (lpf, thd and channel) then found their operating point only through ngspice's transient fallback, which signoff's whole run noted, since F floats at their start as well. A first mend held F through 1 Gohm with a switch that opened at RST's release, but that put an ideal switch between two of the channel's blocks, which the specification does not allow in a bench that reads F and COL. The three decks now start F at 0.3 V with ``.ic``, which holds it only while the transient finds its operating point, and check that point on the transient's first sample instead of a separate ``op``. Newton then converged at every corner, with THD of 0.129, 0.114 and 0.204 % and the low-pass corner at 7567, 7540 and 7585 Hz at tt, ss_cold and ff_hot (``signoff sim signoff/alcap.toml BENCH --corner C``). The 1 Gohm resistor of the static benches also joins two of the channel's nets. It stays because those benches read nothing at F or COL, and the plan's section 5 says as much of F in a static clock state. It is written down here as a bench element outside the specification's rule, not as a part of the channel.
 
 6. Channel model
 ================

@@ -185,9 +185,9 @@ The table below compares the model with the transistors at each corner. The tran
      - 7576
      - 7576
    * - THD at 3 mVpp and 2 kHz, model / thd row (%)
-     - 0.067 / 0.130
+     - 0.067 / 0.129
      - 0.033 / 0.114
-     - 0.127 / 0.203
+     - 0.127 / 0.204
 
 The model's noise stays within 4.4% of ``.noise`` at every corner, against the specification's 15%. The gain falls 0.12 to 0.20 dB short of the transistors, and the high-pass corner 5 to 8% short of the ac bench's. The ac bench's corner rests on R's bias at its operating point, which ngspice sets only to within about 10 mV of X - Y (ALCAP Design Notes, section 5.5). The THD of the model holds only the static transfer of the OTA and the follower and the settled shift, so it is well below the transistors' and serves to show where the swing runs into the OUT window.
 

@@ -41,8 +41,8 @@ The table below gives the figures of the channel at the three corners (tt at 1.2
 | noise | noise | 7.37 uVrms | 6.89 uVrms | 8.52 uVrms | 9 uVrms |
 | psrr | psrr | 72.2 dB | 66.4 dB | 74.8 dB | 50 dB |
 | phase_margin | loop | 82.7 deg | 85.0 deg | 81.4 deg | 60 deg |
-| lp_corner | lpf | 7567 Hz | 7539 Hz | 7578 Hz | 7125 to 7875 Hz |
-| thd | thd | 0.130% | 0.114% | 0.203% | 1% |
+| lp_corner | lpf | 7567 Hz | 7540 Hz | 7585 Hz | 7125 to 7875 Hz |
+| thd | thd | 0.129% | 0.114% | 0.204% | 1% |
 | function | channel | 39.54 dB | 39.65 dB | 39.33 dB | 37 to 41 dB |
 | supply_current | channel | 11.12 uA | | | 14 uA at tt |
 | settle_step | settle | 5.50 mV | 5.03 mV | 6.56 mV | 10 mV |
