@@ -215,7 +215,7 @@ The figures below are from the sign-off run that ``.ci/run`` makes on a clean cl
      -
      - thd
    * - Gain from source to COL, 1 kHz
-     - 39.33
+     - 39.32
      - 39.54
      - 39.65
      - dB

@@ -43,7 +43,7 @@ The table below gives the figures of the channel at the three corners (tt at 1.2
 | phase_margin | loop | 82.7 deg | 85.0 deg | 81.4 deg | 60 deg |
 | lp_corner | lpf | 7567 Hz | 7540 Hz | 7585 Hz | 7125 to 7875 Hz |
 | thd | thd | 0.129% | 0.114% | 0.204% | 1% |
-| function | channel | 39.54 dB | 39.65 dB | 39.33 dB | 37 to 41 dB |
+| function | channel | 39.54 dB | 39.65 dB | 39.32 dB | 37 to 41 dB |
 | supply_current | channel | 11.12 uA | | | 14 uA at tt |
 | settle_step | settle | 5.50 mV | 5.03 mV | 6.56 mV | 10 mV |
 | settle_window | settle | 57.9 mV | 7.8 mV | 40.6 mV | 0 mV inside |
@@ -86,7 +86,7 @@ The flow needs ngspice with its XSPICE code models, Icarus Verilog, the IHP SG13
 | `make records` | runs the model's sweeps at tt, ss_cold and ff_hot into `doc/records/`, outside CI |
 | `make plots` | runs the benches behind the datasheet's curves and draws them, with the model's records, into `doc/plots/` |
 
-`.ci/run` installs what the flow uses, calls `make test` and prints `signoff/pending`. A whole `.ci/run` on a clean clone with an empty HOME took 16.6 minutes of wall time on 8 cores, most of it in the clocked transient benches and the mismatch samples.
+`.ci/run` installs what the flow uses, calls `make test` and prints `signoff/pending`. A whole `.ci/run` on a clean clone with an empty HOME took 17.9 minutes of wall time on 8 cores, most of it in the clocked transient benches and the mismatch samples.
 
 ## Documents
 
