@@ -282,7 +282,7 @@ let x_current = i(vx)
 wrdata r_surface.txt y_offset t_offset x_current
 """ if grid else ""
     return _head("pseudo-resistor", corner, "cells/alcap_pseudores.spice") + BIAS + f"""
-XTUNE REF TUNE2 TUNE1 TUNE0 VBP VT VDD 0 alcap_tune
+XTUNE REF TUNE2 TUNE1 TUNE0 VBP VT VTG VDD 0 alcap_tune
 {_code_sources(MID_CODE)}VRSTIN RST 0 0
 VFASTIN FAST 0 0
 
@@ -292,14 +292,14 @@ VDY   Y     REF 0
 ET    TX    0   VT 0 1
 VDT   T     TX  0
 EO    OUT   0   VOREF 0 1
-XPR   X Y T VT OUT VBLS RST FAST VFAST REF VDD 0 alcap_pseudores
+XPR   X Y T VT VTG OUT VBLS RST FAST VFAST REF VDD 0 alcap_pseudores
 
 * level shift free, OUT at VOREF
 VXL   XL    REF 0
 ETL   TL    0   VT 0 1
 EOL   OL    0   VOREF 0 1
 VOL   OUTL  OL  dc 0 ac 1
-XPL   XL YL TL VT OUTL VBLS 0 0 VFAST REF VDD 0 alcap_pseudores
+XPL   XL YL TL VT VTG OUTL VBLS 0 0 VFAST REF VDD 0 alcap_pseudores
 {SOLVER}
 .control
 set num_threads=1
@@ -322,13 +322,13 @@ print ls_gain
 def tune_step_deck(corner, t_farad, stop=5e-3):
     """T charged through the reset switch from VSS, as after power-up."""
     return _head("tune and T under reset", corner, "cells/alcap_pseudores.spice") + BIAS + f"""
-XTUNE REF TUNE2 TUNE1 TUNE0 VBP VT VDD 0 alcap_tune
+XTUNE REF TUNE2 TUNE1 TUNE0 VBP VT VTG VDD 0 alcap_tune
 {_code_sources(MID_CODE)}VRSTIN RST 0 {{vdd}}
 VFASTIN FAST 0 {{vdd}}
 VX    X     REF 0
 EO    OUT   0   VOREF 0 1
 CT    T     0   {t_farad:.6g}
-XPR   X Y T VT OUT VBLS RST FAST VFAST REF VDD 0 alcap_pseudores
+XPR   X Y T VT VTG OUT VBLS RST FAST VFAST REF VDD 0 alcap_pseudores
 
 * T is driven through the reset switch here, so the transient can take the
 * usual abstol; 1e-18 slows it tenfold

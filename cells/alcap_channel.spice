@@ -9,14 +9,14 @@
 * ------------------------------------------------------------------------------
 
 XBIAS  IBIAS REF VBNC VBP VBPC VBLS VOREF VSHIFT VDD VSS VFAST alcap_bias
-XTUNE  REF TUNE2 TUNE1 TUNE0 VBP VT VDD VSS alcap_tune
+XTUNE  REF TUNE2 TUNE1 TUNE0 VBP VT VTG VDD VSS alcap_tune
 
 * ------------------------------------------------------------------------------
 * Amplifier
 * ------------------------------------------------------------------------------
 
 * the IBIAS net is the sinks' gate line (VBN)
-XCORE  ELEC REF RST FAST OUT VT IBIAS VBNC VBP VBPC VBLS VOREF VFAST VDD VSS alcap_core
+XCORE  ELEC REF RST FAST OUT VT VTG IBIAS VBNC VBP VBPC VBLS VOREF VFAST VDD VSS alcap_core
 
 * ------------------------------------------------------------------------------
 * Filter and column buffer

@@ -2,14 +2,14 @@
 * alcap_core.spice    amplifier core with T-network feedback
 * ==============================================================================
 
-.subckt alcap_core ELEC REF RST FAST OUT VT VBN VBNC VBP VBPC VBLS VOREF VFAST VDD VSS
+.subckt alcap_core ELEC REF RST FAST OUT VT VTG VBN VBNC VBP VBPC VBLS VOREF VFAST VDD VSS
 
 * ------------------------------------------------------------------------------
 * Amplifier and DC feedback
 * ------------------------------------------------------------------------------
 
 XOTA  X REF OUT VBP VBPC VBN VBNC VDD VSS alcap_ota
-XPR   X Y T VT OUT VBLS RST FAST VFAST REF VDD VSS alcap_pseudores
+XPR   X Y T VT VTG OUT VBLS RST FAST VFAST REF VDD VSS alcap_pseudores
 
 * ------------------------------------------------------------------------------
 * Capacitors
@@ -50,10 +50,31 @@ XC3_4  VSS  T   cap_cmim w=9.08u l=9.08u
 XC3_5  VSS  T   cap_cmim w=9.08u l=9.08u
 XC3_6  VSS  T   cap_cmim w=9.08u l=9.08u
 
+* C5, 12 units on OUT: the loop crosses over near 40 kHz instead of 240 kHz,
+* so little of OUT's white noise is left above 100 kHz to fold in the
+* 200 kHz sampler. 1.5 pF keeps 14:1 to C6, as C1 does.
+XC5_0  OUT  VSS  cap_cmim w=9.08u l=9.08u
+XC5_1  OUT  VSS  cap_cmim w=9.08u l=9.08u
+XC5_2  OUT  VSS  cap_cmim w=9.08u l=9.08u
+XC5_3  OUT  VSS  cap_cmim w=9.08u l=9.08u
+XC5_4  OUT  VSS  cap_cmim w=9.08u l=9.08u
+XC5_5  OUT  VSS  cap_cmim w=9.08u l=9.08u
+XC5_6  OUT  VSS  cap_cmim w=9.08u l=9.08u
+XC5_7  OUT  VSS  cap_cmim w=9.08u l=9.08u
+XC5_8  OUT  VSS  cap_cmim w=9.08u l=9.08u
+XC5_9  OUT  VSS  cap_cmim w=9.08u l=9.08u
+XC5_10 OUT  VSS  cap_cmim w=9.08u l=9.08u
+XC5_11 OUT  VSS  cap_cmim w=9.08u l=9.08u
+
 * ------------------------------------------------------------------------------
 * Reset of the output level
 * ------------------------------------------------------------------------------
 
-XSO   OUT RST VOREF VSS sg13_lv_nmos w=1u l=0.13u
+* transmission gate, because VOREF (0.65 V) leaves an NMOS alone about
+* 0.5 V of VGS at ss_cold, under its threshold
+XSON  OUT  RST   VOREF VSS  sg13_lv_nmos w=1u l=0.13u
+XSOP  OUT  RSTB  VOREF VDD  sg13_lv_pmos w=1u l=0.13u
+XRBN  RSTB RST   VSS   VSS  sg13_lv_nmos w=0.3u l=0.13u
+XRBP  RSTB RST   VDD   VDD  sg13_lv_pmos w=0.3u l=0.13u
 
 .ends alcap_core

@@ -2,7 +2,7 @@
 * alcap_pseudores.spice    balanced pseudo-resistors and level shift
 * ==============================================================================
 
-.subckt alcap_pseudores X Y T VT OUT VBLS RST FAST VFAST REF VDD VSS
+.subckt alcap_pseudores X Y T VT VTG OUT VBLS RST FAST VFAST REF VDD VSS
 
 * ------------------------------------------------------------------------------
 * Pseudo-resistors
@@ -13,9 +13,24 @@
 * PMOS and the current stays odd. Same L as the tune replica (hv_pmos, L 2u).
 XR    X  T  Y  Y   sg13_hv_pmos w=0.3u l=2u
 
-* RT: ties T to VT at VSG = 0, ten times R or more, so the T node's pole
-* stays far below the high-pass corner
-XRT   T  VT VT VT  sg13_hv_pmos w=0.3u l=2u
+* RT: sixteen of R's fingers in series at R's own VSG (VTG from alcap_tune),
+* so the T node's pole stays far below the high-pass corner at every code
+XRT1  T    VTG RT1  VT   sg13_hv_pmos w=0.3u l=2u
+XRT2  RT1  VTG RT2  VT   sg13_hv_pmos w=0.3u l=2u
+XRT3  RT2  VTG RT3  VT   sg13_hv_pmos w=0.3u l=2u
+XRT4  RT3  VTG RT4  VT   sg13_hv_pmos w=0.3u l=2u
+XRT5  RT4  VTG RT5  VT   sg13_hv_pmos w=0.3u l=2u
+XRT6  RT5  VTG RT6  VT   sg13_hv_pmos w=0.3u l=2u
+XRT7  RT6  VTG RT7  VT   sg13_hv_pmos w=0.3u l=2u
+XRT8  RT7  VTG RT8  VT   sg13_hv_pmos w=0.3u l=2u
+XRT9  RT8  VTG RT9  VT   sg13_hv_pmos w=0.3u l=2u
+XRT10 RT9  VTG RT10 VT   sg13_hv_pmos w=0.3u l=2u
+XRT11 RT10 VTG RT11 VT   sg13_hv_pmos w=0.3u l=2u
+XRT12 RT11 VTG RT12 VT   sg13_hv_pmos w=0.3u l=2u
+XRT13 RT12 VTG RT13 VT   sg13_hv_pmos w=0.3u l=2u
+XRT14 RT13 VTG RT14 VT   sg13_hv_pmos w=0.3u l=2u
+XRT15 RT14 VTG RT15 VT   sg13_hv_pmos w=0.3u l=2u
+XRT16 RT15 VTG VT   VT   sg13_hv_pmos w=0.3u l=2u
 
 * ------------------------------------------------------------------------------
 * Level-shift follower
@@ -56,13 +71,13 @@ XFD1  X   GD  FM  VSS  sg13_hv_nmos w=0.3u l=4u
 XFD2  FM  GD  X   VSS  sg13_hv_nmos w=0.3u l=4u
 
 * gate drive: GF at VFAST while FAST is high, GD its complement, both
-* between VSS and VFAST; minimum LV devices, least leakage at VGS 0
-* (lv_nmos L 0.13u, 1.3 nA/um at ff_hot)
+* between VSS and VFAST. The pull-downs are HV, because VFAST is fed by
+* 2.5 nA and an off LV NMOS leaks 1.3 nA/um at ff_hot (hv_nmos 2.2 pA/um).
 XFBN  FB  FAST VSS   VSS    sg13_lv_nmos w=0.3u l=0.13u
 XFBP  FB  FAST VDD   VDD    sg13_lv_pmos w=0.3u l=0.13u
-XGFN  GF  FB   VSS   VSS    sg13_lv_nmos w=0.3u l=0.13u
+XGFN  GF  FB   VSS   VSS    sg13_hv_nmos w=0.3u l=0.45u
 XGFP  GF  FB   VFAST VFAST  sg13_lv_pmos w=0.3u l=0.13u
-XGDN  GD  FAST VSS   VSS    sg13_lv_nmos w=0.3u l=0.13u
+XGDN  GD  FAST VSS   VSS    sg13_hv_nmos w=0.3u l=0.45u
 XGDP  GD  FAST VFAST VFAST  sg13_lv_pmos w=0.3u l=0.13u
 
 .ends alcap_pseudores

@@ -2,7 +2,7 @@
 * alcap_tune.spice    replica loop and 3-bit code for the pseudo-resistor gate
 * ==============================================================================
 
-.subckt alcap_tune REF TUNE2 TUNE1 TUNE0 VBP VT VDD VSS
+.subckt alcap_tune REF TUNE2 TUNE1 TUNE0 VBP VT VTG VDD VSS
 
 * VT = REF + VSG(M1) - VSG(M2) - VSG(M3). With every device an HV PMOS of
 * the pseudo-resistor's L, weak inversion and its well on its source, the
@@ -52,5 +52,28 @@ XM2   B     B     A     A    sg13_hv_pmos w=27u l=2u ng=90
 XM3   VT    VT    B     B    sg13_hv_pmos w=27u l=2u ng=90
 
 XCWV  VT    VSS   cparasitic c=2f
+
+* ------------------------------------------------------------------------------
+* Gate of RT
+* ------------------------------------------------------------------------------
+
+* The same chain again, with its follower's gate on VT, so VTG - VT equals
+* VT - REF and a finger of RT at VSG = VT - VTG carries R's current density
+* at every code and corner. RT is that finger repeated in series.
+XMPAT AT    VBP   VDD   VDD  sg13_lv_pmos w=0.6u l=10u ng=2
+XMNVT VTG   CD    VSS   VSS  sg13_hv_nmos w=0.5u l=2u
+
+XM1TA VSS   VT    AT    AT   sg13_hv_pmos w=0.9u l=2u ng=3
+XM1TB DT0   VT    AT    AT   sg13_hv_pmos w=0.9u l=2u ng=3
+XM1TC DT1   VT    AT    AT   sg13_hv_pmos w=1.8u l=2u ng=6
+XM1TD DT2   VT    AT    AT   sg13_hv_pmos w=3.6u l=2u ng=12
+XST0  DT0   TUNE0 VSS   VSS  sg13_lv_nmos w=1u l=0.13u
+XST1  DT1   TUNE1 VSS   VSS  sg13_lv_nmos w=1u l=0.13u
+XST2  DT2   TUNE2 VSS   VSS  sg13_lv_nmos w=1u l=0.13u
+
+XM2T  BT    BT    AT    AT   sg13_hv_pmos w=27u l=2u ng=90
+XM3T  VTG   VTG   BT    BT   sg13_hv_pmos w=27u l=2u ng=90
+
+XCWG  VTG   VSS   cparasitic c=2f
 
 .ends alcap_tune

@@ -154,11 +154,12 @@ class Transistors:
     def __init__(self, parameters):
         corner = parameters.corner
         # R is known by its drain, source and well, whatever drives its gate, and
-        # RT by its gate, source and well on VT. They are X's and T's DC paths, so
-        # every other device's current on X and T is leakage that they carry.
+        # RT by its finger on T, with its gate on VTG and its well on VT. They are
+        # X's and T's DC paths, so every other device's current on X and T is
+        # leakage that they carry.
         resistor = model.find_device(corner.netlist, "alcap_core", ["x", None, "y", "y"],
                                      "sg13_hv_pmos")
-        resistor_t = model.find_device(corner.netlist, "alcap_core", ["t", "vt", "vt", "vt"],
+        resistor_t = model.find_device(corner.netlist, "alcap_core", ["t", "vtg", None, "vt"],
                                        "sg13_hv_pmos")
         on_net = {net: [device for device in model.devices_on(corner.netlist, "alcap_core", net)
                         if device[0] != path]
