@@ -11,6 +11,7 @@ import subprocess
 import numpy as np
 
 from alcap.measure import MeasureError
+from alcap.model import ALIAS_SWEEP_HZ
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
@@ -440,20 +441,55 @@ wrdata follower_transfer.txt f_offset col_level
 """
 
 
+def sampler_deck(corner, start=1e3, stop=1e9):
+    """OUT onto C6 through S1 and S3 in phase 1, held still, against frequency."""
+    return _head("sampler", corner) + BIAS + f"""
+XLPF  OUT VOREF VSHIFT F PH1 PH1B PH1E PH1EB PH2 PH2B VDD 0 alcap_lpf
+
+* phase 1 held
+VP1   PH1   0 {{vdd}}
+VP1B  PH1B  0 0
+VP1E  PH1E  0 {{vdd}}
+VP1EB PH1EB 0 0
+VP2   PH2   0 0
+VP2B  PH2B  0 {{vdd}}
+
+EO    OL  0 VOREF 0 1
+VIN   OUT OL dc 0 ac 1
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 20 {start:g} {stop:g}
+let track_gain = mag(v(xlpf.a) - v(xlpf.b))
+wrdata sampler_track.txt track_gain
+.endc
+.end
+"""
+
+
 # ------------------------------------------------------------------------------
 # Channel
 # ------------------------------------------------------------------------------
+
+def probe_name(instance, letter):
+    """Vector name of a device's DC current at one terminal (xpr.xr, d gives xpr_xr_id)."""
+    return f"{instance.replace('.', '_')}_i{letter}"
+
 
 def channel_deck(corner, probes=(), band=(10, 10e3), points=50):
     """The whole channel's .noise, as the noise bench runs it, with device currents.
 
     probes holds (instance, model) of devices inside alcap_core, whose instance
-    names the extracted netlist renumbers. Each prints the DC currents that flow
-    into its drain, gate, source and bulk as {instance}_id and so on; the kit's
-    PSP gives drain and source after swapping them so that VDS >= 0.
+    names the extracted netlist renumbers; a schematic's are paths (xpr.xr).
+    Each prints the DC currents that flow into its drain, gate, source and bulk
+    (probe_name); the kit's PSP gives drain and source after swapping them so
+    that VDS >= 0.
     """
-    currents = "".join(f"let {instance}_i{letter} = @n.xdut.xcore.{instance}.n{model}[i{letter}e]\n"
-                       f"print {instance}_i{letter}\n"
+    currents = "".join(f"let {probe_name(instance, letter)} = "
+                       f"@n.xdut.xcore.{instance}.n{model}[i{letter}e]\n"
+                       f"print {probe_name(instance, letter)}\n"
                        for instance, model in probes for letter in "dgsb")
     return _head("channel", corner, "cells/alcap_channel.spice", "benches/fixture.sp") + f"""
 * clock held still, F held at VSHIFT's level (see the fixture)
@@ -494,9 +530,12 @@ setplot previous
 let channel_density = onoise_spectrum
 wrdata channel_noise.txt channel_density
 
-noise v(xdut.out) vsrc dec 20 100k 10meg 1
-let channel_noise_high = onoise_total
-print channel_noise_high
+* OUT's density to 50 times the clock, for its aliases at COL
+noise v(xdut.out) vsrc dec {points} {ALIAS_SWEEP_HZ[0]:g} {ALIAS_SWEEP_HZ[1]:g} 1
+setplot previous
+let channel_output = onoise_spectrum
+let channel_input = inoise_spectrum
+wrdata channel_noise_wide.txt channel_output channel_input
 .endc
 .end
 """

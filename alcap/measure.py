@@ -1,5 +1,5 @@
 # ==============================================================================
-# measure.py    tone fits, corners and capacitor ratios
+# measure.py    tone fits, corners, capacitor ratios and sampled noise
 # ==============================================================================
 
 import math
@@ -544,3 +544,105 @@ def corner_names(path=LIMITS):
     if not names or not all(isinstance(name, str) and name for name in names):
         raise MeasureError(f"{path}: no named [[corner]] tables")
     return names
+
+
+# ------------------------------------------------------------------------------
+# Sampled noise
+# ------------------------------------------------------------------------------
+
+def _spectrum(frequency, density):
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape:
+        raise MeasureError("frequency and density must be 1-D arrays of the same length")
+    if frequency.size < 2:
+        raise MeasureError(f"density has {frequency.size} points, at least 2 needed")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise MeasureError("density holds NaN or infinite values")
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must be positive and strictly increasing")
+    if np.any(density <= 0):
+        raise MeasureError("density holds a value of zero or below")
+    return frequency, density
+
+
+def filter_transfer(frequency, pole, clock_hz):
+    """Transfer of the charge-sharing filter F[k] = pole F[k-1] + (1 - pole) OUT[k]."""
+    if not 0 < pole < 1:
+        raise MeasureError(f"filter pole {pole} is not between 0 and 1")
+    if not clock_hz > 0:
+        raise MeasureError(f"clock of {clock_hz:g} Hz is not positive")
+    delay = np.exp(-2j * np.pi * np.asarray(frequency, dtype=float) / clock_hz)
+    return (1 - pole) / (1 - pole * delay)
+
+
+def hold_gain(frequency, clock_hz):
+    """Magnitude of a zero-order hold of one clock period."""
+    return np.abs(np.sinc(np.asarray(frequency, dtype=float) / clock_hz))
+
+
+def sampled_gain(frequency, pole, clock_hz):
+    """Gain of the sampler, filter and hold for a tone in the band."""
+    return float(np.abs(filter_transfer(frequency, pole, clock_hz)) * hold_gain(frequency, clock_hz))
+
+
+def alias_density(frequency, density, band_frequency, clock_hz):
+    """One-sided density that sampling at clock_hz folds onto each band frequency.
+
+    Sums the density at |f + m fclk| over every integer m whose alias lies
+    within the sweep, interpolated in log terms. Aliases past the sweep's ends
+    are not counted.
+    """
+    frequency, density = _spectrum(frequency, density)
+    band_frequency = np.atleast_1d(np.asarray(band_frequency, dtype=float))
+    if np.any(band_frequency <= 0) or np.any(band_frequency > clock_hz / 2):
+        raise MeasureError(f"band frequencies must lie above 0 and at most {clock_hz / 2:g} Hz")
+    logs = np.log(frequency)
+    levels = np.log(density)
+    low, high = frequency[0] * (1 - 1e-12), frequency[-1] * (1 + 1e-12)
+    reach = math.ceil(frequency[-1] / clock_hz) + 1
+
+    total = np.zeros(band_frequency.size)
+    for order in range(-reach, reach + 1):
+        alias = np.abs(band_frequency + order * clock_hz)
+        inside = (alias >= low) & (alias <= high)
+        total[inside] += np.exp(np.interp(np.log(alias[inside]), logs, levels))
+    return total
+
+
+def sampled_noise(frequency, density, pole, clock_hz, band, points=4000):
+    """Power in the band at the held output of the sampled filter, from a
+    one-sided density ahead of the sampler, in the density's unit times Hz."""
+    frequency, density = _spectrum(frequency, density)
+    low, high = band
+    if not 0 < low < high <= clock_hz / 2:
+        raise MeasureError(f"band {low:g} to {high:g} Hz does not lie under half the clock")
+    if frequency[0] > low * (1 + 1e-9):
+        raise MeasureError(f"density starts at {frequency[0]:g} Hz, above the band's {low:g} Hz")
+    if frequency[-1] < clock_hz + high:
+        raise MeasureError(f"density stops at {frequency[-1]:g} Hz, short of the first alias "
+                           f"of the band at {clock_hz + high:g} Hz")
+    grid = np.geomspace(low, high, points)
+    shaped = (alias_density(frequency, density, grid, clock_hz)
+              * np.abs(filter_transfer(grid, pole, clock_hz)) ** 2
+              * hold_gain(grid, clock_hz) ** 2)
+    return float(np.trapezoid(shaped * grid, np.log(grid)))
+
+
+def column_estimate(frequency, output_density, input_density, pole, clock_hz, band,
+                    reference_hz):
+    """Input-referred noise at COL from the output and input spectra of .noise (V/rtHz).
+
+    OUT's power is summed through the sampler's aliases into the band, and
+    referred to the input by the gain to COL at the reference frequency, which
+    is OUT's gain there (output over input density) times the sampler's.
+    """
+    frequency, output = _spectrum(frequency, output_density)
+    _, source = _spectrum(frequency, input_density)
+    if not frequency[0] <= reference_hz <= frequency[-1]:
+        raise MeasureError(f"{reference_hz:g} Hz lies outside the sweep "
+                           f"{frequency[0]:g}..{frequency[-1]:g} Hz")
+    gain = 10 ** np.interp(math.log10(reference_hz), np.log10(frequency),
+                           np.log10(output / source))
+    power = sampled_noise(frequency, output ** 2, pole, clock_hz, band)
+    return math.sqrt(power) / (gain * sampled_gain(reference_hz, pole, clock_hz))

@@ -9,6 +9,7 @@ import re
 import numpy as np
 from scipy import interpolate, optimize
 
+from alcap import measure
 from alcap.measure import CMIM_AREA, CMIM_PERIMETER, MeasureError, logical_lines, read_netlist, spice_number
 
 # ------------------------------------------------------------------------------
@@ -26,9 +27,8 @@ ELECTRODE_CAP      = 1.4e-9
 # the kit scales the MIM area term, and cparasitic, at its capacitor corners
 CAP_CORNER_SCALE = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
 
-# folding at the 200 kHz sampler, as the noise bench estimates it
-FOLD_BAND_HZ  = (100e3, 10e6)
-NYQUIST_HZ    = 100e3
+# OUT's density that the sampler folds into the band
+ALIAS_SWEEP_HZ = (10.0, 10e6)
 
 FAST_TIME_CONSTANTS = 10
 TAIL_STEP_V         = 50e-3
@@ -56,8 +56,11 @@ def leakage_limit(temp_c, conductance):
 
 
 # ------------------------------------------------------------------------------
-# Netlist capacitances
+# Netlist reading
 # ------------------------------------------------------------------------------
+
+EXPAND_DEPTH = 10
+
 
 def _parameters(tokens, where):
     values = {}
@@ -72,37 +75,126 @@ def _parameters(tokens, where):
     return values
 
 
-def read_capacitances(path, subckt, cap_corner="typ"):
+def _definitions(path):
+    """Body of every subcircuit of a netlist as numbered token lists, first definition kept."""
+    definitions = {}
+    current = None
+    for number, line in logical_lines(read_netlist(path)):
+        tokens = re.sub(r"\s*=\s*", "=", line.lower()).split()
+        keyword = tokens[0]
+        if keyword == ".subckt":
+            if len(tokens) < 2:
+                raise MeasureError(f"{path}:{number}: .subckt without a name")
+            if current is not None:
+                raise MeasureError(f"{path}:{number}: .subckt {tokens[1]} inside {current[0]}")
+            ports = [token for token in tokens[2:] if "=" not in token]
+            current = (tokens[1], ports, [])
+        elif keyword == ".ends":
+            if current is None:
+                raise MeasureError(f"{path}:{number}: .ends without .subckt")
+            definitions.setdefault(current[0], (current[1], current[2]))
+            current = None
+        elif current is not None:
+            current[2].append((number, tokens))
+    if current is not None:
+        raise MeasureError(f"{path}: .subckt {current[0]} has no .ends")
+    return definitions
+
+
+def _element_nets(tokens, where):
+    """Positions of an element's nets among its tokens."""
+    kind = tokens[0][0]
+    if kind == "x":
+        names = [index for index, token in enumerate(tokens) if index and "=" not in token]
+        if len(names) < 2:
+            raise MeasureError(f"{where}: {tokens[0]} has no nets and subcircuit")
+        return names[:-1]
+    if kind in "crl":
+        return [1, 2]
+    raise MeasureError(f"{where}: cannot expand element {tokens[0]}")
+
+
+class Subcircuit:
+    """Elements of one subcircuit, with the subcircuits of the same netlist
+    that it instantiates expanded in place.
+
+    An inner net becomes INSTANCE_NET and an inner element INSTANCE.NAME,
+    so a schematic reads as the extraction names its nets (xota_tail) and a
+    device keeps its path for a probe (xpr.xr).
+    """
+
+    def __init__(self, path, name):
+        self.path = pathlib.Path(path)
+        self.name = name.lower()
+        definitions = _definitions(self.path)
+        if self.name not in definitions:
+            raise MeasureError(f"{self.path}: no subcircuit {name}")
+        self.lines = []
+        self.expanded = []
+        self._expand(definitions, self.name, "", {}, 0)
+
+    def _expand(self, definitions, name, path, bound, depth):
+        if depth > EXPAND_DEPTH:
+            raise MeasureError(f"{self.path}: subcircuits nest deeper than {EXPAND_DEPTH} "
+                               f"under {self.name}")
+        prefix = path.replace(".", "_")
+        _ports, body = definitions[name]
+        for number, tokens in body:
+            where = f"{self.path}:{number}"
+            kind = tokens[0][0]
+            if not path and kind != "x":
+                self.lines.append((where, tokens))
+                continue
+
+            # nets and name in the parent's terms
+            positions = _element_nets(tokens, where)
+            renamed = list(tokens)
+            if path:
+                for position in positions:
+                    net = tokens[position]
+                    renamed[position] = bound.get(net, net if net == "0" else f"{prefix}_{net}")
+                renamed[0] = f"{path}.{tokens[0]}"
+
+            # instance of a subcircuit of this netlist
+            child = tokens[positions[-1] + 1] if kind == "x" else None
+            if child not in definitions:
+                self.lines.append((where, renamed))
+                continue
+            if any("=" in token for token in tokens):
+                raise MeasureError(f"{where}: {tokens[0]} passes parameters to {child}, "
+                                   f"which cannot be expanded")
+            child_ports = definitions[child][0]
+            nets = [renamed[position] for position in positions]
+            if len(nets) != len(child_ports):
+                raise MeasureError(f"{where}: {tokens[0]} connects {len(nets)} nets to the "
+                                   f"{len(child_ports)} ports of {child}")
+            self.expanded.append(renamed[0])
+            self._expand(definitions, child, renamed[0], dict(zip(child_ports, nets)), depth + 1)
+
+
+CAPACITOR_KINDS = ("wire", "cap_cmim", "cparasitic")
+
+
+def read_capacitances(path, subckt, cap_corner="typ", kinds=CAPACITOR_KINDS):
     """Capacitance between every pair of nets of one subcircuit, in farads.
 
     Counts plain C elements (extracted wires), cap_cmim and cparasitic
-    instances. Keys are sorted pairs of lower-case net names.
+    instances, or those of the kinds given. Keys are sorted pairs of
+    lower-case net names. A subcircuit with no capacitor at all is an error,
+    and one with none of the kinds given returns no pairs.
     """
-    path = pathlib.Path(path)
     if cap_corner not in CAP_CORNER_SCALE:
         raise MeasureError(f"unknown capacitor corner '{cap_corner}'")
+    unknown = [kind for kind in kinds if kind not in CAPACITOR_KINDS]
+    if unknown:
+        raise MeasureError(f"unknown capacitor kind {', '.join(unknown)}")
     scale = CAP_CORNER_SCALE[cap_corner]
-    text = read_netlist(path)
+    body = Subcircuit(path, subckt)
 
     pairs = {}
-    inside = False
     found = False
-    for number, line in logical_lines(text):
-        tokens = re.sub(r"\s*=\s*", "=", line.lower()).split()
+    for where, tokens in body.lines:
         keyword = tokens[0]
-        where = f"{path}:{number}"
-
-        if keyword == ".subckt":
-            if len(tokens) < 2:
-                raise MeasureError(f"{where}: .subckt without a name")
-            inside = tokens[1] == subckt.lower()
-            found = found or inside
-            continue
-        if keyword == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
 
         # extracted wire
         if keyword.startswith("c"):
@@ -113,14 +205,16 @@ def read_capacitances(path, subckt, cap_corner="typ"):
             except MeasureError as error:
                 raise MeasureError(f"{where}: {error}") from None
             nets = tokens[1:3]
+            kind = "wire"
 
         # kit capacitors
         elif keyword.startswith("x") and len(tokens) >= 4 and tokens[3] in ("cap_cmim",
                                                                             "cparasitic"):
             nets = tokens[1:3]
+            kind = tokens[3]
             values = _parameters(tokens[4:], where)
             multiplier = values.get("m", 1.0)
-            if tokens[3] == "cap_cmim":
+            if kind == "cap_cmim":
                 if "w" not in values or "l" not in values:
                     raise MeasureError(f"{where}: cap_cmim {tokens[0]} has no w= or l=")
                 width, length = values["w"] * 1e6, values["l"] * 1e6
@@ -135,14 +229,13 @@ def read_capacitances(path, subckt, cap_corner="typ"):
 
         if not value >= 0 or not math.isfinite(value):
             raise MeasureError(f"{where}: capacitance {value} is not a finite positive value")
-        if nets[0] == nets[1]:
+        found = True
+        if kind not in kinds or nets[0] == nets[1]:
             continue
         key = tuple(sorted(nets))
         pairs[key] = pairs.get(key, 0.0) + value
 
     if not found:
-        raise MeasureError(f"{path}: no subcircuit {subckt}")
-    if not pairs:
         raise MeasureError(f"{path}: no capacitor in {subckt}")
     return pairs
 
@@ -161,19 +254,10 @@ def capacitance_to_others(pairs, net, exclude=()):
 
 def find_device(path, subckt, nets, model):
     """Instance name of the one device of a model on the given nets, in order; None matches any net."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
     nets = [None if net is None else net.lower() for net in nets]
-    inside = False
     matches = []
-    for _number, line in logical_lines(path.read_text()):
-        tokens = line.lower().split()
-        if tokens[0] == ".subckt":
-            inside = len(tokens) > 1 and tokens[1] == subckt.lower()
-        elif tokens[0] == ".ends":
-            inside = False
-        elif inside and tokens[0].startswith("x") and model.lower() in tokens:
+    for _where, tokens in Subcircuit(path, subckt).lines:
+        if tokens[0].split(".")[-1].startswith("x") and model.lower() in tokens:
             position = tokens.index(model.lower())
             terminals = tokens[1:position]
             if len(terminals) == len(nets) and all(net in (None, terminal)
@@ -195,33 +279,22 @@ def devices_on(path, subckt, net):
 
     terminals holds the letters d, g, s and b of those on net.
     """
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
     net = net.lower()
-    inside = found = False
     devices = []
-    for number, line in logical_lines(path.read_text()):
-        tokens = line.lower().split()
-        if tokens[0] == ".subckt":
-            inside = len(tokens) > 1 and tokens[1] == subckt.lower()
-            found = found or inside
-        elif tokens[0] == ".ends":
-            inside = False
-        elif inside and tokens[0].startswith("x"):
-            models = [token for token in tokens[1:] if token in MOS_MODELS]
-            if not models:
-                continue
-            position = tokens.index(models[0])
-            if position != len(MOS_TERMINALS) + 1:
-                raise MeasureError(f"{path}:{number}: {tokens[0]} has {position - 1} nets "
-                                   f"before {models[0]}, four expected")
-            letters = "".join(letter for letter, terminal in zip(MOS_TERMINALS, tokens[1:position])
-                              if terminal == net)
-            if letters:
-                devices.append((tokens[0], models[0], letters))
-    if not found:
-        raise MeasureError(f"{path}: no subcircuit {subckt}")
+    for where, tokens in Subcircuit(path, subckt).lines:
+        if not tokens[0].split(".")[-1].startswith("x"):
+            continue
+        models = [token for token in tokens[1:] if token in MOS_MODELS]
+        if not models:
+            continue
+        position = tokens.index(models[0])
+        if position != len(MOS_TERMINALS) + 1:
+            raise MeasureError(f"{where}: {tokens[0]} has {position - 1} nets "
+                               f"before {models[0]}, four expected")
+        letters = "".join(letter for letter, terminal in zip(MOS_TERMINALS, tokens[1:position])
+                          if terminal == net)
+        if letters:
+            devices.append((tokens[0], models[0], letters))
     return devices
 
 
@@ -275,6 +348,7 @@ class Core:
         self.elec_out = capacitance(pairs, "elec", "out")
         self.elec_t = capacitance(pairs, "elec", "t")
         self.c3 = capacitance_to_others(pairs, "t", exclude=("x", "out", "y", "elec"))
+        self.c5 = capacitance(pairs, "out", "vss")
         self.elec_ground = capacitance_to_others(pairs, "elec", exclude=("x", "t", "out"))
         self.out_static = capacitance_to_others(
             pairs, "out", exclude=("x", "t", "y", "elec"))
@@ -296,7 +370,7 @@ class Core:
         return self.c1 + self.c2 * (self.c3 + self.c4) / self.t_total + self.x_out + self.x_y
 
     def load_c(self):
-        """Load of the T-network at OUT, X held."""
+        """Load of the T-network, C5 and the wires at OUT, X held."""
         return self.c4 * (self.c2 + self.c3) / self.t_total + self.out_static
 
 
@@ -508,14 +582,13 @@ class Channel:
         return {name: math.sqrt(integrate(frequency, density, *band)) / gain
                 for name, density in shares.items()}
 
-    def folded_noise(self, ota_density, temp_c):
-        """Estimate at COL: OUT's power above 100 kHz spread over the sampler's band."""
-        frequency = np.geomspace(FOLD_BAND_HZ[0], FOLD_BAND_HZ[1], 1500)
-        shares = self.output_density(frequency, ota_density, temp_c)
-        high = sum(integrate(frequency, density, *FOLD_BAND_HZ) for density in shares.values())
-        inband = sum(value ** 2 for value in self.input_noise(ota_density, temp_c).values())
-        folded = high * (BAND_HZ[1] - BAND_HZ[0]) / NYQUIST_HZ
-        return math.sqrt(inband + folded / self.midband_gain() ** 2)
+    def column_noise(self, ota_density, temp_c, sampler, band=BAND_HZ):
+        """Noise at COL over the band, from OUT's density summed through the sampler's
+        aliases, referred to the input by the 1 kHz gain to COL, Vrms."""
+        frequency = np.geomspace(*ALIAS_SWEEP_HZ, 3000)
+        density = sum(self.output_density(frequency, ota_density, temp_c).values())
+        power = sampler.column_power(frequency, density, band)
+        return math.sqrt(power) / (self.midband_gain() * sampler.gain(REFERENCE_HZ))
 
     def t_ratio(self, frequency):
         """T against OUT for a tone from the source."""
@@ -548,6 +621,70 @@ def low_pass_hz(c6, c7, clock_hz):
     return sampled_corner_hz(filter_pole(c6, c7), clock_hz)
 
 
+def filter_capacitances(path, cap_corner="typ"):
+    """C6 (A to B), the wires on A and C7 (F to every net but A) of alcap_lpf, farads."""
+    pairs = read_capacitances(path, "alcap_lpf", cap_corner)
+    c6 = capacitance(pairs, "a", "b")
+    c6_wire = capacitance_to_others(pairs, "a", exclude=("b", "out"))
+    c7 = capacitance_to_others(pairs, "f", exclude=("a",))
+    if not (c6 > 0 and c7 > 0):
+        raise MeasureError(f"{path}: alcap_lpf has no C6 (a to b) or C7 (f to vss)")
+    return c6, c6_wire, c7
+
+
+class Sampler:
+    """S1 and S3 track OUT onto C6 through a pole, C6 shares its charge with
+    C7 once a clock, and F holds until the next share.
+
+    c6 is the capacitance that phase 1 charges to OUT (C6 and A's wires).
+    """
+
+    def __init__(self, c6, c7, clock_hz, track_hz=math.inf):
+        if not (c6 > 0 and c7 > 0 and clock_hz > 0 and track_hz > 0):
+            raise MeasureError("the sampler needs positive C6, C7, clock and tracking pole")
+        self.c6 = c6
+        self.c7 = c7
+        self.clock_hz = clock_hz
+        self.track_hz = track_hz
+
+    @property
+    def pole(self):
+        return filter_pole(self.c6, self.c7)
+
+    def tracking(self, frequency):
+        """Power transfer of the tracking pole."""
+        return 1 / (1 + (np.asarray(frequency, dtype=float) / self.track_hz) ** 2)
+
+    def gain(self, frequency):
+        """Gain from OUT to COL's held level for a tone in the band."""
+        return float(np.sqrt(self.tracking(frequency))
+                     * measure.sampled_gain(frequency, self.pole, self.clock_hz))
+
+    def column_power(self, frequency, density, band=BAND_HZ):
+        """Power in the band at F from a one-sided density at OUT, V^2."""
+        shaped = np.asarray(density, dtype=float) * self.tracking(frequency)
+        return measure.sampled_noise(frequency, shaped, self.pole, self.clock_hz, band)
+
+    def ktc_density(self, frequency, temp_c):
+        """One-sided density at F of the switches' own noise, V^2/Hz.
+
+        Phase 1 leaves kT/C6 on C6 and phase 2 leaves kT C6/(C7 (C6 + C7)) on F,
+        each a white sequence: the first takes the filter's path, the second
+        the recursion alone.
+        """
+        kt = BOLTZMANN * (temp_c + 273.15)
+        track = kt / self.c6
+        share = kt * self.c6 / (self.c7 * (self.c6 + self.c7))
+        transfer = np.abs(measure.filter_transfer(frequency, self.pole, self.clock_hz)) ** 2
+        hold = measure.hold_gain(frequency, self.clock_hz) ** 2
+        return 2 / self.clock_hz * hold * transfer * (track + share / (1 - self.pole) ** 2)
+
+    def ktc_power(self, temp_c, band=BAND_HZ, points=4000):
+        """Power of the switches' own noise in the band at F, V^2."""
+        grid = np.geomspace(band[0], band[1], points)
+        return float(np.trapezoid(self.ktc_density(grid, temp_c) * grid, np.log(grid)))
+
+
 def fit_filter_pole(samples, inputs):
     """Fit F[k+1] = z F[k] + b u[k] + d to F sampled once per clock."""
     samples = np.asarray(samples, dtype=float)
@@ -576,6 +713,11 @@ def conductance(voltage, current):
     if not slope > 0:
         raise MeasureError(f"conductance {slope:.3e} S is not positive")
     return float(slope)
+
+
+def t_pole_hz(t_conductance, t_capacitance):
+    """Pole of T: its DC conductance to VT over its capacitance, OUT and X held."""
+    return t_conductance / (2 * math.pi * t_capacitance)
 
 
 def high_pass_hz(r_conductance, ls_gain, gain_c):

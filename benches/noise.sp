@@ -36,14 +36,15 @@ print noise_uvrms
 let noise_electrode_uvrms = 1e6 * sqrt(onoise_total_rser^2 + onoise_total_rpar^2) / ac1.gain_1k
 print noise_electrode_uvrms
 
-* The sampler at 200 kHz folds OUT's noise above fs/2 into the band. ngspice
-* has no periodic noise analysis, so this is an estimate: the power from
-* 100 kHz to 10 MHz is spread evenly over 0 to 100 kHz.
-noise v(xdut.out) vsrc dec 20 100k 10meg
-setplot noise4
-let folded = onoise_total^2 * (10e3 - 10) / 100e3
-let noise_col_estimate_uvrms = 1e6 * sqrt(noise2.onoise_total^2 + folded) / ac1.gain_1k
-print noise_col_estimate_uvrms
 wrdata noise_density.txt noise1.onoise_spectrum noise1.inoise_spectrum
+
+* OUT's density up to 10 MHz, 50 times the clock, for noise_post.py, which
+* sums its aliases through the sampler into the band at COL. ngspice has no
+* periodic noise analysis, so that figure is an estimate from .noise.
+noise v(xdut.out) vsrc dec 50 10 10meg 1
+setplot noise3
+set wr_singlescale
+set wr_vecnames
+wrdata noise_wide.txt onoise_spectrum inoise_spectrum
 .endc
 .end

@@ -13,12 +13,13 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from alcap import blocks, model  # noqa: E402
+from alcap import blocks, measure, model  # noqa: E402
 from alcap.measure import MeasureError, print_figure  # noqa: E402
 
 THD_INPUT_VPP = 3e-3
 THD_TONE_HZ   = 2e3
 NOISE_FIT_HZ  = (1.0, 100e3)
+COUPLED_NETS  = ("t", "out", "y", "vdd")
 
 
 # ------------------------------------------------------------------------------
@@ -36,15 +37,17 @@ class Parameters:
         # capacitors
         self.pairs = model.read_capacitances(netlist, "alcap_core", corner.cap)
         self.core = model.Core(self.pairs)
-        filter_pairs = model.read_capacitances(netlist, "alcap_lpf", corner.cap)
-        self.c6 = model.capacitance(filter_pairs, "a", "b")
-        self.c6_wire = model.capacitance_to_others(filter_pairs, "a", exclude=("b", "out"))
-        self.c7 = model.capacitance_to_others(filter_pairs, "f", exclude=("a",))
-        if not (self.c6 > 0 and self.c7 > 0):
-            raise MeasureError(f"{netlist}: alcap_lpf has no C6 (a to b) or C7 (f to vss)")
+        self.c6, self.c6_wire, self.c7 = model.filter_capacitances(netlist, corner.cap)
         channel_pairs = model.read_capacitances(ROOT / "cells" / "alcap_channel.spice",
                                                 "alcap_channel", corner.cap)
         self.out_wire = model.capacitance(channel_pairs, "out", "vss")
+
+        # extracted couplings of X, which a schematic core does not have
+        self.schematic_core = bool(model.Subcircuit(netlist, "alcap_core").expanded)
+        wires = model.read_capacitances(netlist, "alcap_core", corner.cap, kinds=("wire",))
+        if not wires and not self.schematic_core:
+            raise MeasureError(f"{netlist}: the extracted alcap_core holds no wire capacitance")
+        self.couplings = {net: model.capacitance(wires, "x", net) for net in COUPLED_NETS}
 
         # OTA
         self.source_c = self.core.source_c()
@@ -137,6 +140,16 @@ class Parameters:
                                     ["v-sweep", "f_offset", "col_level"], min_rows=20)
         self.follower_transfer = (table["f_offset"], table["col_level"])
 
+    def sampler(self):
+        """Sampler of the filter, with S1's and S3's tracking pole from its own run."""
+        corner = self.corner
+        self._run("sampler", blocks.sampler_deck(corner))
+        table = blocks.read_columns(corner.folder / "sampler_track.txt",
+                                    ["frequency", "track_gain"], min_rows=20)
+        self.track_hz = measure.corner(table["frequency"], table["track_gain"],
+                                       model.REFERENCE_HZ, side="high")
+        return model.Sampler(self.c6 + self.c6_wire, self.c7, blocks.CLOCK_HZ, self.track_hz)
+
     def reset_time(self):
         """Time for the tune output to charge T from VSS through the reset switch."""
         corner = self.corner
@@ -171,12 +184,14 @@ class Transistors:
         start = time.monotonic()
         log = blocks.run_deck(corner, "channel", blocks.channel_deck(corner, probes))
         parameters.times["channel"] = time.monotonic() - start
-        names = [f"{instance}_i{letter}" for instance, _name in probes for letter in "dgsb"]
-        figures = blocks.read_figures(log, ["channel_gain_1k", "channel_noise",
-                                            "channel_noise_high"] + names, "channel")
+        names = [blocks.probe_name(instance, letter) for instance, _name in probes
+                 for letter in "dgsb"]
+        figures = blocks.read_figures(log, ["channel_gain_1k", "channel_noise"] + names,
+                                      "channel")
         # current from the net into each device, over its terminals there
         self.leakage = {net: {instance: model.terminal_current(
-                                  {letter: figures[f"{instance}_i{letter}"] for letter in "dgsb"},
+                                  {letter: figures[blocks.probe_name(instance, letter)]
+                                   for letter in "dgsb"},
                                   letters)
                               for instance, _name, letters in devices}
                         for net, devices in on_net.items()}
@@ -184,10 +199,15 @@ class Transistors:
         if not 10 < self.gain < 200:
             raise MeasureError(f"channel gain {self.gain:.3g} at 1 kHz is not a gain near 108")
         self.noise = figures["channel_noise"] / self.gain
-        inband = figures["channel_noise"] ** 2
-        folded = figures["channel_noise_high"] ** 2 * (model.BAND_HZ[1] - model.BAND_HZ[0]) \
-            / model.NYQUIST_HZ
-        self.noise_col = math.sqrt(inband + folded) / self.gain
+
+        # the noise bench's estimate at COL, from the same density
+        table = blocks.read_columns(corner.folder / "channel_noise_wide.txt",
+                                    ["frequency", "channel_output", "channel_input"],
+                                    min_rows=100)
+        pole = model.filter_pole(parameters.c6 + parameters.c6_wire, parameters.c7)
+        self.noise_col = measure.column_estimate(
+            table["frequency"], table["channel_output"], table["channel_input"], pole,
+            blocks.CLOCK_HZ, model.BAND_HZ, model.REFERENCE_HZ)
 
 
 # ------------------------------------------------------------------------------
@@ -210,6 +230,7 @@ def main():
         corner = blocks.Corner.from_environment()
         parameters = Parameters(corner)
         parameters.filter_and_follower()
+        sampler = parameters.sampler()
         rst_settle = parameters.reset_time()
         transistors = Transistors(parameters)
 
@@ -229,8 +250,18 @@ def main():
         # noise
         shares = channel.input_noise(parameters.ota_fit, temp)
         noise = math.sqrt(sum(value ** 2 for value in shares.values()))
-        noise_col = channel.folded_noise(parameters.ota_fit, temp)
         error_pct = model.noise_error_pct(noise, transistors.noise)
+
+        # noise at COL, and the sampler's own kT/C apart
+        noise_col = channel.column_noise(parameters.ota_fit, temp, sampler)
+        col_error_pct = model.noise_error_pct(noise_col, transistors.noise_col)
+        column_gain = gain * sampler.gain(model.REFERENCE_HZ)
+        ktc = math.sqrt(sampler.ktc_power(temp)) / column_gain
+
+        # pseudo-resistors and the T node
+        r_conductance = parameters.r_conductance[blocks.MID_CODE]
+        t_capacitance = core.t_total + core.t_y + core.elec_t
+        t_pole = model.t_pole_hz(parameters.rt_conductance, t_capacitance)
 
         # settled shift at the thd bench's tone
         amplitude = tone_amplitude(channel)
@@ -268,12 +299,25 @@ def main():
           f"{math.sqrt(fit.flicker) * 1e9:.1f} nV/rtHz at 1 Hz, slope {fit.slope:.3f}, "
           f"corner {fit.corner_hz():.0f} Hz")
     print(f"note: R {parameters.r_conductance[blocks.MID_CODE]:.3e} S at mid-code, "
-          f"RT {parameters.rt_conductance:.3e} S, FAST {parameters.fast_conductance:.3e} S, "
+          f"T to VT {parameters.rt_conductance:.3e} S, FAST {parameters.fast_conductance:.3e} S, "
           f"VFAST {parameters.vfast:.4f} V, level shift gain {parameters.ls_gain:.4f}")
     print(f"note: largest DC current into a device on X or T {worst_leak * 1e15:.3f} fA "
           f"({worst_device}), UT/(5R) {leak_limit * 1e15:.3f} fA; "
           + ", ".join(f"{net.upper()} {instance} {value * 1e15:.3f} fA"
                       for net in ("x", "t") for instance, value in transistors.leakage[net].items()))
+    print(f"note: C5 {core.c5 * 1e15:.1f} fF and OTA load {parameters.load_c * 1e15:.1f} fF "
+          f"at OUT, C6 {parameters.c6 * 1e15:.1f} fF with {parameters.c6_wire * 1e15:.1f} fF "
+          f"of wires, C7 {parameters.c7 * 1e15:.1f} fF, tracking pole of S1 and S3 "
+          f"{parameters.track_hz / 1e6:.1f} MHz")
+    if parameters.schematic_core:
+        print("note: alcap_core is a schematic here, with no extracted wires, so every "
+              "coupling of X reads 0")
+    print(f"note: noise at COL is an estimate, since ngspice has no periodic noise analysis; "
+          f"model {noise_col * 1e6:.3f} uVrms against {transistors.noise_col * 1e6:.3f} uVrms "
+          f"from the channel's .noise ({col_error_pct:+.2f}%), the switches' kT/C "
+          f"{ktc * 1e6:.3f} uVrms apart")
+    print(f"note: T's pole {t_pole:.3g} Hz on {t_capacitance * 1e15:.0f} fF, "
+          f"{t_pole / corners[blocks.MID_CODE]:.2e} of the high-pass corner")
     print("note: noise shares "
           + ", ".join(f"{name} {value * 1e6:.3f}" for name, value in shares.items())
           + " uVrms")
@@ -296,6 +340,19 @@ def main():
         "noise_error_pct":        error_pct,
         "noise_col_uvrms":        noise_col * 1e6,
         "noise_col_transistor_uvrms": transistors.noise_col * 1e6,
+        "noise_col_error_pct":    abs(col_error_pct),
+        "noise_ktc_uvrms":        ktc * 1e6,
+        "track_mhz":              parameters.track_hz / 1e6,
+        "c5_ff":                  core.c5 * 1e15,
+        "x_t_ff":                 parameters.couplings["t"] * 1e15,
+        "x_out_ff":               parameters.couplings["out"] * 1e15,
+        "x_y_ff":                 parameters.couplings["y"] * 1e15,
+        "x_vdd_ff":               parameters.couplings["vdd"] * 1e15,
+        "r_conductance_fs":       r_conductance * 1e15,
+        "t_conductance_fs":       parameters.rt_conductance * 1e15,
+        "rt_ratio":               r_conductance / parameters.rt_conductance,
+        "t_pole_hz":              t_pole,
+        "t_pole_ratio":           t_pole / corners[blocks.MID_CODE],
         "shift_mv":               abs(shift) * 1e3,
         "shift_signed_mv":        shift * 1e3,
         "tone_peak_mv":           amplitude * 1e3,

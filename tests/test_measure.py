@@ -8,6 +8,7 @@ import sys
 
 import numpy as np
 import pytest
+from scipy import integrate
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -411,3 +412,117 @@ def test_capacitance_ratio_both_orders():
     assert measure.capacitance_ratio([small, middle, large]) == pytest.approx(expected)
     with pytest.raises(MeasureError, match="at least 2"):
         measure.capacitance_ratio([large])
+
+
+# ------------------------------------------------------------------------------
+# Sampled noise
+# ------------------------------------------------------------------------------
+
+CLOCK = 200e3
+POLE  = 19 / 24
+BAND  = (10.0, 10e3)
+
+
+def filter_power(frequency, pole=POLE):
+    # |a / (1 - p e^-jwT)|^2 written out, times the hold's sinc^2
+    angle = 2 * np.pi * frequency / CLOCK
+    hold = np.sinc(frequency / CLOCK) ** 2
+    return (1 - pole) ** 2 / (1 - 2 * pole * np.cos(angle) + pole ** 2) * hold
+
+
+def lorentz_aliases(frequency, pole_hz, level=1.0):
+    # sum over every integer m of level / (1 + ((f + m fclk) / fp)^2), in closed form
+    ratio = 2 * np.pi * pole_hz / CLOCK
+    return level * np.pi * pole_hz / CLOCK * np.sinh(ratio) \
+        / (np.cosh(ratio) - np.cos(2 * np.pi * frequency / CLOCK))
+
+
+def test_filter_and_hold():
+    assert abs(measure.filter_transfer(0.0, POLE, CLOCK)) == pytest.approx(1.0, abs=1e-12)
+    half = abs(measure.filter_transfer(CLOCK / 2, POLE, CLOCK))
+    assert half == pytest.approx((1 - POLE) / (1 + POLE), rel=1e-12)
+
+    # the corner of C6 = 5 and C7 = 19 units, 7468 Hz
+    corner = 7468.0
+    assert abs(measure.filter_transfer(corner, POLE, CLOCK)) == pytest.approx(
+        1 / math.sqrt(2), rel=2e-4)
+    assert measure.hold_gain(CLOCK / 2, CLOCK) == pytest.approx(2 / np.pi, rel=1e-12)
+    assert measure.hold_gain(0.0, CLOCK) == 1.0
+    assert measure.sampled_gain(1e3, POLE, CLOCK) == pytest.approx(
+        math.sqrt(filter_power(1e3)), rel=1e-12)
+    with pytest.raises(MeasureError, match="between 0 and 1"):
+        measure.filter_transfer(1e3, 1 - POLE + 1, CLOCK)
+
+
+def test_alias_density_white():
+    # from 10 Hz to 10 MHz every band frequency has aliases at m = -50..49
+    frequency = np.geomspace(10, 10e6, 301)
+    band = np.array([10.0, 1e3, 9999.0, 10e3])
+    folded = measure.alias_density(frequency, np.full(301, 3e-15), band, CLOCK)
+    assert folded == pytest.approx(np.full(4, 100 * 3e-15), rel=1e-12)
+
+    # to 1 MHz only m = -5..4
+    short = np.geomspace(10, 1e6, 101)
+    assert measure.alias_density(short, np.full(101, 3e-15), band, CLOCK) == pytest.approx(
+        np.full(4, 10 * 3e-15), rel=1e-12)
+
+
+def test_alias_density_first_order():
+    pole_hz = 40e3
+    frequency = np.geomspace(0.1, 1e9, 4001)
+    density = 1e-14 / (1 + (frequency / pole_hz) ** 2)
+    band = np.geomspace(10, 10e3, 7)
+    folded = measure.alias_density(frequency, density, band, CLOCK)
+    assert folded == pytest.approx(lorentz_aliases(band, pole_hz, 1e-14), rel=2e-3)
+
+
+def test_sampled_noise_white():
+    frequency = np.geomspace(10, 10e6, 301)
+    power = measure.sampled_noise(frequency, np.full(301, 2e-15), POLE, CLOCK, BAND)
+    expected, _ = integrate.quad(lambda f: 100 * 2e-15 * filter_power(f), *BAND, limit=200)
+    assert power == pytest.approx(expected, rel=1e-4)
+
+
+def test_sampled_noise_first_order():
+    pole_hz = 40e3
+    frequency = np.geomspace(0.1, 1e9, 4001)
+    density = 1e-14 / (1 + (frequency / pole_hz) ** 2)
+    power = measure.sampled_noise(frequency, density, POLE, CLOCK, BAND)
+    expected, _ = integrate.quad(
+        lambda f: lorentz_aliases(f, pole_hz, 1e-14) * filter_power(f), *BAND, limit=200)
+    assert power == pytest.approx(expected, rel=3e-3)
+
+
+def test_column_estimate():
+    # white at OUT, a gain of 100 at 1 kHz that tilts with frequency
+    frequency = np.geomspace(10, 10e6, 301)
+    gain = 100 * (frequency / 1e3) ** 0.1
+    output = np.full(301, math.sqrt(2e-15))
+    noise = measure.column_estimate(frequency, output, output / gain, POLE, CLOCK, BAND, 1e3)
+    power, _ = integrate.quad(lambda f: 100 * 2e-15 * filter_power(f), *BAND, limit=200)
+    assert noise == pytest.approx(math.sqrt(power / filter_power(1e3)) / 100, rel=1e-4)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda f, d: (f[:200], d[:200]), "short of the first alias"),
+    (lambda f, d: (f[5:], d[5:]), "above the band"),
+    (lambda f, d: (f, -d), "zero or below"),
+    (lambda f, d: (f, np.where(f > 1e5, np.nan, d)), "NaN"),
+    (lambda f, d: (f[::-1], d), "increasing"),
+    (lambda f, d: (f, d[:-1]), "same length"),
+])
+def test_sampled_noise_faults(change, message):
+    frequency, density = change(np.geomspace(10, 10e6, 301), np.full(301, 1e-15))
+    with pytest.raises(MeasureError, match=message):
+        measure.sampled_noise(frequency, density, POLE, CLOCK, BAND)
+
+
+def test_sampled_noise_band_faults():
+    frequency = np.geomspace(10, 10e6, 301)
+    density = np.full(301, 1e-15)
+    with pytest.raises(MeasureError, match="under half the clock"):
+        measure.sampled_noise(frequency, density, POLE, CLOCK, (10, 150e3))
+    with pytest.raises(MeasureError, match="at most 100000 Hz"):
+        measure.alias_density(frequency, density, [10, 150e3], CLOCK)
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        measure.column_estimate(frequency, density, density, POLE, CLOCK, BAND, 5.0)

@@ -10,6 +10,7 @@ import sys
 
 import numpy as np
 import pytest
+from scipy import integrate
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -451,3 +452,149 @@ def test_record_corners(tmp_path):
     limits.write_text("[[corner\n")
     with pytest.raises(MeasureError, match="cannot read"):
         corner_names(limits)
+
+
+# ------------------------------------------------------------------------------
+# Schematic core
+# ------------------------------------------------------------------------------
+
+SCHEMATIC = CASES / "model_core_schematic.spice"
+
+
+def test_subcircuit_expands_own_cells():
+    body = model.Subcircuit(SCHEMATIC, "alcap_core")
+    assert body.expanded == ["xota", "xpr", "xpr.xls"]
+    names = {tokens[0]: tokens for _where, tokens in body.lines}
+    assert names["xota.xmin"][1:5] == ["xota_fout", "x", "xota_tail", "xota_tail"]
+    assert names["xpr.xrt1"][1:5] == ["t", "vtg", "xpr_rt1", "vt"]
+    assert names["xpr.xls.xls"][1:5] == ["xpr_xls_vdd", "out", "y", "vss"]
+    assert names["xota.cm"][1:4] == ["xota_tail", "vss", "1f"]
+    assert "xpr" not in names and "xota" not in names
+
+    # an extracted core has nothing to expand
+    assert model.Subcircuit(CASES / "model_core.spice", "alcap_core").expanded == []
+
+
+def test_schematic_devices():
+    assert model.find_device(SCHEMATIC, "alcap_core", ["x", None, "y", "y"],
+                             "sg13_hv_pmos") == "xpr.xr"
+    assert model.find_device(SCHEMATIC, "alcap_core", ["t", "vtg", None, "vt"],
+                             "sg13_hv_pmos") == "xpr.xrt1"
+    assert model.devices_on(SCHEMATIC, "alcap_core", "x") == [
+        ("xota.xmin", "sg13_hv_pmos", "g"), ("xpr.xr", "sg13_hv_pmos", "d")]
+    assert model.devices_on(SCHEMATIC, "alcap_core", "t") == [
+        ("xpr.xr", "sg13_hv_pmos", "g"), ("xpr.xrt1", "sg13_hv_pmos", "d"),
+        ("xpr.xst", "sg13_hv_nmos", "d")]
+    assert blocks.probe_name("xpr.xrt1", "d") == "xpr_xrt1_id"
+
+
+def test_schematic_core_and_c5():
+    pairs = model.read_capacitances(SCHEMATIC, "alcap_core")
+    core = model.Core(pairs)
+    assert core.c1 == pytest.approx(2 * mim(10, 10))
+    assert core.c5 == pytest.approx(2 * mim(10, 10))
+    assert core.load_c() == pytest.approx(core.c4 * (core.c2 + core.c3) / core.t_total
+                                          + 2 * mim(10, 10))
+    assert model.capacitance(pairs, "xota_tail", "vss") == pytest.approx(1e-15)
+    assert model.ota_wiring(pairs) == []
+
+
+def test_capacitor_kinds():
+    path = CASES / "model_core.spice"
+    wires = model.read_capacitances(path, "alcap_core", kinds=("wire",))
+    assert model.capacitance(wires, "x", "t") == 0.0
+    assert model.capacitance(wires, "x", "out") == pytest.approx(0.25e-15)
+    assert model.capacitance(wires, "x", "vss") == pytest.approx(3e-15)
+    mims = model.read_capacitances(path, "alcap_core", kinds=("cap_cmim",))
+    assert model.capacitance(mims, "t", "vss") == pytest.approx(2 * mim(10, 10))
+    assert model.read_capacitances(SCHEMATIC, "alcap_core", kinds=("wire",)) == {}
+    with pytest.raises(MeasureError, match="unknown capacitor kind wires"):
+        model.read_capacitances(path, "alcap_core", kinds=("wires",))
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt alcap_core a\nXA a b alcap_cell\n.ends\n.subckt alcap_cell p\n.ends\n",
+     "connects 2 nets to the 1 ports of alcap_cell"),
+    (".subckt alcap_core a\nXA a alcap_cell m=2\n.ends\n.subckt alcap_cell p\nCp p 0 1f\n.ends\n",
+     "passes parameters to alcap_cell"),
+    (".subckt alcap_core a\nXA a alcap_cell\n.ends\n.subckt alcap_cell p\nXB p alcap_cell\n.ends\n",
+     "nest deeper than"),
+    (".subckt alcap_core a\nXA a alcap_cell\n.ends\n.subckt alcap_cell p\nV1 p 0 1\n.ends\n",
+     "cannot expand element v1"),
+    (".subckt alcap_core a\nXA\n.ends\n", "has no nets and subcircuit"),
+    (".subckt alcap_core a\nCa a 0 1f\n", "has no .ends"),
+    (".ends\n", ".ends without .subckt"),
+    (".subckt alcap_core a\n.subckt inner b\n.ends\n.ends\n", "inside alcap_core"),
+])
+def test_subcircuit_faults(tmp_path, text, message):
+    path = tmp_path / "bad.spice"
+    path.write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        model.Subcircuit(path, "alcap_core")
+
+
+# ------------------------------------------------------------------------------
+# Sampler
+# ------------------------------------------------------------------------------
+
+def test_filter_capacitances(tmp_path):
+    c6, c6_wire, c7 = model.filter_capacitances(CASES / "noise_lpf.spice")
+    assert c6 == pytest.approx(2 * mim(10, 10))
+    assert c6_wire == pytest.approx(4e-15)
+    assert c7 == pytest.approx(6 * mim(10, 10) + 6e-15)
+    path = tmp_path / "open.spice"
+    path.write_text(".subckt alcap_lpf out f a b vss\nXC6 a b cap_cmim w=5u l=5u\n.ends\n")
+    with pytest.raises(MeasureError, match="no C6 .* or C7"):
+        model.filter_capacitances(path)
+
+
+def test_sampler_ktc_total():
+    # the held output of both phases' kT/C carries kT/C7 in all
+    sampler = model.Sampler(105e-15, 400e-15, 200e3)
+    frequency = np.geomspace(1, 200 * 200e3, 400_000)
+    density = sampler.ktc_density(frequency, 27)
+    total = np.trapezoid(density * frequency, np.log(frequency))
+    kt = model.BOLTZMANN * 300.15
+    assert total == pytest.approx(kt / 400e-15, rel=0.01)
+
+    # in the band, most of it
+    assert 0.5 * kt / 400e-15 < sampler.ktc_power(27, (1.0, 100e3)) < kt / 400e-15
+
+
+def test_sampler_tracking():
+    plain = model.Sampler(1e-13, 4e-13, 200e3)
+    tracked = model.Sampler(1e-13, 4e-13, 200e3, track_hz=1e6)
+    assert plain.pole == pytest.approx(0.8)
+    assert plain.gain(1e3) == pytest.approx(measure.sampled_gain(1e3, 0.8, 200e3))
+    assert tracked.tracking(1e6) == pytest.approx(0.5)
+    assert tracked.gain(1e3) == pytest.approx(plain.gain(1e3) / math.sqrt(1 + 1e-6))
+
+    # white noise to 10 MHz: the pole at 1 MHz removes most of the aliases
+    frequency = np.geomspace(10, 10e6, 301)
+    density = np.full(301, 1e-15)
+    assert tracked.column_power(frequency, density) < 0.2 * plain.column_power(frequency, density)
+    with pytest.raises(MeasureError, match="positive"):
+        model.Sampler(1e-13, 0.0, 200e3)
+
+
+def test_column_noise_white():
+    class WhiteChannel(model.Channel):
+        def output_density(self, frequency, ota_density, temp_c):
+            return {"ota": np.full(np.size(frequency), 2e-12)}
+
+    channel = WhiteChannel(ideal_core(), ideal_ota, 0.0, 0.0, 1.0, 1e-13)
+    sampler = model.Sampler(5e-15, 19e-15, 200e3)
+    pole = 19 / 24
+
+    def shaped(frequency):
+        angle = 2 * np.pi * frequency / 200e3
+        return (1 - pole) ** 2 / (1 - 2 * pole * np.cos(angle) + pole ** 2) \
+            * np.sinc(frequency / 200e3) ** 2
+
+    power, _ = integrate.quad(lambda f: 100 * 2e-12 * shaped(f), 10, 10e3, limit=200)
+    expected = math.sqrt(power / shaped(1e3)) / channel.midband_gain()
+    assert channel.column_noise(None, 27, sampler) == pytest.approx(expected, rel=1e-3)
+
+
+def test_t_pole():
+    assert model.t_pole_hz(1e-14, 1.125e-12) == pytest.approx(1.4147e-3, rel=1e-4)

@@ -13,12 +13,18 @@ import sys
 
 import numpy as np
 import pytest
+from scipy import integrate
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "post"
 CASES = ROOT / "tests" / "cases"
 
 TONES = (1000, 6000, 6500, 7000, 7500, 8000, 8500, 9000)
+
+# C6 of two 10 um units with 4 fF on A, C7 of six with 6 fF
+NETLIST    = CASES / "noise_lpf.spice"
+UNIT       = 1.5e-15 * 100 + 40e-18 * 40
+NOISE_POLE = (6 * UNIT + 6e-15) / (8 * UNIT + 10e-15)
 
 
 # ------------------------------------------------------------------------------
@@ -42,7 +48,7 @@ def table_text(columns):
 
 def run_post(script, folder, *arguments, drop=(), **settings):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_CORNER="tt",
-                       SIGNOFF_VDD="1.2", SIGNOFF_TEMP="27")
+                       SIGNOFF_VDD="1.2", SIGNOFF_TEMP="27", SIGNOFF_NETLIST=str(NETLIST))
     environment.update(settings)
     for name in drop:
         environment.pop(name, None)
@@ -177,6 +183,24 @@ def channel_idd_ua(vdd, divide_by):
     return 1e6 * (supply + power / divide_by)
 
 
+def noise_gain(frequency):
+    return 100 * (frequency / 1e3) ** 0.1
+
+
+@functools.lru_cache(maxsize=None)
+def noise_text(stop=10e6):
+    frequency = 10 ** np.arange(1, math.log10(stop) + 1e-9, 0.02)
+    output = np.full(frequency.size, math.sqrt(2e-15))
+    return table_text({"frequency": frequency, "onoise_spectrum": output,
+                       "inoise_spectrum": output / noise_gain(frequency)})
+
+
+def sampled_power(frequency):
+    angle = 2 * np.pi * frequency / 200e3
+    return (1 - NOISE_POLE) ** 2 / (1 - 2 * NOISE_POLE * np.cos(angle) + NOISE_POLE ** 2) \
+        * np.sinc(frequency / 200e3) ** 2
+
+
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
@@ -249,6 +273,31 @@ def test_channel_post(tmp_path, settings, arguments, divide_by):
     assert found["idd_ua"] == pytest.approx(channel_idd_ua(1.2, divide_by), rel=1e-4)
 
 
+def test_noise_post(tmp_path):
+    # white at OUT to 10 MHz, so every band frequency has 100 aliases
+    (tmp_path / "noise_wide.txt").write_text(noise_text())
+    result = run_post("noise_post.py", tmp_path)
+    found = single_figures(result)
+    assert set(found) == {"noise_col_uvrms"}
+    power, _ = integrate.quad(lambda f: 100 * 2e-15 * sampled_power(f), 10, 10e3, limit=200)
+    expected = 1e6 * math.sqrt(power / sampled_power(1e3)) / noise_gain(1e3)
+    assert found["noise_col_uvrms"] == pytest.approx(expected, rel=1e-3)
+    assert "note: noise at COL is an estimate from .noise" in result.stdout
+
+
+@pytest.mark.parametrize("settings, drop, text, message", [
+    ({}, ["SIGNOFF_NETLIST"], noise_text, "SIGNOFF_NETLIST is not set"),
+    ({"SIGNOFF_NETLIST": str(CASES / "caps_single.spice")}, [], noise_text,
+     "no subcircuit alcap_lpf"),
+    ({}, [], lambda: noise_text(stop=1e5), "short of the first alias"),
+])
+def test_noise_post_faults(tmp_path, settings, drop, text, message):
+    (tmp_path / "noise_wide.txt").write_text(text())
+    result = run_post("noise_post.py", tmp_path, drop=drop, **settings)
+    assert_failed(result, "noise_post.py")
+    assert message in result.stderr
+
+
 # ------------------------------------------------------------------------------
 # Faults
 # ------------------------------------------------------------------------------
@@ -258,6 +307,7 @@ RECORDS = {
     "lpf_post.py":     ("lpf.txt",     lpf_text),
     "thd_post.py":     ("thd.txt",     thd_text),
     "channel_post.py": ("channel.txt", channel_text),
+    "noise_post.py":   ("noise_wide.txt", noise_text),
 }
 
 
