@@ -26,8 +26,8 @@ $(PYTHON): requirements.txt
 # Simulation
 # ------------------------------------------------------------------------------
 
-# channel at one corner, clock running
-run: $(PYTHON)
+# channel at one corner, clock running; the extracted core needs the layout
+run: $(PYTHON) layout
 	signoff sim signoff/alcap.toml channel --corner $(CORNER) --samples 0
 
 # gm/ID and gate-current tables, committed under tables/
