@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# alcap_core.py    drawn amplifier core, kit PCells and gdstk
+# alcap_core.py    amplifier core under its MIM array, kit PCells and gdstk
 # ==============================================================================
 
 import math
@@ -31,167 +31,96 @@ OUT_GDS = ROOT / "build/gds/alcap_core.gds"
 # Devices
 # ------------------------------------------------------------------------------
 
-# name: (PCell, finger width um, length um, fingers, drain, gate, source, bulk)
-# A device is drawn as single-finger PCells, which LVS merges back into one.
-# The bulk is the well of its group in ROWS. MD are the pair's dummies, shorted
-# to TAIL, which LVS drops.
+# name: (PCell, total width um, length um, fingers, drain, gate, source, bulk)
+# Every finger is W/fingers wide. MD are the pair's dummies, shorted to TAIL,
+# which LVS drops. RT is one chain of fingers in series from T to VT.
 DEVICES = {
-    "MTN": ("nmos",   4.0,  8.0,  1,  "TN",   "VBN",  "STN",   "VSS"),
-    "MTC": ("nmos",   5.0,  2.0,  8,  "VBT",  "VBN",  "TN",    "VSS"),
-    "MTM": ("pmosHV", 8.0,  8.0,  4,  "VBT",  "VBT",  "VDD",   "VDD"),
-    "MT":  ("pmosHV", 10.5, 4.0,  16, "TAIL", "VBT",  "VDD",   "VDD"),
-    "MIN": ("pmosHV", 10.0, 1.0,  20, "FOUT", "X",    "TAIL",  "TAIL"),
-    "MIP": ("pmosHV", 10.0, 1.0,  20, "FREF", "REF",  "TAIL",  "TAIL"),
-    "MD":  ("pmosHV", 10.0, 1.0,  4,  "TAIL", "TAIL", "TAIL",  "TAIL"),
-    "MSR": ("nmos",   4.0,  8.0,  6,  "FREF", "VBN",  "SREF",  "VSS"),
-    "MSO": ("nmos",   4.0,  8.0,  6,  "FOUT", "VBN",  "SOUT",  "VSS"),
-    "MCR": ("nmos",   4.0,  8.0,  2,  "DREF", "VBNC", "FREF",  "VSS"),
-    "MCO": ("nmos",   4.0,  8.0,  2,  "OUT",  "VBNC", "FOUT",  "VSS"),
-    "MPR": ("pmos",   8.0,  8.0,  4,  "PREF", "DREF", "VDD",   "VDD"),
-    "MPO": ("pmos",   8.0,  8.0,  4,  "POUT", "DREF", "VDD",   "VDD"),
-    "MQR": ("pmos",   2.0,  2.0,  2,  "DREF", "VBPC", "PREF",  "VDD"),
-    "MQO": ("pmos",   2.0,  2.0,  2,  "OUT",  "VBPC", "POUT",  "VDD"),
-    "R":   ("pmosHV", 0.3,  2.0,  1,  "X",    "T",    "Y",     "Y"),
-    "RT":  ("pmosHV", 0.3,  2.0,  1,  "T",    "VT",   "VT",    "VT"),
-    "LS":  ("nmos",   0.5,  8.0,  1,  "VDD",  "OUT",  "Y",     "VSS"),
-    "LSI": ("nmos",   1.0,  8.0,  1,  "Y",    "VBLS", "VSS",   "VSS"),
-    "SX":  ("nmosHV", 0.3,  0.45, 1,  "X",    "RST",  "REF",   "VSS"),
-    "ST":  ("nmosHV", 0.3,  0.45, 1,  "T",    "RST",  "VT",    "VSS"),
-    "SO":  ("nmos",   1.0,  0.13, 1,  "OUT",  "RST",  "VOREF", "VSS"),
-    "F":   ("nmosHV", 0.6,  8.0,  1,  "X",    "GF",   "Y",     "VSS"),
-    "FD1": ("nmosHV", 0.3,  4.0,  1,  "FM",   "GD",   "X",     "VSS"),
-    "FD2": ("nmosHV", 0.3,  4.0,  1,  "X",    "GD",   "FM",    "VSS"),
-    "FBN": ("nmos",   0.3,  0.13, 1,  "FB",   "FAST", "VSS",   "VSS"),
-    "FBP": ("pmos",   0.3,  0.13, 1,  "FB",   "FAST", "VDD",   "VDD"),
-    "GFN": ("nmos",   0.3,  0.13, 1,  "GF",   "FB",   "VSS",   "VSS"),
-    "GFP": ("pmos",   0.3,  0.13, 1,  "GF",   "FB",   "VFAST", "VFAST"),
-    "GDN": ("nmos",   0.3,  0.13, 1,  "GD",   "FAST", "VSS",   "VSS"),
-    "GDP": ("pmos",   0.3,  0.13, 1,  "GD",   "FAST", "VFAST", "VFAST"),
+    "MTN": ("nmos",   4.0,   8.0,  1,  "TN",   "VBN",  "STN",   "VSS"),
+    "MTC": ("nmos",   40.0,  2.0,  8,  "VBT",  "VBN",  "TN",    "VSS"),
+    "MTM": ("pmosHV", 32.0,  8.0,  4,  "VBT",  "VBT",  "VDD",   "VDD"),
+    "MT":  ("pmosHV", 168.0, 4.0,  8,  "TAIL", "VBT",  "VDD",   "VDD"),
+    "MIN": ("pmosHV", 200.0, 1.0,  32, "FOUT", "X",    "TAIL",  "TAIL"),
+    "MIP": ("pmosHV", 200.0, 1.0,  32, "FREF", "REF",  "TAIL",  "TAIL"),
+    "MD":  ("pmosHV", 50.0,  1.0,  8,  "TAIL", "TAIL", "TAIL",  "TAIL"),
+    "MSR": ("nmos",   24.0,  8.0,  4,  "FREF", "VBN",  "SREF",  "VSS"),
+    "MSO": ("nmos",   24.0,  8.0,  4,  "FOUT", "VBN",  "SOUT",  "VSS"),
+    "MCR": ("nmos",   8.0,   8.0,  2,  "DREF", "VBNC", "FREF",  "VSS"),
+    "MCO": ("nmos",   8.0,   8.0,  2,  "OUT",  "VBNC", "FOUT",  "VSS"),
+    "MPR": ("pmos",   32.0,  8.0,  4,  "PREF", "DREF", "VDD",   "VDD"),
+    "MPO": ("pmos",   32.0,  8.0,  4,  "POUT", "DREF", "VDD",   "VDD"),
+    "MQR": ("pmos",   4.0,   2.0,  2,  "DREF", "VBPC", "PREF",  "VDD"),
+    "MQO": ("pmos",   4.0,   2.0,  2,  "OUT",  "VBPC", "POUT",  "VDD"),
+    "R":   ("pmosHV", 0.3,   2.0,  1,  "X",    "T",    "Y",     "Y"),
+    "RT":  ("pmosHV", 4.8,   2.0,  16, "T",    "VTG",  "VT",    "VT"),
+    "LS":  ("nmos",   0.5,   8.0,  1,  "VDD",  "OUT",  "Y",     "VSS"),
+    "LSI": ("nmos",   1.0,   8.0,  1,  "Y",    "VBLS", "VSS",   "VSS"),
+    "SX":  ("nmosHV", 0.3,   0.45, 1,  "X",    "RST",  "REF",   "VSS"),
+    "ST":  ("nmosHV", 0.3,   0.45, 1,  "T",    "RST",  "VT",    "VSS"),
+    "F":   ("nmosHV", 0.6,   8.0,  1,  "X",    "GF",   "Y",     "VSS"),
+    "FD1": ("nmosHV", 0.3,   4.0,  1,  "FM",   "GD",   "X",     "VSS"),
+    "FD2": ("nmosHV", 0.3,   4.0,  1,  "X",    "GD",   "FM",    "VSS"),
+    "FBN": ("nmos",   0.3,   0.13, 1,  "FB",   "FAST", "VSS",   "VSS"),
+    "FBP": ("pmos",   0.3,   0.13, 1,  "FB",   "FAST", "VDD",   "VDD"),
+    "GFN": ("nmosHV", 0.3,   0.45, 1,  "GF",   "FB",   "VSS",   "VSS"),
+    "GFP": ("pmos",   0.3,   0.13, 1,  "GF",   "FB",   "VFAST", "VFAST"),
+    "GDN": ("nmosHV", 0.3,   0.45, 1,  "GD",   "FAST", "VSS",   "VSS"),
+    "GDP": ("pmos",   0.3,   0.13, 1,  "GD",   "FAST", "VFAST", "VFAST"),
+    "SON": ("nmos",   1.0,   0.13, 1,  "OUT",  "RST",  "VOREF", "VSS"),
+    "SOP": ("pmos",   1.0,   0.13, 1,  "OUT",  "RSTB", "VOREF", "VDD"),
+    "RBN": ("nmos",   0.3,   0.13, 1,  "RSTB", "RST",  "VSS",   "VSS"),
+    "RBP": ("pmos",   0.3,   0.13, 1,  "RSTB", "RST",  "VDD",   "VDD"),
 }
+SERIES = ("RT",)
 
-# name: (PCell, width um, length um, end, end)
-# RTN's 181 um are six bars in series, which LVS merges back into one.
+# name: (PCell, width um, total length um, bars, end, end)
+# The bars of one resistor are in series, which LVS merges back into one.
 RESISTORS = {
-    "RSR":  ("rhigh", 1.0, 30.0, "SREF", "VSS"),
-    "RSO":  ("rhigh", 1.0, 30.0, "SOUT", "VSS"),
-    "RTN1": ("rhigh", 1.0, 31.0, "STN",  "TN1"),
-    "RTN2": ("rhigh", 1.0, 30.0, "TN1",  "TN2"),
-    "RTN3": ("rhigh", 1.0, 30.0, "TN2",  "TN3"),
-    "RTN4": ("rhigh", 1.0, 30.0, "TN3",  "TN4"),
-    "RTN5": ("rhigh", 1.0, 30.0, "TN4",  "TN5"),
-    "RTN6": ("rhigh", 1.0, 30.0, "TN5",  "VSS"),
+    "RTN": ("rhigh", 1.0, 181.0, 5, "STN",  "VSS"),
+    "RSR": ("rhigh", 1.0, 30.0,  1, "SREF", "VSS"),
+    "RSO": ("rhigh", 1.0, 30.0,  1, "SOUT", "VSS"),
 }
+BAR_PITCH = 1.82
 
-# MIM units of 125 fF; the top plate (TopMetal1) comes first, bottom (Metal5) second
+# MIM units of 125 fF: (top plate on TopMetal1, bottom plate on Metal5, side um)
 CAPACITORS = {
-    "C1": ("ELEC", "X"),
-    "C2": ("X",    "T"),
-    "C3": ("VSS",  "T"),
-    "C4": ("OUT",  "T"),
+    "C1": ("ELEC", "X",   9.08),
+    "C2": ("X",    "T",   9.08),
+    "C3": ("VSS",  "T",   9.08),
+    "C4": ("OUT",  "T",   9.08),
+    "C5": ("OUT",  "VSS", 9.08),
 }
-MIM_SIDE = 9.08
 
-PORTS = ["ELEC", "REF", "RST", "FAST", "OUT", "VT", "VBN", "VBNC", "VBP", "VBPC", "VBLS", "VOREF", "VFAST",
-         "VDD", "VSS"]
+PORTS = ["ELEC", "REF", "RST", "FAST", "OUT", "VT", "VTG", "VBN", "VBNC", "VBP", "VBPC", "VBLS", "VOREF",
+         "VFAST", "VDD", "VSS"]
 
 # ------------------------------------------------------------------------------
-# Placement
+# MIM array
 # ------------------------------------------------------------------------------
 
-# MIM array, top row first. C2 and C4 sit at the centre; C2's plate leaves up
-# into the upper lane, C4's and the C3 below C2 leave down into the lower one.
+# Top row first. C1 lies over the input pair alone. C2 and C4 sit in the
+# middle row with C3 on every side but C2's left, where C2's top plate drops
+# onto the next C1 bottom plate. "--" is a slot with no unit.
 ARRAY = [
-    ["C1", "C1", "C3", "C3", "C3", "C1", "C1"],
-    ["C1", "C1", "C2", "C3", "C4", "C1", "C1"],
-    ["C1", "C1", "C3", "C3", "C3", "C1", "C1"],
+    ["C1", "C1", "C1", "C5", "C5", "C5", "C5"],
+    ["C1", "C1", "C1", "C3", "C5", "C3", "C5"],
+    ["C1", "C1", "C1", "C2", "C3", "C4", "C3"],
+    ["C1", "C1", "C1", "C3", "C3", "C3", "C5"],
+    ["--", "--", "C5", "C5", "C5", "C5", "C5"],
 ]
 
-# Device rows under the array, top row first, each a list of groups that share
-# a well: NWell on TAIL, Y, VT, VFAST or VDD ("vddhv" with ThickGateOx), "hv"
-# for ThickGateOx over NMOS, None for bare substrate. A name is one finger of
-# that device, a tuple a tap.
-ROWS = [
-    [("tail", [("ntap", "TAIL"), "MD", "MIN", "MIP", "MIP", "MIN", "MIN", "MIP", "MIP", "MIN", "MIN", "MIP",
-               ("ntap", "TAIL"), "MIP", "MIN", "MIN", "MIP", "MIP", "MIN", "MIN", "MIP", "MIP", "MIN", "MD",
-               ("ntap", "TAIL")])],
-    [("tail", [("ntap", "TAIL"), "MD", "MIP", "MIN", "MIN", "MIP", "MIP", "MIN", "MIN", "MIP", "MIP", "MIN",
-               ("ntap", "TAIL"), "MIN", "MIP", "MIP", "MIN", "MIN", "MIP", "MIP", "MIN", "MIN", "MIP", "MD",
-               ("ntap", "TAIL")])],
-    [(None, [("ptap", "VSS")]),
-     ("hv", ["SX", "ST", "FD1", "FD2", "F"]),
-     ("y", [("ntap", "Y"), "R"]),
-     ("vt", [("ntap", "VT"), "RT"]),
-     (None, ["MCR", "MCO", "MCO", "MCR", ("ptap", "VSS")])],
-    [(None, [("ptap", "VSS"), "MSR", "MSO", "MSO", ("ptap", "VSS"), "MSR", "MSR", "MSO", ("ptap", "VSS"), "LS", "SO",
-             "FBN", "GFN", "GDN"])],
-    [(None, [("ptap", "VSS"), "MSO", "MSR", "MSR", ("ptap", "VSS"), "MSO", "MSO", "MSR", ("ptap", "VSS"), "LSI",
-             ("ptap", "VSS"), "MTN"])],
-    [(None, [("ptap", "VSS")] + ["MTC"] * 8 + [("ptap", "VSS")])],
-    [(None, [("ptap", "VSS"), "RSR", "RSO", ("ptap", "VSS")])],
-    [(None, [("ptap", "VSS"), "RTN1", "RTN2", ("ptap", "VSS")])],
-    [(None, [("ptap", "VSS"), "RTN3", "RTN4", ("ptap", "VSS")])],
-    [(None, [("ptap", "VSS"), "RTN5", "RTN6", ("ptap", "VSS")])],
-    [("vddhv", [("ntap", "VDD")] + ["MT"] * 4 + [("ntap", "VDD")] + ["MT"] * 4 + [("ntap", "VDD")])],
-    [("vddhv", [("ntap", "VDD")] + ["MT"] * 4 + [("ntap", "VDD")] + ["MT"] * 4 + [("ntap", "VDD")])],
-    [("vddhv", [("ntap", "VDD"), "MTM", "MTM", "MTM", "MTM", ("ntap", "VDD")]),
-     ("vdd", [("ntap", "VDD"), "MQR", "MQO", "MQO", "MQR", "FBP", ("ntap", "VDD")]),
-     ("vfast", [("ntap", "VFAST"), "GFP", "GDP"])],
-    [("vdd", [("ntap", "VDD"), "MPR", "MPO", "MPO", "MPR", ("ntap", "VDD"), "MPR", "MPO", "MPO", "MPR",
-              ("ntap", "VDD")])],
-]
-NWELLS = ("tail", "y", "vt", "vdd", "vddhv", "vfast")
-THICK_OXIDE = ("tail", "y", "vt", "hv", "vddhv")
-
-# Metal4 trunks, x in um from the array's left edge. T, OUT and VSS come down
-# from the array, which sets their x.
-TRUNKS = {
-    "REF": 1.0, "TAIL": 2.0, "FOUT": 3.0, "FREF": 4.0, "X": 6.0,
-    "RST": 9.0, "VT": 10.0, "VBNC": 13.0, "DREF": 14.0,
-    "VBN": 56.0, "SREF": 57.0, "SOUT": 58.0, "Y": 59.0, "VBLS": 60.0,
-    "VOREF": 61.0, "VDD": 62.0, "VBP": 63.0, "VBPC": 64.0, "PREF": 65.0, "POUT": 66.0,
-    "FAST": 67.0, "VFAST": 68.0, "FB": 69.0, "GF": 70.0, "GD": 71.0, "VBT": 72.0, "STN": 73.0,
-    "TN": 74.0, "TN2": 75.0, "TN4": 76.0,
-}
-
-# channel tracks, nearest the row first; X first and OUT last keep them apart
-TRACK_ORDER = ["X", "REF", "TAIL", "FOUT", "FREF", "T", "VT", "Y", "RST", "VBNC", "DREF",
-               "VBN", "SREF", "SOUT", "VBLS", "VOREF", "VDD", "VSS", "VBP", "VBPC", "PREF", "POUT",
-               "VBT", "TN", "STN", "TN1", "TN2", "TN3", "TN4", "TN5", "GF", "GD", "FB", "FAST", "VFAST", "OUT"]
-
-# the dummy's inner node joins its two halves on Metal2 and takes no track,
-# which keeps its capacitance, and the charge it shares with X, small
-LOCAL_NETS = ("FM",)
-
-FINGER_GAP  = 0.6
-GROUP_GAP   = 4.5
-WELL_MARGIN = 1.0
-TRACK_PITCH = 0.7
-ROW_GAP     = 3.0
-ARRAY_GAP   = 3.0
-
-# ------------------------------------------------------------------------------
-# MIM geometry
-# ------------------------------------------------------------------------------
-
-PLATE  = (0.13, MIM_SIDE - 0.13)      # TopMetal1 top plate, from the MIM corner
-BOTTOM = (-0.6, MIM_SIDE + 0.6)       # Metal5 bottom plate
-
-# Metal5 gap between columns. Where X plates face T plates it is widened,
-# because every fF from X to T adds to C2 (10 fF lowers the gain by 0.6 dB).
-GAP_SAME  = 0.62
-GAP_X_T   = 2.62
-
-# TopVia1 of a plate's exit, from the plate's edge. It keeps the X strip 1.16 um
-# from the T plates of the upper lane, and the lane leaves 1.64 um of
-# TopMetal1 space (TM1.b) past the exit's end.
-EXIT = 2.2
-LANE = MIM_SIDE + 4.34                # row pitch across a lane
+# Metal5 gap between bottom plates. A plate's exit (TopMetal1 stub onto a
+# TopVia1 outside the MIM) needs the wide gap, for TM1.b to the next plate.
+GAP        = 0.62
+GAP_EXIT   = 2.2
+WIDE_COLS  = (2,)                       # wide gap right of these columns
+WIDE_ROWS  = (0, 2, 3)                  # wide gap below these rows
+ARRAY_Y    = 21.38                      # array bottom, above the device band
 
 # ------------------------------------------------------------------------------
 # Layers
 # ------------------------------------------------------------------------------
 
-ACTIV, GATPOLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
+ACTIV, GATPOLY, CONT, NSD, PSD = (1, 0), (5, 0), (6, 0), (7, 0), (14, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
@@ -226,29 +155,15 @@ def make_pcells(wanted):
         return {cell.name: cell for cell in gdstk.read_gds(str(path)).cells}
 
 
-def cell_name(item):
-    if isinstance(item, tuple):
-        return item[0]
-    kind, width, length = (RESISTORS.get(item) or DEVICES[item])[:3]
-    return f"{kind}_w{width:g}_l{length:g}".replace(".", "p")
-
-
-def wanted_pcells():
-    wanted = {}
-    for name, (kind, width, length, *_) in DEVICES.items():
-        wanted[cell_name(name)] = (kind, {"w": f"{width}u", "l": f"{length}u", "ng": "1"})
-    for name, (kind, width, length, *_) in RESISTORS.items():
-        wanted[cell_name(name)] = (kind, {"w": f"{width}u", "l": f"{length}u", "b": "0"})
-
-    # a 1 um tap keeps the ntap's nBuLay wide enough (NBL.a)
-    wanted["ntap"] = ("ntap1", {"w": "1u", "l": "1u"})
-    wanted["ptap"] = ("ptap1", {"w": "1u", "l": "1u"})
-    wanted["cmim"] = ("cmim", {"w": f"{MIM_SIDE}u", "l": f"{MIM_SIDE}u"})
-    return wanted
-
-
 def boxes_on(cell, layer):
-    return [polygon.bounding_box() for polygon in cell.get_polygons() if (polygon.layer, polygon.datatype) == layer]
+    boxes = {tuple(map(tuple, polygon.bounding_box())) for polygon in cell.get_polygons()
+             if (polygon.layer, polygon.datatype) == layer}
+    return sorted(boxes)
+
+
+def finger_width(device):
+    _, width, _, fingers, *_ = DEVICES[device]
+    return snap(width / fingers)
 
 
 # ------------------------------------------------------------------------------
@@ -256,16 +171,16 @@ def boxes_on(cell, layer):
 # ------------------------------------------------------------------------------
 
 class Drawing:
-    def __init__(self, top):
-        self.top = top
+    def __init__(self, cell):
+        self.cell = cell
 
     def place(self, cell, x, y, rotation=0):
-        self.top.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=rotation))
+        self.cell.add(gdstk.Reference(cell, (snap(x), snap(y)), rotation=rotation))
 
     def rect(self, layer, x0, y0, x1, y1):
         corner0 = (snap(min(x0, x1)), snap(min(y0, y1)))
         corner1 = (snap(max(x0, x1)), snap(max(y0, y1)))
-        self.top.add(gdstk.rectangle(corner0, corner1, layer=layer[0], datatype=layer[1]))
+        self.cell.add(gdstk.rectangle(corner0, corner1, layer=layer[0], datatype=layer[1]))
 
     def box(self, layer, x, y, half_x, half_y=None):
         half_y = half_x if half_y is None else half_y
@@ -275,6 +190,15 @@ class Drawing:
         self.box(cut, x, y, 0.095)
         self.box(below, x, y, 0.155 if below == METAL1 else 0.15)
         self.box(above, x, y, 0.15)
+
+    def via1(self, x, y):
+        self.via(VIA1, METAL1, METAL2, x, y)
+
+    def via2(self, x, y):
+        self.via(VIA2, METAL2, METAL3, x, y)
+
+    def via3(self, x, y):
+        self.via(VIA3, METAL3, METAL4, x, y)
 
     def via4_array(self, x, y):
         for dx in (-0.21, 0.21):
@@ -286,298 +210,756 @@ class Drawing:
     def topvia1(self, x, y):
         self.box(TOPVIA1, x, y, 0.21)
         self.box(METAL5, x, y, 0.31)
-        self.box(TOPMETAL1, x, y, 0.82, 0.63)
+
+    def poly_contact(self, x, y):
+        self.box(GATPOLY, x, y, 0.18)
+        self.box(CONT, x, y, 0.08)
+        self.box(METAL1, x, y, 0.18)
 
     def label(self, layer, text, x, y):
-        self.top.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[layer], texttype=25))
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[layer], texttype=25))
 
 
 # ------------------------------------------------------------------------------
 # Device rows
 # ------------------------------------------------------------------------------
 
-def short_gate(device):
-    """A gate too short for a pad between the source and drain drops takes its pad past the drain."""
-    return DEVICES[device][2] < 0.64
+# A row is a list of groups, one well each: (well net or None, thick oxide,
+# items). An item is a list of finger names drawn as one multi-finger PCell
+# with shared diffusions, a tap ("ntap", net) or ("ptap", net), or a gap in um.
+# Gates join on a poly strap above the row (below for the nets a row names in
+# its "bottom" set); "pads" rows give every gate a pad of its own instead.
+
+GATE_LEVEL  = 0.54                      # strap and pad centre beyond the Activ
+BUS_PITCH   = 0.6
+WELL_MARGIN = 0.62
+TAP_GAP     = 0.6
+ROW_GAP     = 0.4
 
 
-def item_size(item, cells):
-    """Width and height that an item takes in its row."""
-    if isinstance(item, tuple):
-        return 1.0, 1.0
-    if item in RESISTORS:
-        return RESISTORS[item][2] + 1.3, RESISTORS[item][1]
-    activ = max(boxes_on(cells[cell_name(item)], ACTIV), key=lambda box: box[1][0] - box[0][0])
-    return activ[1][0] + (1.2 if short_gate(item) else 0.0), DEVICES[item][1]
-
-
-def place_mos(drawing, cell, device, x, y):
-    """One finger: source on the left strip, drain on the right, gate pad below. Returns its drops."""
-    _, width, _, _, drain, gate, source, _ = DEVICES[device]
-    drawing.place(cell, x, y)
-    strips = sorted(boxes_on(cell, METAL1), key=lambda box: box[0][0])
-    drops = []
-    via_y = y + min(0.25, width / 2)
-    for net, strip in ((source, strips[0]), (drain, strips[-1])):
-        strip_x = x + (strip[0][0] + strip[1][0]) / 2
-        drawing.via(VIA1, METAL1, METAL2, strip_x, via_y)
-        drops.append((net, strip_x, via_y))
-
-    # the PCell draws no gate contact
-    poly = boxes_on(cell, GATPOLY)[0]
-    gate_x0, gate_x1, gate_bottom = x + poly[0][0], x + poly[1][0], y + poly[0][1]
-    pad_y = y - 0.55
-    if short_gate(device):
-        pad_x = drops[1][1] + 0.6
-        drawing.rect(GATPOLY, gate_x0, gate_bottom, gate_x1, pad_y)
-        drawing.rect(GATPOLY, gate_x0, pad_y - 0.18, pad_x, pad_y + 0.18)
-    else:
-        pad_x = (gate_x0 + gate_x1) / 2
-        drawing.rect(GATPOLY, gate_x0, gate_bottom, gate_x1, pad_y)
-    drawing.box(GATPOLY, pad_x, pad_y, 0.18)
-    drawing.box(CONT, pad_x, pad_y, 0.08)
-    drawing.box(METAL1, pad_x, pad_y, 0.18)
-    drawing.via(VIA1, METAL1, METAL2, pad_x, pad_y)
-    return drops + [(gate, pad_x, pad_y)]
-
-
-def place_tap(drawing, cell, net, x, y):
-    drawing.place(cell, x, y)
-    drawing.via(VIA1, METAL1, METAL2, x + 0.5, y + 0.5)
-    return [(net, x + 0.5, y + 0.5)]
-
-
-def place_resistor(drawing, cell, name, x, y):
-    """The resistor is turned to lie along x, so both its ends drop to the channel below."""
-    _, width, length, first, second = RESISTORS[name]
-    x += 0.2
-    drawing.place(cell, x + length + 0.41, y, rotation=math.pi / 2)
-    drops = [(second, x + 0.13, y + width / 2), (first, x + length + 0.69, y + width / 2)]
-    for _, end_x, end_y in drops:
-        drawing.box(VIA1, end_x, end_y, 0.095)
-        drawing.box(METAL2, end_x, end_y, 0.15)
-    return drops
-
-
-def place_row(drawing, cells, row, x0, base, height, wells):
-    """Items left to right on one baseline; returns the drops and adds the groups' wells."""
-    drops, x = [], x0
-    for well, items in row:
-        group_x0, run_x0 = x, None
-        for item in items + [None]:
-            # one pSD over each run of PMOS fingers, which sit too close for their own (pSD.b)
-            if run_x0 is not None and (item is None or isinstance(item, tuple)):
-                drawing.rect(PSD, run_x0 - 0.18, base - 0.4, x - FINGER_GAP + 0.18, base + height + 0.4)
-                run_x0 = None
-            if item is None:
-                break
-            if isinstance(item, tuple):
-                drops += place_tap(drawing, cells[item[0]], item[1], x, base)
-            elif item in RESISTORS:
-                drops += place_resistor(drawing, cells[cell_name(item)], item, x, base)
-            else:
-                if well in NWELLS and run_x0 is None:
-                    run_x0 = x
-                drops += place_mos(drawing, cells[cell_name(item)], item, x, base)
-            x += item_size(item, cells)[0] + FINGER_GAP
-        if well:
-            box = [group_x0 - WELL_MARGIN, base - 1.0 - WELL_MARGIN, x - FINGER_GAP + WELL_MARGIN, base + height + WELL_MARGIN]
-            if well == "tail" and well in wells:
-                old = wells[well][-1]
-                box = [min(old[0], box[0]), min(old[1], box[1]), max(old[2], box[2]), max(old[3], box[3])]
-                wells[well][-1] = box
-            else:
-                wells.setdefault(well, []).append(box)
-        x += GROUP_GAP - FINGER_GAP
-
-    for net in LOCAL_NETS:
-        ends = [(x, y) for name, x, y in drops if name == net]
-        if ends:
-            (x_left, y_left), (x_right, _) = min(ends), max(ends)
-            drawing.rect(METAL2, x_left - 0.15, y_left - 0.15, x_right + 0.15, y_left + 0.15)
-    return [drop for drop in drops if drop[0] not in LOCAL_NETS]
-
-
-def draw_channel(drawing, drops, x0, base):
-    """Metal2 drops onto one Metal3 track for each net, which runs on to the net's trunk."""
-    nets = sorted({net for net, _, _ in drops}, key=TRACK_ORDER.index)
-    tracks = {net: base - 1.4 - TRACK_PITCH * number for number, net in enumerate(nets)}
-    spans = {net: [x0 + TRUNKS[net]] if net in TRUNKS else [] for net in nets}
-    for net, x, y in drops:
-        drawing.rect(METAL2, x - 0.15, tracks[net] - 0.15, x + 0.15, y)
-        drawing.via(VIA2, METAL2, METAL3, x, tracks[net])
-        spans[net].append(x)
-    for net, xs in spans.items():
-        drawing.rect(METAL3, min(xs) - 0.15, tracks[net] - 0.15, max(xs) + 0.15, tracks[net] + 0.15)
-    return tracks
-
-
-def place_rows(drawing, cells, x0, y_top):
-    """Rows from y_top down, each with its channel below; returns the tracks of each channel."""
-    channels, wells, y = [], {}, y_top
-    for row in ROWS:
-        height = max(item_size(item, cells)[1] for _, items in row for item in items)
-        base = y - height - WELL_MARGIN
-        tracks = draw_channel(drawing, place_row(drawing, cells, row, x0, base, height, wells), x0, base)
-        channels.append(tracks)
-        y = min(tracks.values()) - 0.15 - ROW_GAP
-    for well, boxes in wells.items():
-        for box in boxes:
-            if well in NWELLS:
-                drawing.rect(NWELL, *box)
-            if well in THICK_OXIDE:
-                drawing.rect(THICKGATEOX, *box)
-    return channels
-
-
-# ------------------------------------------------------------------------------
-# MIM array
-# ------------------------------------------------------------------------------
-
-def draw_array(drawing, cmim, x0, y_top):
-    """The 21 units with their joins; returns the nets' exits to Metal4 and the array's bottom."""
-    rows, columns = len(ARRAY), len(ARRAY[0])
-
-    def top_net(row, column):
-        return CAPACITORS[ARRAY[row][column]][0]
-
-    def bottom_net(row, column):
-        return CAPACITORS[ARRAY[row][column]][1]
-
-    gaps = [GAP_X_T if {"X", "T"} <= {bottom_net(row, column + offset) for row in range(rows) for offset in (0, 1)}
-            else GAP_SAME for column in range(columns - 1)]
-    xs = [x0]
-    for gap in gaps:
-        xs.append(xs[-1] + BOTTOM[1] - BOTTOM[0] + gap)
-    ys = [y_top - MIM_SIDE - row * LANE for row in range(rows)]
-    for row in range(rows):
-        for column in range(columns):
-            drawing.place(cmim, xs[column], ys[row])
-
-    # exits: C2 up onto the X strip, C4 down, and the C3 under C2 up for VSS
-    exits = {}
-    for row in range(rows):
-        for column in range(columns):
-            if ARRAY[row][column] == "C2":
-                exits["X"] = (row, column, +1)
-                exits["VSS"] = (row + 1, column, +1)
-            if ARRAY[row][column] == "C4":
-                exits["OUT"] = (row, column, -1)
-    in_lane = {(row + (direction < 0), column) for row, column, direction in exits.values()}
-
-    # joins across the column gaps
-    for row in range(rows):
-        for column in range(columns - 1):
-            x, x_next, y = xs[column], xs[column + 1], ys[row]
-            if bottom_net(row, column) == bottom_net(row, column + 1):
-                drawing.rect(METAL5, x + BOTTOM[1] - 0.1, y + BOTTOM[0], x_next + BOTTOM[0] + 0.1, y + BOTTOM[1])
-            if top_net(row, column) == top_net(row, column + 1):
-                drawing.rect(TOPMETAL1, x + PLATE[1] - 0.1, y + PLATE[0], x_next + PLATE[0] + 0.1, y + PLATE[1])
-
-    # joins across the lanes where no exit is in the way; the upper lane
-    # carries the X strip, so only X plates join across it
-    for upper in range(rows - 1):
-        for column in range(columns):
-            if (upper + 1, column) in in_lane:
+def strip_nets(fingers):
+    """Diffusion nets of a run of fingers that share their diffusions, left to right."""
+    if fingers[0] in SERIES:
+        _, _, _, _, drain, _, source, _ = DEVICES[fingers[0]]
+        name = fingers[0] + "_"
+        return [drain] + [f"{name}{index}" for index in range(1, len(fingers))] + [source]
+    for first in (0, 1):
+        nets, ok = [], True
+        for number, finger in enumerate(fingers):
+            _, _, _, _, drain, _, source, _ = DEVICES[finger]
+            pair = (source, drain)
+            if number == 0:
+                left, right = pair if first == 0 else pair[::-1]
+                nets += [left, right]
                 continue
-            x, y_high, y_low = xs[column], ys[upper], ys[upper + 1]
-            if top_net(upper, column) == top_net(upper + 1, column):
-                drawing.rect(TOPMETAL1, x + PLATE[0], y_low + PLATE[1] - 0.1, x + PLATE[1], y_high + PLATE[0] + 0.1)
-            net = bottom_net(upper, column)
-            if net == bottom_net(upper + 1, column) and (upper > 0 or net == "X"):
-                drawing.rect(METAL5, x + BOTTOM[0], y_low + BOTTOM[1] - 0.1, x + BOTTOM[1], y_high + BOTTOM[0] + 0.1)
+            if nets[-1] == pair[0]:
+                nets.append(pair[1])
+            elif nets[-1] == pair[1]:
+                nets.append(pair[0])
+            else:
+                ok = False
+                break
+        if ok:
+            return nets
+    raise SystemExit(f"no shared diffusion fits the fingers {fingers}")
 
-    strip_y = ys[1] + PLATE[1] + EXIT
-    drawing.rect(METAL5, xs[0] + BOTTOM[0], strip_y - 0.31, xs[-1] + BOTTOM[1], strip_y + 0.31)
 
-    # each exit is a TopMetal1 stub onto a TopVia1 and a Metal5 island
-    for net, (row, column, direction) in exits.items():
-        x = xs[column] + MIM_SIDE / 2
-        edge = ys[row] + (PLATE[1] if direction > 0 else PLATE[0])
-        via_y = edge + direction * EXIT
-        drawing.rect(TOPMETAL1, x - 0.82, edge - direction * 0.1, x + 0.82, via_y + direction * 0.63)
-        drawing.topvia1(x, via_y)
-        exits[net] = (x, via_y)
+def strip_cell_name(fingers):
+    kind, _, length, *_ = DEVICES[fingers[0]]
+    width = finger_width(fingers[0])
+    return f"{kind}_w{width:g}_l{length:g}_ng{len(fingers)}".replace(".", "p")
 
-    # T of the top row joins the rest under the X strip, from one gap fill to the next
-    t_gap = next(column for column in range(columns - 1)
-                 if all(bottom_net(row, column + offset) == "T" for row in range(rows) for offset in (0, 1)))
-    t_x = (xs[t_gap] + BOTTOM[1] + xs[t_gap + 1] + BOTTOM[0]) / 2
-    for row in (0, 1):
-        drawing.via(VIA4, METAL4, METAL5, t_x, ys[row] + MIM_SIDE / 2)
-    drawing.rect(METAL4, t_x - 0.15, ys[1] + MIM_SIDE / 2, t_x + 0.15, ys[0] + MIM_SIDE / 2)
 
-    # tabs under the bottom row take X and T down to their trunks
-    bottom_y = ys[-1] + BOTTOM[0]
-    for net, x in (("X", x0 + TRUNKS["X"]), ("T", t_x)):
-        drawing.rect(METAL5, x - 0.6, bottom_y - 1.4, x + 0.6, bottom_y + 0.1)
-        drawing.via4_array(x, bottom_y - 0.8)
-        exits[net] = (x, bottom_y - 0.8)
+def wanted_pcells():
+    wanted = {}
+    for block in BLOCKS.values():
+        for row in block["rows"]:
+            for _, _, items in row["groups"]:
+                for item in items:
+                    if isinstance(item, list):
+                        kind, _, length, *_ = DEVICES[item[0]]
+                        width = finger_width(item[0])
+                        wanted[strip_cell_name(item)] = (kind, {"w": f"{snap(width * len(item)):g}u",
+                                                                 "l": f"{length:g}u", "ng": str(len(item))})
+    for name, (kind, width, length, bars, *_) in RESISTORS.items():
+        wanted[f"{name}_bar"] = (kind, {"w": f"{width:g}u", "l": f"{snap(length / bars):g}u", "b": "0"})
 
-    # ELEC strap above the array ties the two C1 blocks
-    top_edge = ys[0] + PLATE[1]
-    strap_y = top_edge + 1.7
-    drawing.rect(TOPMETAL1, xs[0] + PLATE[0], strap_y, xs[-1] + PLATE[1], strap_y + 2.0)
-    for column in range(columns):
-        if top_net(0, column) == "ELEC":
-            drawing.rect(TOPMETAL1, xs[column] + PLATE[0], top_edge - 0.1, xs[column] + PLATE[1], strap_y + 0.1)
-    drawing.label(TOPMETAL1, "ELEC", xs[0] + 1.5, strap_y + 1.0)
-    return exits, bottom_y - 1.4
+    # a 1 um tap keeps the ntap's nBuLay wide enough (NBL.a)
+    wanted["ntap"] = ("ntap1", {"w": "1u", "l": "1u"})
+    wanted["ptap"] = ("ptap1", {"w": "1u", "l": "1u"})
+    for group, (*_, side) in CAPACITORS.items():
+        wanted[f"cmim_{group}"] = ("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"})
+    return wanted
+
+
+class Row:
+    """One row of devices on its own baseline, with its buses and gate straps, in a cell of its own."""
+
+    def __init__(self, cells, spec, name):
+        self.cell = gdstk.Cell(name)
+        self.drawing, self.cells, self.spec = Drawing(self.cell), cells, spec
+        self.buses, self.groups, self.pmos_runs = [], [], []
+        self.bottom_gates = set(spec.get("bottom", ()))
+        self.pads = spec.get("pads", False)
+        self.contacts, self.gates = [], []
+        x = spec.get("x0", 0.0)
+        for well, thick, items in spec["groups"]:
+            group_x0, run_x0, heights = x, None, [1.0]
+            for item in items + [None]:
+                is_pmos = isinstance(item, list) and DEVICES[item[0]][0].startswith("pmos")
+                if run_x0 is not None and not is_pmos:
+                    self.pmos_runs.append((run_x0, x - TAP_GAP))
+                    run_x0 = None
+                if item is None:
+                    break
+                if isinstance(item, (int, float)):
+                    x += item - TAP_GAP
+                    continue
+                if isinstance(item, tuple):
+                    x = self.place_tap(item, x) + TAP_GAP
+                    continue
+                if is_pmos and run_x0 is None:
+                    run_x0 = x
+                heights.append(finger_width(item[0]))
+                x = self.place_strip(item, x) + TAP_GAP
+            self.groups.append((well, thick, group_x0, x - TAP_GAP, max(heights)))
+            x += spec.get("group_gap", 2.0) - TAP_GAP
+        self.x1 = x
+        self.draw_buses()
+        for x0, x1 in self.pmos_runs:
+            top = max(group[4] for group in self.groups)
+            self.drawing.rect(PSD, x0 - 0.18, -0.4, x1 + 0.18, top + 0.4)
+
+    def place_tap(self, item, x):
+        kind, net = item
+        self.drawing.place(self.cells[kind], x, 0.0)
+        self.contacts.append((net, x + 0.5, "tap"))
+        return x + 1.0
+
+    def place_strip(self, fingers, x):
+        cell = self.cells[strip_cell_name(fingers)]
+        width = finger_width(fingers[0])
+        self.drawing.place(cell, x, 0.0)
+        strips = sorted({round((box[0][0] + box[1][0]) / 2, 4) for box in boxes_on(cell, METAL1)})
+        polys = [box for box in boxes_on(cell, GATPOLY) if box[1][1] - box[0][1] > width]
+        polys = sorted({(box[0][0], box[1][0]) for box in polys})
+        nets = strip_nets(fingers)
+        if len(strips) != len(nets) or len(polys) != len(fingers):
+            raise SystemExit(f"unexpected PCell shapes for {fingers}")
+        for net, strip_x in zip(nets, strips):
+            if not net.startswith(tuple(name + "_" for name in SERIES)):
+                self.contacts.append((net, x + strip_x, width))
+            else:
+                # an inner node of a series chain keeps its PCell strip, too small alone (M1.d)
+                self.drawing.rect(METAL1, x + strip_x - 0.08, -0.15, x + strip_x + 0.08, width + 0.15)
+        for finger, (gate_x0, gate_x1) in zip(fingers, polys):
+            self.gates.append((DEVICES[finger][5], x + gate_x0, x + gate_x1, width))
+        activ = max(boxes_on(cell, ACTIV), key=lambda box: box[1][0] - box[0][0])
+        return x + activ[1][0]
+
+    def draw_buses(self):
+        drawing = self.drawing
+        heights = [contact[2] for contact in self.contacts if contact[2] != "tap"] or [1.0]
+        top, low = max(heights), min(heights)
+
+        # source and drain: over the Activ where every finger is tall enough,
+        # else on a channel below, reached by Metal1 from each strip
+        nets = []
+        for net, _, _ in self.contacts:
+            if net not in nets:
+                nets.append(net)
+        nets = sorted(nets, key=lambda net: self.spec.get("order", []).index(net)
+                      if net in self.spec.get("order", []) else 99)
+        over = low - 0.7 >= BUS_PITCH * (len(nets) - 1) and not self.spec.get("below")
+        diffusion = {}
+        for number, net in enumerate(nets):
+            if over:
+                y = low / 2 if len(nets) == 1 else 0.35 + number * (low - 0.7) / (len(nets) - 1)
+            else:
+                y = -0.75 - number * BUS_PITCH
+            diffusion[net] = [net, y, []]
+            self.buses.append(diffusion[net])
+        for net, x, height in self.contacts:
+            y = diffusion[net][1]
+            if height == "tap":
+                drawing.rect(METAL1, x - 0.155, 0.5, x + 0.155, y)
+            elif not over:
+                drawing.rect(METAL1, x - 0.08, 0.1, x + 0.08, y)
+            drawing.via1(x, y)
+            diffusion[net][2].append(x)
+
+        # gates
+        tied = self.spec.get("tie", ())
+        levels, gate_buses = {}, {}
+        for net, *_ in self.gates:
+            if net not in levels and net not in tied:
+                side = -1 if net in self.bottom_gates else 1
+                levels[net] = (sum(1 for level in levels.values() if level[1] == side), side)
+        for net, gate_x0, gate_x1, height in self.gates:
+            middle = (gate_x0 + gate_x1) / 2
+            if net in tied:
+                self.tie_gate(net, gate_x0, gate_x1, height)
+            elif self.pads:
+                # every pad of the row on one level, above its tallest finger
+                number, side = levels[net]
+                edge = height if side > 0 else 0.0
+                pad_y = (top if side > 0 else 0.0) + side * GATE_LEVEL
+                drawing.rect(GATPOLY, gate_x0, edge, gate_x1, pad_y)
+                drawing.poly_contact(middle, pad_y)
+                bus_y = pad_y + side * number * BUS_PITCH
+                if number:
+                    drawing.rect(METAL1, middle - 0.155, pad_y, middle + 0.155, bus_y)
+                drawing.via1(middle, bus_y)
+                if net not in gate_buses:
+                    gate_buses[net] = [net, bus_y, []]
+                    self.buses.append(gate_buses[net])
+                gate_buses[net][2].append(middle)
+        if not self.pads:
+            for net, (number, side) in levels.items():
+                spans = [(gate_x0, gate_x1, height) for name, gate_x0, gate_x1, height in self.gates if name == net]
+                x0, x1 = min(span[0] for span in spans), max(span[1] for span in spans)
+                pad_y = (top if side > 0 else 0.0) + side * (GATE_LEVEL + number * 1.0)
+                for gate_x0, gate_x1, height in spans:
+                    drawing.rect(GATPOLY, gate_x0, height if side > 0 else 0.0, gate_x1, pad_y)
+                drawing.rect(GATPOLY, x0, pad_y - 0.18, x1, pad_y + 0.18)
+                contact_x = self.spec.get("contact", {}).get(net, (x0 + x1) / 2)
+                drawing.poly_contact(contact_x, pad_y)
+                drawing.via1(contact_x, pad_y)
+                self.buses.append([net, pad_y, [contact_x]])
+        self.top = top
+        extents = [bus[1] for bus in self.buses] + [-0.4, top + 0.4]
+        self.y0, self.y1 = min(extents) - 0.15, max(extents) + 0.15
+
+    def tie_gate(self, net, gate_x0, gate_x1, height):
+        """A dummy's gate joins the diffusion outside it on Metal1, above the row."""
+        drawing = self.drawing
+        pad_y = height + GATE_LEVEL
+        middle = (gate_x0 + gate_x1) / 2
+        drawing.rect(GATPOLY, gate_x0, height, gate_x1, pad_y)
+        drawing.poly_contact(middle, pad_y)
+        strips = [x for name, x, _ in self.contacts if name == net]
+        outer = min(strips, key=lambda x: abs(x - middle))
+        drawing.rect(METAL1, outer - 0.08, height - 0.2, outer + 0.08, pad_y + 0.18)
+        drawing.rect(METAL1, min(outer, middle) - 0.08, pad_y - 0.18, max(outer, middle) + 0.08, pad_y + 0.18)
+
+    def finish(self, spine_xs):
+        """Metal2 buses from end to end, and on to every spine of their net."""
+        for net, y, xs in self.buses:
+            ends = xs + [spine_xs[net]] if net in spine_xs else xs
+            x0, x1 = min(ends), max(max(ends), min(ends) + 0.3)
+            self.drawing.rect(METAL2, x0 - 0.15, y - 0.15, x1 + 0.15, y + 0.15)
 
 
 # ------------------------------------------------------------------------------
-# Trunks and shield
+# Blocks
 # ------------------------------------------------------------------------------
 
-def draw_trunks(drawing, channels, x0, exits):
-    """Metal4 trunks join each net's tracks and its exit from the array."""
-    for net, offset in TRUNKS.items():
-        x = x0 + offset
-        ys = [tracks[net] for tracks in channels if net in tracks]
-        ends = ys + ([exits[net][1]] if net in exits else [])
-        if len(ends) < 2 and net not in PORTS:
-            continue
+# Each block is a stack of rows, bottom first, with Metal3 spines that join
+# its buses; "spines" gives each spine's x from the block's left edge.
+BLOCKS = {
+    "pair": {
+        "rows": [
+            {"groups": [("TAIL", True, [("ntap", "TAIL"),
+                         ["MD", "MIN", "MIN", "MIP", "MIP", "MIP", "MIP", "MIN", "MIN",
+                          "MIN", "MIN", "MIP", "MIP", "MIP", "MIP", "MIN", "MIN", "MD"],
+                         ("ntap", "TAIL")])],
+             "bottom": ["REF"], "tie": ["TAIL"]},
+            {"groups": [("TAIL", True, [("ntap", "TAIL"),
+                         ["MD", "MIP", "MIP", "MIN", "MIN", "MIN", "MIN", "MIP", "MIP",
+                          "MIP", "MIP", "MIN", "MIN", "MIN", "MIN", "MIP", "MIP", "MD"],
+                         ("ntap", "TAIL")])],
+             "bottom": ["REF"], "tie": ["TAIL"]},
+            {"groups": [("TAIL", True, [("ntap", "TAIL"),
+                         ["MD", "MIN", "MIN", "MIP", "MIP", "MIP", "MIP", "MIN", "MIN",
+                          "MIN", "MIN", "MIP", "MIP", "MIP", "MIP", "MIN", "MIN", "MD"],
+                         ("ntap", "TAIL")])],
+             "bottom": ["REF"], "tie": ["TAIL"]},
+            {"groups": [("TAIL", True, [("ntap", "TAIL"),
+                         ["MD", "MIP", "MIP", "MIN", "MIN", "MIN", "MIN", "MIP", "MIP",
+                          "MIP", "MIP", "MIN", "MIN", "MIN", "MIN", "MIP", "MIP", "MD"],
+                         ("ntap", "TAIL")])],
+             "bottom": ["REF"], "tie": ["TAIL"]},
+        ],
+        "spines": {"REF": 0.6, "X": 8.77, "FREF": 26.4, "FOUT": 27.0, "TAIL": 27.6},
+    },
+    "tail": {
+        "rows": [
+            {"groups": [("VDD", True, [("ntap", "VDD"), ["MTM"] * 4, ("ntap", "VDD")])]},
+            {"groups": [("VDD", True, [("ntap", "VDD"), ["MT"] * 8, ("ntap", "VDD")])]},
+        ],
+        "spines": {"VDD": 0.5, "VBT": 1.2, "TAIL": 1.9},
+    },
+    "sinks": {
+        "rows": [
+            {"groups": [(None, False, [("ptap", "VSS"), ["MCR"], ["MCO"], ["MCO"], ["MCR"], ("ptap", "VSS")])]},
+            {"groups": [(None, False, [("ptap", "VSS"), ["MSO"], ["MSR"], ["MSR"], ["MSO"], ("ptap", "VSS")])]},
+            {"groups": [(None, False, [("ptap", "VSS"), ["MSR"], ["MSO"], ["MSO"], ["MSR"], ("ptap", "VSS")])]},
+        ],
+        "spines": {"VSS": 0.5, "SREF": 3.0, "SOUT": 3.6, "FREF": 4.2, "FOUT": 4.8, "VBN": 5.4,
+                   "VBNC": 6.0, "DREF": 6.6, "OUT": 7.2},
+    },
+    "loads": {
+        "rows": [
+            {"groups": [("VDD", False, [("ntap", "VDD"), ["MPO", "MPO", "MPR", "MPR"], ("ntap", "VDD")])]},
+            {"groups": [("VDD", False, [("ntap", "VDD"), ["MPR", "MPR", "MPO", "MPO"], ("ntap", "VDD")])]},
+        ],
+        "spines": {"VDD": 0.5, "PREF": 2.6, "POUT": 3.2, "DREF": 3.8},
+    },
+    "bias": {
+        "rows": [
+            {"groups": [(None, False, [("ptap", "VSS"), ["MTC"] * 8, ["MTN"], ("ptap", "VSS")])]},
+        ],
+        "spines": {"VSS": 0.5, "VBT": 5.0, "VBN": 6.2, "STN": 29.0},
+    },
+    "chain": {
+        "rows": [
+            {"groups": [("VT", True, [("ntap", "VT"), ["RT"] * 16, ("ntap", "VT")])], "pads": True},
+        ],
+        "spines": {"VT": 0.5, "VTG": 1.1, "T": 1.7},
+    },
+    "switches": {
+        "rows": [
+            {"groups": [(None, True, [("ptap", "VSS"), ["GDN"], 0.6, ["GFN"], 0.6, ["FD1"], 0.3, ["FD2"], 0.6,
+                                      ["F"], 0.6, ["SX"], 0.6, ["ST"], ("ptap", "VSS")])],
+             "pads": True},
+            {"groups": [("Y", True, [("ntap", "Y"), ["R"]])], "pads": True, "x0": 20.0},
+        ],
+        "spines": {"VSS": 0.9, "FAST": 1.5, "GD": 2.58, "FB": 3.3, "GF": 4.31, "X": 9.47, "Y": 20.5,
+                   "REF": 24.75, "RST": 25.5, "VT": 26.48, "T": 27.31},
+    },
+    "drivers": {
+        "rows": [
+            {"groups": [(None, False, [("ptap", "VSS"), ["LSI"], ["LS"], ["FBN"], ["RBN"], ["SON"],
+                                       ("ptap", "VSS")])],
+             "pads": True},
+            {"groups": [("VDD", False, [("ntap", "VDD"), ["MQR"], ["MQO"], ["MQO"], ["MQR"], ["FBP"], ["RBP"],
+                                        ["SOP"]]),
+                        ("VFAST", False, [("ntap", "VFAST"), ["GFP"], ["GDP"]])],
+             "pads": True, "group_gap": 2.4},
+        ],
+        "spines": {"VDD": 0.5, "PREF": 2.6, "POUT": 3.2, "DREF": 3.8, "VBPC": 4.4, "OUT": 5.0, "VSS": 5.6,
+                   "VBLS": 6.2, "Y": 10.6, "FB": 15.9, "RSTB": 17.2, "VOREF": 18.5, "FAST": 19.8,
+                   "RST": 21.0, "VFAST": 22.2, "GF": 23.01, "GD": 24.42},
+    },
+}
 
-        # a port that no device uses (VBP) is a stub under the last channel
-        ends = ends or [min(channels[-1].values()) - 1.0]
-        for y in ys:
-            drawing.via(VIA3, METAL3, METAL4, x, y)
-        if net in exits and net not in ("X", "T"):
-            drawing.via(VIA4, METAL4, METAL5, x, exits[net][1])
-        drawing.rect(METAL4, x - 0.15, min(ends) - 0.5, x + 0.15, max(ends) + 0.15)
-        if net in PORTS:
-            drawing.label(METAL4, net, x, min(ends))
 
-    # grounded Metal5 over X from the array down to the pair, tied to the VSS trunk
-    x = x0 + TRUNKS["X"]
-    top_y = exits["X"][1] - 0.9
-    drawing.rect(METAL5, x - 1.0, channels[1]["X"], x + 1.0, top_y)
-    arm_y = top_y - 0.5
-    drawing.rect(METAL5, x, arm_y - 0.36, x0 + TRUNKS["VSS"] + 0.36, arm_y + 0.36)
-    drawing.via4_array(x0 + TRUNKS["VSS"], arm_y)
+class Block:
+    """A stack of rows, bottom first, with Metal3 spines at fixed x that join their buses."""
+
+    def __init__(self, name, cells):
+        spec = BLOCKS[name]
+        self.name, self.cell = name, gdstk.Cell(f"alcap_core_{name}")
+        drawing = Drawing(self.cell)
+        self.rows, y = [], 0.0
+        for number, row_spec in enumerate(spec["rows"]):
+            row = Row(cells, row_spec, f"alcap_core_{name}_{number}")
+            row.finish(spec["spines"])
+            base = y - row.y0 + row_spec.get("lift", 0.0)
+            drawing.place(row.cell, 0.0, base)
+            self.rows.append((row, base))
+            y = base + row.y1 + ROW_GAP
+
+        # spines
+        self.pins = {}
+        for net, x in spec["spines"].items():
+            ys = [base + y for row, base in self.rows for name, y, _ in row.buses if name == net]
+            if not ys:
+                raise SystemExit(f"block {name} has a spine for {net}, which none of its rows uses")
+            for bus_y in ys:
+                drawing.via2(x, bus_y)
+            drawing.rect(METAL3, x - 0.15, min(ys) - 0.15, x + 0.15, max(max(ys), min(ys) + 0.3) + 0.15)
+            self.pins[net] = (x, min(ys), max(ys))
+
+        # wells and thick oxide, one box for each well net and one for the thick-oxide groups
+        wells, thick = {}, []
+        for row, base in self.rows:
+            for well, hv, x0, x1, height in row.groups:
+                box = (x0 - WELL_MARGIN, base - WELL_MARGIN, x1 + WELL_MARGIN, base + height + WELL_MARGIN)
+                if well:
+                    wells.setdefault(well, []).append(box)
+                if hv:
+                    thick.append(box)
+        self.wells = {}
+        for well, boxes in wells.items():
+            box = merge(boxes)
+            drawing.rect(NWELL, *box)
+            self.wells[well] = box
+        if thick:
+            for box in spec.get("thick", [merge(thick)]):
+                drawing.rect(THICKGATEOX, *box)
+        (self.x0, self.y0), (self.x1, self.y1) = self.cell.bounding_box()
+
+
+def merge(boxes):
+    return (min(box[0] for box in boxes), min(box[1] for box in boxes),
+            max(box[2] for box in boxes), max(box[3] for box in boxes))
+
+
+class Resistors:
+    """Bars of rhigh laid along x, bottom first, each resistor's bars in series."""
+
+    def __init__(self, cells):
+        self.cell = gdstk.Cell("alcap_core_resistors")
+        drawing = Drawing(self.cell)
+        self.pins, bar = {}, 0
+        for name, (_, width, length, bars, first, second) in RESISTORS.items():
+            piece = snap(length / bars)
+            ends = []
+            for number in range(bars):
+                y = bar * BAR_PITCH
+                drawing.place(cells[f"{name}_bar"], 0.61 + piece, y, rotation=math.pi / 2)
+                ends.append(((0.33, y + width / 2), (piece + 0.89, y + width / 2)))
+                bar += 1
+
+            # series joins alternate between the right and the left ends
+            for number in range(bars - 1):
+                side = 1 if number % 2 == 0 else 0
+                x = ends[number][side][0]
+                drawing.rect(METAL1, x - 0.13, ends[number][side][1], x + 0.13, ends[number + 1][side][1])
+            last = ends[-1][1 if bars % 2 else 0]
+            for net, (x, y) in ((first, ends[0][0]), (second, last)):
+                outward = -1 if x < 1 else 1
+                pin_x = x + outward * 1.0
+                drawing.via1(x, y)
+                drawing.rect(METAL2, min(x, pin_x) - 0.15, y - 0.15, max(x, pin_x) + 0.15, y + 0.15)
+                drawing.via2(pin_x, y)
+                drawing.rect(METAL3, pin_x - 0.15, y - 0.3, pin_x + 0.15, y + 0.3)
+                self.pins.setdefault(net, []).append((pin_x, y))
+        (self.x0, self.y0), (self.x1, self.y1) = self.cell.bounding_box()
+
+
+# ------------------------------------------------------------------------------
+# MIM array drawing
+# ------------------------------------------------------------------------------
+
+# Plate exits: (row, column) of the unit, direction (dx, dy), and whether the
+# TopVia1 lands on the next unit's bottom plate or on an island of its own
+# that drops through Via4 to Metal4.
+EXITS = [
+    ((2, 3), (-1, 0), "join"),           # C2's X onto the C1 beside it
+    ((1, 3), (0, 1), "join"),            # lone C3 tops onto C5 bottoms (VSS)
+    ((1, 5), (0, 1), "join"),
+    ((2, 6), (0, -1), "join"),
+    ((3, 4), (0, -1), "join"),           # the four joined C3 tops
+    ((2, 5), (0, -1), "island"),         # C4's OUT
+    ((4, 5), (0, -1), "island"),         # C5's OUT
+]
+BRIDGE     = 2.0                        # Metal5 join between bottom plates
+BRIDGE_OFF = 3.0                        # its offset from the slot's centre line
+EXIT_VIA   = 1.15                       # TopVia1 of an exit, from the MIM edge
+
+
+class Array:
+    def __init__(self, drawing, cells):
+        self.drawing = drawing
+        side = max(group[2] for group in CAPACITORS.values())
+        self.pitch = side + 1.2
+        rows, columns = len(ARRAY), len(ARRAY[0])
+        self.xs = [0.0]
+        for column in range(columns - 1):
+            self.xs.append(self.xs[-1] + self.pitch + (GAP_EXIT if column in WIDE_COLS else GAP))
+        self.ys = [ARRAY_Y]
+        for row in range(rows - 2, -1, -1):
+            self.ys.insert(0, self.ys[0] + self.pitch + (GAP_EXIT if row in WIDE_ROWS else GAP))
+        self.pins = {}
+        for row in range(rows):
+            for column in range(columns):
+                group = ARRAY[row][column]
+                if group in CAPACITORS:
+                    mim = self.mim(row, column)
+                    drawing.place(cells[f"cmim_{group}"], mim[0], mim[1])
+        self.joins()
+        for (row, column), direction, landing in EXITS:
+            self.exit(row, column, direction, landing)
+
+    def group(self, row, column):
+        if 0 <= row < len(ARRAY) and 0 <= column < len(ARRAY[0]):
+            return CAPACITORS.get(ARRAY[row][column])
+        return None
+
+    def slot(self, row, column):
+        """Lower left corner and centre of a slot's bottom plate."""
+        x, y = self.xs[column], self.ys[row]
+        return x, y, x + self.pitch / 2, y + self.pitch / 2
+
+    def mim(self, row, column):
+        side = self.group(row, column)[2]
+        _, _, centre_x, centre_y = self.slot(row, column)
+        return centre_x - side / 2, centre_y - side / 2, centre_x + side / 2, centre_y + side / 2
+
+    def bottom(self, row, column):
+        x0, y0, x1, y1 = self.mim(row, column)
+        return x0 - 0.6, y0 - 0.6, x1 + 0.6, y1 + 0.6
+
+    def plate(self, row, column):
+        x0, y0, x1, y1 = self.mim(row, column)
+        return x0 + 0.13, y0 + 0.13, x1 - 0.13, y1 - 0.13
+
+    def joins(self):
+        drawing = self.drawing
+        for row in range(len(ARRAY)):
+            for column in range(len(ARRAY[0])):
+                here = self.group(row, column)
+                if not here:
+                    continue
+                for other_row, other_column in ((row, column + 1), (row + 1, column)):
+                    there = self.group(other_row, other_column)
+                    if not there:
+                        continue
+                    _, _, centre_x, centre_y = self.slot(row, column)
+                    a, b = self.bottom(row, column), self.bottom(other_row, other_column)
+                    if here[1] == there[1]:
+                        if other_row == row:
+                            drawing.rect(METAL5, a[2] - 0.1, centre_y + BRIDGE_OFF - BRIDGE / 2,
+                                         b[0] + 0.1, centre_y + BRIDGE_OFF + BRIDGE / 2)
+                        else:
+                            drawing.rect(METAL5, centre_x + BRIDGE_OFF - BRIDGE / 2, b[3] - 0.1,
+                                         centre_x + BRIDGE_OFF + BRIDGE / 2, a[1] + 0.1)
+                    a, b = self.plate(row, column), self.plate(other_row, other_column)
+                    if here[0] == there[0]:
+                        if other_row == row:
+                            drawing.rect(TOPMETAL1, a[2] - 0.1, centre_y - 1.5, b[0] + 0.1, centre_y + 1.5)
+                        else:
+                            drawing.rect(TOPMETAL1, centre_x - 1.5, b[3] - 0.1, centre_x + 1.5, a[1] + 0.1)
+
+    def exit(self, row, column, direction, landing):
+        """TopMetal1 stub from the plate onto a TopVia1 outside the MIM."""
+        drawing = self.drawing
+        dx, dy = direction
+        plate, mim = self.plate(row, column), self.mim(row, column)
+        _, _, centre_x, centre_y = self.slot(row, column)
+        if dx:
+            edge, mim_edge = (plate[2], mim[2]) if dx > 0 else (plate[0], mim[0])
+            via_x, via_y = mim_edge + dx * EXIT_VIA, centre_y
+            drawing.rect(TOPMETAL1, edge - dx * 0.1, via_y - 0.82, via_x + dx * 0.63, via_y + 0.82)
+        else:
+            edge, mim_edge = (plate[3], mim[3]) if dy > 0 else (plate[1], mim[1])
+            via_x, via_y = centre_x, mim_edge + dy * EXIT_VIA
+            drawing.rect(TOPMETAL1, via_x - 0.82, edge - dy * 0.1, via_x + 0.82, via_y + dy * 0.63)
+        drawing.topvia1(via_x, via_y)
+        if landing == "join":
+            other = self.bottom(row - dy, column + dx)
+            target_x = (other[0] if dx > 0 else other[2]) if dx else via_x
+            target_y = (other[3] if dy > 0 else other[1]) if dy else via_y
+            if dy > 0:
+                target_y = other[1]
+            elif dy < 0:
+                target_y = other[3]
+            drawing.rect(METAL5, min(via_x - 0.31, target_x), min(via_y - 0.31, target_y),
+                         max(via_x + 0.31, target_x), max(via_y + 0.31, target_y))
+        else:
+            drawing.box(VIA4, via_x, via_y, 0.095)
+            drawing.box(METAL4, via_x, via_y, 0.3)
+            self.pins.setdefault(self.group(row, column)[0], []).append((via_x, via_y))
+
+    def tab(self, row, column, net, offset_x, depth=1.4):
+        """Metal5 tab below a unit's bottom plate with a Via4 array onto Metal4."""
+        bottom = self.bottom(row, column)
+        _, _, centre_x, _ = self.slot(row, column)
+        x = centre_x + offset_x
+        self.drawing.rect(METAL5, x - 0.6, bottom[1] - depth, x + 0.6, bottom[1] + 0.1)
+        self.drawing.via4_array(x, bottom[1] - depth + 0.6)
+        self.pins.setdefault(net, []).append((x, bottom[1] - depth + 0.6))
+        return x, bottom[1] - depth + 0.6
+
+    def right_strip(self, row0, row1, column):
+        """TopMetal1 along the array's right edge, joining two top plates past a unit between them."""
+        a, b = self.plate(row0, column), self.plate(row1, column)
+        x = max(self.plate(row, column)[2] for row in range(row0, row1 + 1)) + 1.64
+        self.drawing.rect(TOPMETAL1, x, b[1], x + 1.64, a[3])
+        for plate in (a, b):
+            self.drawing.rect(TOPMETAL1, plate[2] - 0.1, plate[1], x + 0.1, plate[3])
 
 
 # ------------------------------------------------------------------------------
 # Cell
 # ------------------------------------------------------------------------------
 
-def main():
-    drawn = {}
-    for _, items in (group for row in ROWS for group in row):
-        for item in items:
-            if item in DEVICES:
-                drawn[item] = drawn.get(item, 0) + 1
-    for name, (*_, fingers, _, _, _, _) in DEVICES.items():
-        if drawn.get(name, 0) != fingers:
-            print(f"note: {name} has {drawn.get(name, 0)} fingers in ROWS and {fingers} in DEVICES")
+# lower left corner of each block's box
+PLACES = {
+    "pair":      (1.2, 36.6),
+    "tail":      (36.0, 35.0),
+    "sinks":     (0.2, 0.3),
+    "loads":     (41.0, 0.3),
+    "bias":      (36.0, 22.0),
+    "chain":     (36.0, 29.0),
+    "switches":  (0.5, 22.0),
+    "drivers":   (41.0, -20.5),
+    "resistors": (36.0, 67.2),
+}
 
+# ------------------------------------------------------------------------------
+# Wiring between blocks
+# ------------------------------------------------------------------------------
+
+# Metal3 runs along y and Metal4 along x. A riser is (net, x, y0, y1) on
+# Metal3; a hop is (net, y, x0, x1) on Metal4 with a Via3 at each end, onto a
+# spine or riser of its net.
+RISERS = [
+    ("X",     10.59, 31.0,  46.0),
+    ("REF",   2.42,  33.5,  38.0),
+    ("REF",   25.87, 23.2,  33.5),
+    ("FREF",  28.22, 37.1,  45.0),
+    ("FREF",  32.1,  16.4,  37.1),
+    ("FOUT",  28.82, 36.5,  41.0),
+    ("FOUT",  31.5,  17.0,  36.5),
+    ("FOUT",  5.03,  17.0,  19.4),
+    ("TAIL",  38.52, 45.24, 66.0),
+    ("VBN",   5.63,  20.0,  20.9),
+    ("VBN",   42.23, 20.9,  27.8),
+    ("VBT",   37.82, 33.7,  43.5),
+    ("VBT",   41.03, 24.6,  33.7),
+    ("VDD",   37.12, 34.4,  36.2),
+    ("VDD",   47.0,  10.0,  34.4),
+    ("VDD",   42.12, -6.1,  1.4),
+    ("PREF",  44.22, -6.7,  8.7),
+    ("POUT",  44.82, -7.9,  5.1),
+    ("DREF",  45.42, -7.3,  9.6),
+    ("DREF",  6.83,  2.0,   2.6),
+    ("OUT",   7.43,  3.0,   4.3),
+    ("OUT",   46.62, -8.5,  3.0),
+    ("OUT",   61.22, 3.0,   45.79),
+    ("VSS",   0.73,  0.9,   19.9),
+    ("VSS",   2.02,  19.9,  27.0),
+    ("VSS",   47.22, -16.9, 0.9),
+    ("VSS",   77.0,  0.9,   78.0),
+    ("VSS",   68.71, 77.0,  78.82),
+    ("Y",     21.62, 21.5,  24.0),
+    ("Y",     52.22, -17.5, 21.5),
+    ("T",     28.43, 22.1,  22.3),
+    ("T",     33.2,  22.1,  33.06),
+    ("T",     38.32, 29.1,  33.06),
+    ("VT",    27.6,  22.7,  29.76),
+    ("RST",   26.62, 29.1,  31.0),
+    ("RST",   62.62, -3.0,  29.1),
+    ("FAST",  2.62,  22.7,  28.6),
+    ("FAST",  34.0,  -3.0,  22.7),
+    ("FAST",  61.42, -3.0,  -2.9),
+    ("FB",    4.42,  23.3,  29.2),
+    ("FB",    34.6,  -3.6,  23.3),
+    ("GF",    5.43,  23.9,  25.8),
+    ("GF",    35.2,  -4.2,  23.9),
+    ("GF",    64.63, -11.4, -4.2),
+    ("GD",    3.7,   24.5,  26.4),
+    ("GD",    35.8,  -4.8,  24.5),
+    ("GD",    66.04, -12.0, -4.8),
+    ("STN",   76.4,  25.83, 67.9),
+    ("SREF",  77.6,  15.0,  77.0),
+    ("SOUT",  78.2,  15.6,  78.82),
+]
+HOPS = [
+    ("REF",   33.5,  2.42,  25.87),
+    ("FREF",  37.1,  28.22, 32.1),
+    ("FREF",  16.4,  4.43,  32.1),
+    ("FOUT",  36.5,  28.82, 31.5),
+    ("FOUT",  17.0,  5.03,  31.5),
+    ("TAIL",  45.24, 29.42, 38.52),
+    ("VBN",   20.9,  5.63,  42.23),
+    ("VBT",   33.7,  37.82, 41.03),
+    ("VDD",   34.4,  37.12, 47.0),
+    ("VDD",   10.0,  42.12, 47.0),
+    ("DREF",  2.0,   6.83,  45.42),
+    ("OUT",   3.0,   7.43,  61.22),
+    ("VSS",   0.9,   0.73,  77.0),
+    ("VSS",   19.9,  0.73,  2.02),
+    ("Y",     21.5,  21.62, 52.22),
+    ("T",     22.1,  28.43, 33.2),
+    ("T",     33.06, 33.2,  38.32),
+    ("VT",    29.76, 27.6,  37.12),
+    ("RST",   29.1,  26.62, 62.62),
+    ("FAST",  22.7,  2.62,  34.0),
+    ("FAST",  -3.0,  34.0,  61.42),
+    ("FB",    23.3,  4.42,  34.6),
+    ("FB",    -3.6,  34.6,  57.52),
+    ("GF",    23.9,  5.43,  35.2),
+    ("GF",    -4.2,  35.2,  64.63),
+    ("GD",    24.5,  3.7,   35.8),
+    ("GD",    -4.8,  35.8,  66.04),
+    ("STN",   25.83, 65.03, 76.4),
+    ("STN",   67.9,  36.15, 76.4),
+    ("SREF",  15.0,  3.23,  77.6),
+    ("SREF",  77.0,  36.15, 77.6),
+    ("SOUT",  15.6,  3.83,  78.2),
+    ("SOUT",  78.82, 36.15, 78.2),
+]
+# Via3 where a riser meets a hop between its ends
+TAPS = [(46.62, 3.0), (47.22, 0.9)]
+
+# Via3 and Via4 from a VSS riser or pin up to the C5 bottom plate above it
+VSS_STACKS = [(36.53, 22.53), (77.0, 23.0), (77.0, 75.0), (68.71, 77.9), (74.91, 75.18)]
+
+# grounded Metal4 over X between the C1 plates and the switches, and over OUT
+# where it passes under the T plates
+SHIELDS = [
+    ((9.79, 24.9, 11.39, 33.0), (2.02, 26.96)),
+    ((60.4, 30.0, 62.0, 45.2), None),
+]
+X_DROP = (10.59, 53.48)
+
+LABELS = {
+    "REF": (METAL4, 14.0, 33.5), "RST": (METAL4, 50.0, 29.1), "FAST": (METAL4, 40.0, -3.0),
+    "OUT": (METAL4, 20.0, 3.0), "VT": (METAL4, 30.0, 29.76), "VTG": (METAL3, 37.72, 31.35),
+    "VBN": (METAL4, 20.0, 20.9), "VBNC": (METAL3, 6.23, 5.02), "VBPC": (METAL3, 46.02, -2.67),
+    "VBLS": (METAL3, 47.82, -14.46), "VOREF": (METAL3, 60.12, -12.0), "VFAST": (METAL3, 63.82, -10.76),
+    "VDD": (METAL4, 45.0, 34.4), "VSS": (METAL4, 20.0, 0.9),
+}
+VBP_STUB = (20.0, -5.0)
+
+
+def draw_wiring(drawing, array):
+    for net, x, y0, y1 in RISERS:
+        drawing.rect(METAL3, x - 0.15, min(y0, y1) - 0.15, x + 0.15, max(y0, y1) + 0.15)
+    for net, y, x0, x1 in HOPS:
+        drawing.rect(METAL4, min(x0, x1) - 0.15, y - 0.15, max(x0, x1) + 0.15, y + 0.15)
+        drawing.via3(x0, y)
+        drawing.via3(x1, y)
+    for x, y in TAPS:
+        drawing.via3(x, y)
+    for x, y in VSS_STACKS:
+        drawing.via3(x, y)
+        drawing.via4_array(x, y)
+    for (x0, y0, x1, y1), tie in SHIELDS:
+        drawing.rect(METAL4, x0, y0, x1, y1)
+        if tie:
+            drawing.rect(METAL4, tie[0] - 0.15, tie[1] - 0.15, x0 + 0.1, tie[1] + 0.15)
+            drawing.via3(*tie)
+        else:
+            drawing.via4_array((x0 + x1) / 2, y0 + 0.6)
+    drawing.via4_array(*X_DROP)
+    drawing.via3(*X_DROP)
+    for x, y in array.pins.get("OUT", []):
+        drawing.via3(x, y)
+    array.tab(3, 3, "T", -3.0)
+
+    for net, (layer, x, y) in LABELS.items():
+        drawing.label(layer, net, x, y)
+    drawing.rect(METAL3, VBP_STUB[0] - 0.15, VBP_STUB[1] - 0.5, VBP_STUB[0] + 0.15, VBP_STUB[1] + 0.5)
+    drawing.label(METAL3, "VBP", *VBP_STUB)
+    x0, y0, x1, y1 = array.plate(0, 0)
+    drawing.label(TOPMETAL1, "ELEC", (x0 + x1) / 2, (y0 + y1) / 2)
+
+
+def main():
     cells = make_pcells(wanted_pcells())
     top = gdstk.Cell("alcap_core")
     drawing = Drawing(top)
-    exits, array_bottom = draw_array(drawing, cells["cmim"], 0.0, 0.0)
-    TRUNKS.update({net: exits[net][0] for net in ("T", "OUT", "VSS")})
-    channels = place_rows(drawing, cells, 0.0, array_bottom - ARRAY_GAP)
-    draw_trunks(drawing, channels, 0.0, exits)
+    array = Array(drawing, cells)
+    array.right_strip(1, 3, 6)
+    blocks = {name: Block(name, cells) for name in BLOCKS}
+    blocks["resistors"] = Resistors(cells)
+    pins = {}
+    for name, block in blocks.items():
+        x, y = PLACES[name]
+        dx, dy = x - block.x0, y - block.y0
+        drawing.place(block.cell, dx, dy)
+        for net, pin in block.pins.items():
+            if isinstance(pin, tuple):
+                pins.setdefault(net, []).append((name, round(pin[0] + dx, 3), round(pin[1] + dy, 3), round(pin[2] + dy, 3)))
+            else:
+                for px, py in pin:
+                    pins.setdefault(net, []).append((name, round(px + dx, 3), round(py + dy, 3)))
+    draw_wiring(drawing, array)
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(top, *top.dependencies(True))
