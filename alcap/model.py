@@ -252,16 +252,27 @@ def capacitance_to_others(pairs, net, exclude=()):
                if net in (a, b) and (b if a == net else a) not in skip)
 
 
-def find_device(path, subckt, nets, model):
-    """Instance name of the one device of a model on the given nets, in order; None matches any net."""
+def find_device(path, subckt, nets, model, either_way=False):
+    """Instance name of the one device of a model on the given nets, in order; None matches any net.
+
+    With either_way, a MOS device also matches with its drain and source
+    swapped, as an extraction may list them.
+    """
     nets = [None if net is None else net.lower() for net in nets]
+    orders = [nets]
+    if either_way:
+        orders.append([nets[2], nets[1], nets[0]] + nets[3:])
+
+    def fits(order, terminals):
+        return len(terminals) == len(order) and all(net in (None, terminal)
+                                                    for net, terminal in zip(order, terminals))
+
     matches = []
     for _where, tokens in Subcircuit(path, subckt).lines:
         if tokens[0].split(".")[-1].startswith("x") and model.lower() in tokens:
             position = tokens.index(model.lower())
             terminals = tokens[1:position]
-            if len(terminals) == len(nets) and all(net in (None, terminal)
-                                                   for net, terminal in zip(nets, terminals)):
+            if any(fits(order, terminals) for order in orders):
                 matches.append(tokens[0])
     if len(matches) != 1:
         wanted = " ".join(net or "*" for net in nets)
@@ -348,7 +359,6 @@ class Core:
         self.elec_out = capacitance(pairs, "elec", "out")
         self.elec_t = capacitance(pairs, "elec", "t")
         self.c3 = capacitance_to_others(pairs, "t", exclude=("x", "out", "y", "elec"))
-        self.c5 = capacitance(pairs, "out", "vss")
         self.elec_ground = capacitance_to_others(pairs, "elec", exclude=("x", "t", "out"))
         self.out_static = capacitance_to_others(
             pairs, "out", exclude=("x", "t", "y", "elec"))

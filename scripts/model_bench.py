@@ -42,6 +42,12 @@ class Parameters:
                                                 "alcap_channel", corner.cap)
         self.out_wire = model.capacitance(channel_pairs, "out", "vss")
 
+        # C5, which the OTA's load holds among OUT's capacitances
+        mims = model.read_capacitances(netlist, "alcap_core", corner.cap, kinds=("cap_cmim",))
+        self.c5 = model.capacitance(mims, "out", "vss")
+        if not self.c5 > 0:
+            raise MeasureError(f"{netlist}: alcap_core has no C5 (MIM from OUT to VSS)")
+
         # extracted couplings of X, which a schematic core does not have
         self.schematic_core = bool(model.Subcircuit(netlist, "alcap_core").expanded)
         wires = model.read_capacitances(netlist, "alcap_core", corner.cap, kinds=("wire",))
@@ -171,9 +177,9 @@ class Transistors:
         # X's and T's DC paths, so every other device's current on X and T is
         # leakage that they carry.
         resistor = model.find_device(corner.netlist, "alcap_core", ["x", None, "y", "y"],
-                                     "sg13_hv_pmos")
+                                     "sg13_hv_pmos", either_way=True)
         resistor_t = model.find_device(corner.netlist, "alcap_core", ["t", "vtg", None, "vt"],
-                                       "sg13_hv_pmos")
+                                       "sg13_hv_pmos", either_way=True)
         on_net = {net: [device for device in model.devices_on(corner.netlist, "alcap_core", net)
                         if device[0] != path]
                   for net, path in (("x", resistor), ("t", resistor_t))}
@@ -305,7 +311,7 @@ def main():
           f"({worst_device}), UT/(5R) {leak_limit * 1e15:.3f} fA; "
           + ", ".join(f"{net.upper()} {instance} {value * 1e15:.3f} fA"
                       for net in ("x", "t") for instance, value in transistors.leakage[net].items()))
-    print(f"note: C5 {core.c5 * 1e15:.1f} fF and OTA load {parameters.load_c * 1e15:.1f} fF "
+    print(f"note: C5 {parameters.c5 * 1e15:.1f} fF and OTA load {parameters.load_c * 1e15:.1f} fF "
           f"at OUT, C6 {parameters.c6 * 1e15:.1f} fF with {parameters.c6_wire * 1e15:.1f} fF "
           f"of wires, C7 {parameters.c7 * 1e15:.1f} fF, tracking pole of S1 and S3 "
           f"{parameters.track_hz / 1e6:.1f} MHz")
@@ -343,7 +349,7 @@ def main():
         "noise_col_error_pct":    abs(col_error_pct),
         "noise_ktc_uvrms":        ktc * 1e6,
         "track_mhz":              parameters.track_hz / 1e6,
-        "c5_ff":                  core.c5 * 1e15,
+        "c5_ff":                  parameters.c5 * 1e15,
         "x_t_ff":                 parameters.couplings["t"] * 1e15,
         "x_out_ff":               parameters.couplings["out"] * 1e15,
         "x_y_ff":                 parameters.couplings["y"] * 1e15,

@@ -492,7 +492,6 @@ def test_schematic_core_and_c5():
     pairs = model.read_capacitances(SCHEMATIC, "alcap_core")
     core = model.Core(pairs)
     assert core.c1 == pytest.approx(2 * mim(10, 10))
-    assert core.c5 == pytest.approx(2 * mim(10, 10))
     assert core.load_c() == pytest.approx(core.c4 * (core.c2 + core.c3) / core.t_total
                                           + 2 * mim(10, 10))
     assert model.capacitance(pairs, "xota_tail", "vss") == pytest.approx(1e-15)
@@ -598,3 +597,21 @@ def test_column_noise_white():
 
 def test_t_pole():
     assert model.t_pole_hz(1e-14, 1.125e-12) == pytest.approx(1.4147e-3, rel=1e-4)
+
+
+def test_find_device_either_way(tmp_path):
+    # the extraction may list RT's first finger with T on its source
+    path = tmp_path / "swapped.spice"
+    path.write_text(".subckt alcap_core t vt vtg x y\n"
+                    "X7 rt1 vtg t vt sg13_hv_pmos w=0.3u l=2u\n"
+                    "X8 rt2 vtg rt1 vt sg13_hv_pmos w=0.3u l=2u\n"
+                    "X9 x t y y sg13_hv_pmos w=0.3u l=2u\n.ends\n")
+    wanted = ["t", "vtg", None, "vt"]
+    with pytest.raises(MeasureError, match="0 sg13_hv_pmos devices on t vtg \\* vt"):
+        model.find_device(path, "alcap_core", wanted, "sg13_hv_pmos")
+    assert model.find_device(path, "alcap_core", wanted, "sg13_hv_pmos", either_way=True) == "x7"
+    assert model.find_device(path, "alcap_core", ["x", None, "y", "y"], "sg13_hv_pmos",
+                             either_way=True) == "x9"
+    with pytest.raises(MeasureError, match="2 sg13_hv_pmos devices on rt1 vtg \\* vt"):
+        model.find_device(path, "alcap_core", ["rt1", "vtg", None, "vt"], "sg13_hv_pmos",
+                          either_way=True)
