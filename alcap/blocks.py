@@ -86,11 +86,35 @@ def run_deck(corner, name, text):
     if result.returncode != 0:
         raise MeasureError(f"{name}: ngspice stopped with exit {result.returncode} "
                            f"(see {log})")
-    for line in output.splitlines():
-        if re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small|"
-                     r"doAnalyses|no simulations run|singular matrix", line, re.I):
-            raise MeasureError(f"{name}: {line.strip()} (see {log})")
+    problem = log_error(output)
+    if problem:
+        raise MeasureError(f"{name}: {problem} (see {log})")
     return output
+
+
+FATAL     = re.compile(r"^\s*Error|simulation\(s\) aborted|Timestep too small|doAnalyses|"
+                       r"no simulations run", re.I)
+SINGULAR  = re.compile(r"singular matrix", re.I)
+RECOVERED = re.compile(r"(gmin|source) stepping completed", re.I)
+
+
+def log_error(output):
+    """First line of an ngspice log that voids its results, or None.
+
+    A singular matrix counts only where gmin or source stepping did not get
+    past it. The extracted core meets one in the first Newton step of its
+    operating point at ff_hot, at the node between two rhigh segments, and
+    gmin stepping then converges.
+    """
+    lines = output.splitlines()
+    for line in lines:
+        if FATAL.search(line):
+            return line.strip()
+    singular = [line.strip() for line in lines if SINGULAR.search(line)]
+    recovered = sum(1 for line in lines if RECOVERED.search(line))
+    if len(singular) > recovered:
+        return singular[0]
+    return None
 
 
 def read_figures(text, names, what="log"):

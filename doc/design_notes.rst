@@ -252,3 +252,50 @@ The first planted fault of the model put the source of the VFAST replica on VSS,
 ----------------------------------------
 
 The model bench first took the DC current into X as R's drain current at the channel's operating point, and listed 1.84 fA at ff_hot, about twice UT/(5R), in signoff/pending. That figure rests on X - Y, which the operating point sets only to within about 10 mV (section 5.5), and it read 0.07, 0.62 and 0.96 fA at tt in three runs with different nodesets. The bench now reads the currents of the devices themselves on X and T (every MOS terminal there except R's and RT's channel, the nets' DC paths), which depend on X's and T's levels and not on R's bias. The kit's PSP reports drain and source after swapping them so that VDS >= 0, so a device with only one of them on X is given the larger of the two, a bound. The largest device current is 0.10 fA at tt, 0.04 fA at ss_cold, 0.58 fA at ff_hot (each half of FAST's dummy, whose inner node's junction drains through its channel) and 0.04 fA at ff and 0 C, against UT/(5R) of 0.58, 0.45, 1.05 and 0.66 fA (``signoff sim signoff/alcap.toml model --corner C``, and ``--at temp=0`` at ff_hot). Every device thus meets the rule of the review's finding R5, which the rows leakage and leakage_ff_cold now hold. Their sum into X is at most 0.35, 0.13, 1.98 and 0.14 fA, so at ff_hot R still carries about twice UT/(5R) and sits about 8 mV off its rest point; the ac bench's high-pass corner there (0.96 Hz) lies within 5% of the model's (0.92 Hz).
+
+9. Noise at the column
+======================
+
+Figures in this section come from the noise, loop and model benches with the extracted core of the redrawn layout and every other block as a schematic (``signoff sim signoff/alcap.toml BENCH --corner C --samples 0``), or from the schematic of every block where the run adds ``--schematic``.
+
+9.1 White noise folded by the sampler
+-------------------------------------
+
+Before C5 the loop crossed over at 229 to 254 kHz, with the T-network, C6 and the wires as the only load on OUT. OUT's white noise reached well above the 200 kHz clock, and the sampler folded it into the band. The noise bench's estimate at COL read 10.9 uVrms at tt and 12.5 uVrms at ff_hot against 7.4 and 8.5 uVrms at OUT, above the specification's 9 uVrms, and no row held it. C5, twelve MIM units (1.5 pF) from OUT to VSS in alcap_core, lowers the crossover to 40 to 42 kHz with a phase margin of 90 degrees (loop bench), and the row noise_col now holds the estimate at COL at every corner.
+
+The table below gives the input-referred noise from 10 Hz to 10 kHz with C5, from the noise bench.
+
+=========  ===============  ===============  ===============  ===============
+Corner     OUT, schematic   COL, schematic   OUT, extracted   COL, extracted
+=========  ===============  ===============  ===============  ===============
+tt         7.40 uVrms       7.03 uVrms       7.59 uVrms       7.24 uVrms
+ss_cold    6.89 uVrms       6.55 uVrms       7.11 uVrms       6.79 uVrms
+ff_hot     8.45 uVrms       8.00 uVrms       8.53 uVrms       8.11 uVrms
+=========  ===============  ===============  ===============  ===============
+
+The estimate at COL lies below the noise at OUT, because the filter takes off the band's top above its 7.5 kHz corner and the aliases that remain are small.
+
+9.2 Aliases spread evenly over the band
+---------------------------------------
+
+The first estimate at COL added OUT's power from 100 kHz to 10 MHz, spread evenly over 0 to 100 kHz, to OUT's own power in the band, and the model's estimate used the same rule. It left out the filter's roll-off inside the band and the hold, so with C5 it read above OUT itself: 7.62, 7.08 and 8.69 uVrms at tt, ss_cold and ff_hot from the density of the schematic noise bench, where the sum of the aliases through the filter gives 7.03, 6.55 and 8.00 uVrms. The noise bench now writes OUT's density from 10 Hz to 10 MHz, and its post script sums the aliases of that density through the filter and the hold and refers the result to the input by the gain to COL at 1 kHz (ALCAP Channel Model, section 2.4). Without its aliases the same sum gives 6.89, 6.42 and 7.85 uVrms, so with C5 the aliases add about 2% to the noise at COL.
+
+9.3 Model bench on a schematic core
+-----------------------------------
+
+The model bench finds R and RT by their terminals in alcap_core, which only the extracted netlist holds flat. With ``--schematic`` they sit inside alcap_pseudores, and the bench stopped with "0 sg13_hv_pmos devices on x * y y in alcap_core". The netlist reader now expands every subcircuit of the same netlist that alcap_core instantiates, names the inner nets as the extraction does (xota_tail) and the devices by their path (xpr.xr), which the current probes of the channel deck use. A schematic has no extracted wires, so the couplings of X read 0 there, with a note, and an extracted core without wire capacitance stops the bench.
+
+9.4 RT's first finger listed with T on its source
+-------------------------------------------------
+
+On the redrawn core the extraction lists RT's first finger with T on its source and RT1 on its drain, and the model bench, which looked for T on the drain, stopped with "0 sg13_hv_pmos devices on t vtg * vt". R and RT are now found with drain and source in either order.
+
+9.5 Singular matrix between two rhigh segments
+----------------------------------------------
+
+At ff_hot the operating point of the extracted channel meets a singular matrix in its first Newton step, at the node between the two rhigh segments of the tail master's degeneration (net_37_72_86), and gmin stepping then converges. The noise bench runs through it, but the model bench took every singular matrix for a failed run and stopped at ff_hot. A singular matrix now stops a block run only where gmin or source stepping did not get past it, and the channel deck still checks the levels of X and OUT at its operating point.
+
+9.6 Conductance of T at ff_hot
+------------------------------
+
+RT is sixteen of R's fingers in series at R's own VSG, so its channel alone conducts about a sixteenth of R. The pseudores testbench gives the ratio of R's conductance at mid-code to the whole DC conductance from T to VT as 10.7 at tt, 22.3 at ss_cold, 2.0 at ff_hot and 14.2 at ff and 0 C (``rt_ratio`` of the model bench), so RT is not ten times R at ff_hot. The fingers' p+ junctions sit in n-wells on VT, and at 70 C each conducts at zero bias about 2.3e-14 S (one hv_pmos of 0.3 by 2 um with drain and source joined gives 4.5e-14 S at ff and 70 C). The drain junction of the first finger ties T to VT directly, and the junctions of the inner nodes shunt the chain, so T's conductance is 8.9e-14 S against R's 1.8e-13 S. The reset switch's junction on T leaks 0.46 fA at ff_hot (model bench), which moves T about 5 mV from VT through that conductance. T's pole still lies at 0.013 Hz, 0.008 of the model's high-pass corner, so the gain curve shows no step near the corner, and RT's share of the noise is 0.16 uVrms. The ratio is printed with ``t_pole_ratio`` and is not held by a row.

@@ -34,8 +34,8 @@ The plan was reviewed before design work, against the specification and its lock
    * - R4
      - A closed-loop pole at 40 to 100 kHz would need 1.5 to 1.9 pF more at OUT.
      - medium
-     - The real pole (0.26 MHz crossover) is kept. The noise bench prints the estimate folded by the 200 kHz sampler at COL.
-     - ``crossover_hz`` of the loop bench, ``noise_col_estimate_uvrms`` of the noise bench.
+     - C5, twelve MIM units (1.5 pF) from OUT to VSS, lowers the crossover to 40 to 42 kHz. The noise bench sums OUT's aliases through the 200 kHz sampler into an estimate at COL.
+     - ``crossover_hz`` of the loop bench, the row noise_col on ``noise_col_uvrms`` of the noise bench (7.24, 6.79 and 8.11 uVrms at tt, ss_cold and ff_hot, extracted core), and the row noise_col_error of the model bench (ALCAP Design Notes, section 9.1).
    * - R5
      - The gate-leakage check was set at ff_hot, while R is 20 times larger at cold.
      - medium

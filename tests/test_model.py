@@ -615,3 +615,20 @@ def test_find_device_either_way(tmp_path):
     with pytest.raises(MeasureError, match="2 sg13_hv_pmos devices on rt1 vtg \\* vt"):
         model.find_device(path, "alcap_core", ["rt1", "vtg", None, "vt"], "sg13_hv_pmos",
                           either_way=True)
+
+
+def test_log_error():
+    recovered = ("Using SPARSE 1.3 as Direct Linear Solver\n"
+                 "Warning: singular matrix:  check node xdut.xcore.net_1\n\n"
+                 "Note: Starting dynamic gmin stepping\n"
+                 "Note: Dynamic gmin stepping completed\n"
+                 "channel_noise = 7.9e-04\n")
+    assert blocks.log_error(recovered) is None
+    assert blocks.log_error(recovered + "Warning: singular matrix:  check node n2\n") == \
+        "Warning: singular matrix:  check node xdut.xcore.net_1"
+    assert blocks.log_error("Warning: singular matrix:  check node n2\n") == \
+        "Warning: singular matrix:  check node n2"
+    assert blocks.log_error(recovered + "Error: no such vector onoise_total\n") == \
+        "Error: no such vector onoise_total"
+    assert blocks.log_error("doAnalyses: TRAN:  Timestep too small\n") == \
+        "doAnalyses: TRAN:  Timestep too small"
