@@ -56,7 +56,7 @@ The table below gives the figures of the channel at the three corners (tt at 1.2
 
 At ff, 70 C and a 1.14 V supply the same run gives 39.45 dB of gain, 72.3 dB of PSRR and 81.6 deg of phase margin (rows gain_ff_low_supply, psrr_ff_low_supply and phase_margin_ff_low_supply). At ff and 0 C the largest DC current into a device on X or T is 0.065 of UT/(5R) (row leakage_ff_cold), where the review's rule holds every such device below 1.
 
-The model bench simulates each block alone at the corner and compares the model's noise with the channel's `.noise` (7.37, 6.89 and 8.52 uVrms), in 30 to 43 s a corner. It also reads the DC current into each device on X and T (row leakage).
+The model bench simulates each block alone at the corner and compares the model's noise with the channel's `.noise` (7.37, 6.89 and 8.52 uVrms), in 30 to 43 s a corner. It also reads the DC current into each device on X and T (row leakage), sums the aliases of OUT's density through the 200 kHz sampler into the noise at COL against the same sum of the channel's `.noise` (row noise_col_error), and prints the extracted couplings of X (row x_vdd_coupling). The noise bench gives its own estimate at COL the same way (row noise_col). Both are estimates from `.noise`, since ngspice has no periodic noise analysis, and section 9 of the [ALCAP Design Notes](doc/design_notes.rst) gives their first figures.
 
 The settle rows come from the channel with the extracted core, whose RST, FAST and tune code are driven by the RTL of alcap_ctrl, run in Icarus through ngspice's d_cosim (alcap_ctrl Controller, section 7.2). RST is held for 5 ms (1000 clock cycles) and FAST for a further 20 ms (4000 cycles) after power-up, after the electrode step and after a code load. FAST's dummy is drawn as two halves in series, whose inner node shares its charge with X at the release, and OUT steps by 5.0 to 6.6 mV there.
 
