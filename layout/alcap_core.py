@@ -521,7 +521,7 @@ BLOCKS = {
         "rows": [
             {"groups": [(None, True, [("ptap", "VSS"), ["GDN"], 0.6, ["GFN"], 0.6, ["FD1"], 0.3, ["FD2"], 0.6,
                                       ["F"], 0.6, ["SX"], 0.6, ["ST"], ("ptap", "VSS")])],
-             "pads": True},
+             "pads": True, "order": ["X", "FM", "REF", "GD", "GF", "VSS", "VT", "T", "Y"]},
             {"groups": [("Y", True, [("ntap", "Y"), ["R"]])], "pads": True, "x0": 20.0},
         ],
         "spines": {"VSS": 0.9, "FAST": 1.5, "GD": 2.58, "FB": 3.3, "GF": 4.31, "X": 9.47, "Y": 20.5,
@@ -827,7 +827,7 @@ RISERS = [
     ("VSS",   68.71, 77.0,  78.82),
     ("Y",     21.62, 21.5,  24.0),
     ("Y",     52.22, -17.5, 21.5),
-    ("T",     28.43, 22.1,  22.3),
+    ("T",     28.43, 22.1,  23.0),
     ("T",     33.2,  22.1,  33.06),
     ("T",     38.32, 29.1,  33.06),
     ("VT",    27.6,  22.7,  29.76),
@@ -941,6 +941,18 @@ def draw_wiring(drawing, array):
 
 
 def main():
+    drawn = {}
+    for block in BLOCKS.values():
+        for row in block["rows"]:
+            for _, _, items in row["groups"]:
+                for item in items:
+                    if isinstance(item, list):
+                        for finger in item:
+                            drawn[finger] = drawn.get(finger, 0) + 1
+    for name, (_, _, _, fingers, *_) in DEVICES.items():
+        if drawn.get(name, 0) != fingers:
+            print(f"note: {name} has {drawn.get(name, 0)} fingers in BLOCKS and {fingers} in DEVICES")
+
     cells = make_pcells(wanted_pcells())
     top = gdstk.Cell("alcap_core")
     drawing = Drawing(top)
