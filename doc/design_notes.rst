@@ -252,3 +252,59 @@ The first planted fault of the model put the source of the VFAST replica on VSS,
 ----------------------------------------
 
 The model bench first took the DC current into X as R's drain current at the channel's operating point, and listed 1.84 fA at ff_hot, about twice UT/(5R), in signoff/pending. That figure rests on X - Y, which the operating point sets only to within about 10 mV (section 5.5), and it read 0.07, 0.62 and 0.96 fA at tt in three runs with different nodesets. The bench now reads the currents of the devices themselves on X and T (every MOS terminal there except R's and RT's channel, the nets' DC paths), which depend on X's and T's levels and not on R's bias. The kit's PSP reports drain and source after swapping them so that VDS >= 0, so a device with only one of them on X is given the larger of the two, a bound. The largest device current is 0.10 fA at tt, 0.04 fA at ss_cold, 0.58 fA at ff_hot (each half of FAST's dummy, whose inner node's junction drains through its channel) and 0.04 fA at ff and 0 C, against UT/(5R) of 0.58, 0.45, 1.05 and 0.66 fA (``signoff sim signoff/alcap.toml model --corner C``, and ``--at temp=0`` at ff_hot). Every device thus meets the rule of the review's finding R5, which the rows leakage and leakage_ff_cold now hold. Their sum into X is at most 0.35, 0.13, 1.98 and 0.14 fA, so at ff_hot R still carries about twice UT/(5R) and sits about 8 mV off its rest point; the ac bench's high-pass corner there (0.96 Hz) lies within 5% of the model's (0.92 Hz).
+
+8. Redrawn core
+===============
+
+The core was redrawn with its 33 MIM units in one array of five rows and seven columns over the OTA. C1 covers the three left columns of the upper four rows, over the input pair and its TAIL well alone. C2 and C4 sit in the middle row with C3 on every side, and C2's top plate drops onto the C1 plate beside it. The tail and its master lie under the T plates, and the folding sinks, cascodes and mirror loads in a band below the array. Figures in this section are from the extracted layout: the couplings from the sign-off netlist (``signoff run signoff/alcap_core.toml``, C lines of ``build/signoff/alcap_core/netlists/alcap_core.spice``), the channel from ``signoff sim signoff/alcap.toml BENCH --corner C --samples 0``.
+
+The table below gives the couplings of X that the extraction reports, against those of the first drawn core.
+
+=========  ============  ===============
+Pair       First core    Redrawn core
+=========  ============  ===============
+X to T     5.58 fF       2.06 fF
+X to OUT   0.21 fF       0.06 fF
+X to Y     0.50 fF       0.56 fF
+X to VDD   (not read)    0.10 fF
+=========  ============  ===============
+
+The table below gives the channel with the redrawn core.
+
+=========  ============  ============  ============
+Corner     Gain          HP corner     Noise
+=========  ============  ============  ============
+tt         39.76 dB      2.39 Hz       7.59 uVrms
+ss_cold    39.87 dB      2.24 Hz       7.10 uVrms
+ff_hot     39.57 dB      2.70 Hz       8.52 uVrms
+=========  ============  ============  ============
+
+8.1 Gate buses on one net with its diffusion
+--------------------------------------------
+
+The first build of the tail block left single Via1 cuts on MTM's drain (M2.d), because MTM's gate and drain are both VBT and the gate's Metal2 bus took the place of the drain's bus in the row's table. R's gate on T and ST's drain on T did the same in the switch row. A row now keeps its diffusion buses and its gate buses apart, each with its own level.
+
+8.2 Gate pads of fingers of unequal width
+-----------------------------------------
+
+LVS first found OUT without LS's gate and VBLS with it. In a row of single pads, each pad sat 0.54 um above its own finger, so the pads of LS (0.5 um) and LSI (1 um) landed 0.1 um apart and their Metal2 buses merged. FB and RSTB merged the same way. Every pad of a row now sits on one level above the row's tallest finger.
+
+8.3 Series chain, well spacing and latch-up ties
+------------------------------------------------
+
+The inner diffusions of RT's 16 fingers keep only the PCell's Metal1 (0.16 by 0.3 um), under M1.d, and now carry a patch of their own. R's well on Y sat 0.4 um from the pair's TAIL well (TGO.e, NW.b), so the pair was raised by 1.6 um. RT's chain reached 40 um from its one VT tap (LU.a), and now has a tap at each end.
+
+8.4 A riser met a hop between its ends
+--------------------------------------
+
+LVS found the OUT of the driver block (LS's gate, SON, SOP and MQO) on a net of its own. The driver's OUT riser ended on the Metal4 OUT line between that line's ends, where no Via3 was drawn. Such meeting points are now listed and get their Via3.
+
+8.5 Y beside X in the switch row
+--------------------------------
+
+The first clean extraction gave 0.89 fF from X to Y and 39.61 dB at tt. In the switch row, F's source bus on Y ran 1.2 um beside the X bus. With X's bus nearest the devices and Y's farthest from them, X to Y fell to 0.56 fF and the gain at tt rose to 39.76 dB.
+
+8.6 Area
+--------
+
+The core is 79.8 by 100.5 um (8,021 um2), over its 6,400 um2 budget, and the row stands in signoff/pending. The array and the band under it fill 80 by 80 um, and the driver block (LS, LSI, the FAST and reset inverters, MQR and MQO, 26 by 20.5 um) lies below the band. The 12 C1 units cover about 1,480 um2 while the input pair needs about 940 um2, and nothing else may lie under C1. The 50 by 50 um stretch is out of reach for 33 units of 125 fF, whose array alone takes about 3,900 um2 at its pitch.
