@@ -120,7 +120,7 @@ ARRAY_Y    = 21.38                      # array bottom, above the device band
 # Layers
 # ------------------------------------------------------------------------------
 
-ACTIV, GATPOLY, CONT, NSD, PSD = (1, 0), (5, 0), (6, 0), (7, 0), (14, 0)
+ACTIV, GATPOLY, CONT, PSD = (1, 0), (5, 0), (6, 0), (14, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 VIA3, METAL4, VIA4, METAL5 = (49, 0), (50, 0), (66, 0), (67, 0)
 TOPVIA1, TOPMETAL1 = (125, 0), (126, 0)
@@ -932,6 +932,9 @@ def draw_wiring(drawing, array):
         drawing.via3(x, y)
     array.tab(3, 3, "T", -3.0)
 
+    unlabelled = set(PORTS) - set(LABELS) - {"VBP", "ELEC"}
+    if unlabelled:
+        raise SystemExit(f"ports with no label: {sorted(unlabelled)}")
     for net, (layer, x, y) in LABELS.items():
         drawing.label(layer, net, x, y)
     drawing.rect(METAL3, VBP_STUB[0] - 0.15, VBP_STUB[1] - 0.5, VBP_STUB[0] + 0.15, VBP_STUB[1] + 0.5)
