@@ -15,12 +15,15 @@
 
 * The stimuli are placed for the controller's default sequence, 5 ms of RST
 * and 20 ms of FAST, while every release is read from its waveform. latency
-* covers the two synchroniser edges and the clock's phase, and the run stops
-* if a release comes outside it.
-.param ramp=1m edge=10n period=5u latency=10u
+* covers the two synchroniser edges, the clock's phase and the controller's
+* output delay, and the run stops if a release comes outside it.
+.param ramp=1m edge=10n period=5u latency=20u
+.param output_delay={1.5 * period}
 .param rst_time=5m fast_time=20m gap=0.5m request=0.1m
+.param seq_time={rst_time + fast_time}
 .param step_mv=50
 
+.param t_power  = {ramp + 1.5 * period}
 .param t_step   = {ramp + latency + rst_time + fast_time + gap}
 .param t_settle = {t_step + request}
 .param t_load   = {t_settle + latency + rst_time + fast_time + gap}
@@ -30,7 +33,7 @@
 .csparam t_start2 = {t_settle}
 .csparam t_start3 = {t_load}
 .csparam rst_time = {rst_time}
-.csparam seq_time = {rst_time + fast_time}
+.csparam seq_time = {seq_time}
 .csparam latency  = {latency}
 .csparam gap      = {gap}
 .csparam ramp     = {ramp}
@@ -78,10 +81,21 @@ actrl    [d_clk d_reset_n d_settle d_load d_code2 d_code1 d_code0]
 aoutputs [d_tune2 d_tune1 d_tune0 d_rst d_fast]
 +        [TUNE2BIT TUNE1BIT TUNE0BIT RSTBIT FASTBIT] to_analog
 
-* d_cosim warns of an impossible delay at 10 ns, the first time point,
-* because the reset outputs of time zero reach ngspice only there. The
-* supply is still near zero, so the warning is harmless.
-.model ctrl       d_cosim simulation="ivlng" sim_args=["alcap_ctrl.vvp"]
+* d_cosim cannot take Icarus back in time. When an output falls inside an
+* analog step, it cuts the step back to the output, and if the solver then
+* refuses the shortened step too, ngspice's time falls behind Icarus's and
+* the run stops with "time reversal in Icarus Shim VPI". The outputs
+* therefore reach the bridges 7.5 us after the clock edge, later than the end
+* of any step, so no step is cut back. Each arrival is a breakpoint of VMARK,
+* because a 10 ns edge that follows a 5 us step without one ends in
+* "timestep too small".
+VMARK MARK 0 pwl(0 0 {output_delay} 0
++                {t_power + rst_time + output_delay} 0 {t_power + seq_time + output_delay} 0
++                {t_settle + period/2 + output_delay} 0 {t_settle + period/2 + rst_time + output_delay} 0
++                {t_settle + period/2 + seq_time + output_delay} 0
++                {t_load + period/2 + output_delay} 0 {t_load + period/2 + rst_time + output_delay} 0
++                {t_load + period/2 + seq_time + output_delay} 0)
+.model ctrl       d_cosim delay={output_delay} simulation="ivlng" sim_args=["alcap_ctrl.vvp"]
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}
 .model to_analog  dac_bridge out_low=0 out_high=1 t_rise=10n t_fall=10n
 
