@@ -309,6 +309,61 @@ def thd_percent(amplitudes, floor=0.0):
 
 
 # ------------------------------------------------------------------------------
+# Output stage headroom
+# ------------------------------------------------------------------------------
+
+BOLTZMANN_PER_CHARGE = 8.617333262e-5   # V/K
+ZERO_CELSIUS         = 273.15           # K
+
+# VDS,sat of a weak-inversion device is taken as 4.4 UT at the run's
+# temperature, where its channel carries 1 - exp(-4.4), or 98.8%, of the
+# saturated current (0.130 V at 70 C, 0.104 V at 0 C).
+SATURATION_UT        = 4.4
+
+
+def celsius(text, what):
+    """Parse a finite temperature in degrees Celsius given as text."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{what} '{text}' is not a number") from None
+    if not math.isfinite(value) or value <= -ZERO_CELSIUS:
+        raise MeasureError(f"{what} '{text}' is not a temperature in C")
+    return value
+
+
+def saturation_voltage(temp_c):
+    """VDS,sat in V of a weak-inversion device at temp_c degrees Celsius."""
+    return SATURATION_UT * BOLTZMANN_PER_CHARGE * (temp_c + ZERO_CELSIUS)
+
+
+class Headroom:
+    """Least margins of a node above a floor and below a ceiling, with where they fell."""
+
+    def __init__(self, low_margin, low_index, high_margin, high_index):
+        self.low_margin = low_margin
+        self.low_index = low_index
+        self.high_margin = high_margin
+        self.high_index = high_index
+
+
+def headroom(signal, floor, ceiling):
+    """Least margin of signal above floor and below ceiling, sample by sample."""
+    arrays = [np.asarray(values, dtype=float) for values in (signal, floor, ceiling)]
+    if any(values.ndim != 1 for values in arrays) or len({values.size for values in arrays}) != 1:
+        raise MeasureError("signal, floor and ceiling must be 1-D arrays of the same length")
+    if arrays[0].size == 0:
+        raise MeasureError("headroom of an empty record")
+    if not all(np.all(np.isfinite(values)) for values in arrays):
+        raise MeasureError("signal, floor or ceiling holds NaN or infinite values")
+    signal, floor, ceiling = arrays
+    below = signal - floor
+    above = ceiling - signal
+    low, high = int(np.argmin(below)), int(np.argmin(above))
+    return Headroom(float(below[low]), low, float(above[high]), high)
+
+
+# ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
 

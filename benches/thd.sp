@@ -6,16 +6,22 @@
 .include cells/alcap_channel.spice
 .include benches/fixture.sp
 
+.param fast_end=250u tone_start={fast_end + 10u}
+
 VDD   VDD   0 {vdd}
 VCLK  CLKIN 0 pulse({vdd} 0 2.5u 10n 10n 2.49u 5u)
-VSRC  VSRC  0 sin(0 1.5m 2k)
+
+* The tone starts after FAST's release. FAST's device rectifies a tone that
+* runs while it conducts, which would raise OUT by about 40 mV and hide the
+* output stage's real headroom.
+VSRC  VSRC  0 sin(0 1.5m 2k {tone_start})
 
 * The transient starts in reset, because the operating point of the free
 * loop is hard to find, and releases RST after 20 us. Longer steps than
 * 0.05 us, or trapezoidal integration, can end in a NaN at a clock edge (see
 * the design notes).
 VRST  RSTIN 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
-VFAST FASTIN 0 pwl(0 {vdd} 250u {vdd} 250.01u 0)
+VFAST FASTIN 0 pwl(0 {vdd} {fast_end} {vdd} {fast_end + 10n} 0)
 .option method=gear reltol=1e-3
 
 * F floats between C7 and the open S2 until the clock runs, so ngspice's
@@ -24,6 +30,7 @@ VFAST FASTIN 0 pwl(0 {vdd} 250u {vdd} 250.01u 0)
 
 .control
 save v(col) v(xdut.out) v(xdut.f) v(xdut.xcore.x) v(ref)
+save v(xdut.xcore.xota.fout) v(xdut.xcore.xota.pout)
 tran 0.05u 2.5m 0 0.05u
 * The transient's first point is its operating point, in which the .ic
 * above holds F; it must be the loop's in reset, not a false state.
@@ -37,6 +44,6 @@ if op_ok = 0
 end
 set wr_singlescale
 set wr_vecnames
-wrdata thd.txt v(col) v(xdut.out) v(xdut.f)
+wrdata thd.txt v(col) v(xdut.out) v(xdut.f) v(xdut.xcore.xota.fout) v(xdut.xcore.xota.pout)
 .endc
 .end

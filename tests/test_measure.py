@@ -324,6 +324,69 @@ def test_corner_faults():
 
 
 # ------------------------------------------------------------------------------
+# Output stage headroom
+# ------------------------------------------------------------------------------
+
+def test_saturation_voltage():
+    # 4.4 kT/q: 0.130 V at 70 C, where FOUT at 0.283 V puts the edge at 0.413 V
+    assert measure.saturation_voltage(70) == pytest.approx(0.13011, abs=1e-5)
+    assert measure.saturation_voltage(0) == pytest.approx(0.10357, abs=1e-5)
+    assert measure.saturation_voltage(27) / measure.saturation_voltage(0) == pytest.approx(
+        300.15 / 273.15, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, value", [("27", 27.0), ("0", 0.0), ("-40", -40.0), (" 70 ", 70.0)])
+def test_celsius(text, value):
+    assert measure.celsius(text, "temp") == value
+
+
+@pytest.mark.parametrize("text", [None, "", "warm", "nan", "inf", "-273.15", "-300"])
+def test_celsius_faults(text):
+    with pytest.raises(MeasureError, match="temp"):
+        measure.celsius(text, "temp")
+
+
+@pytest.mark.parametrize("first, second", [(0.40, 0.38), (0.38, 0.40)])
+def test_headroom_deepest_dip(first, second):
+    # two troughs against a floor of 0.30 V and two peaks against a ceiling of 0.90 V
+    signal = np.array([0.6, first, 0.6, 0.85, 0.6, second, 0.6, 0.87, 0.6])
+    floor = np.full(signal.size, 0.30)
+    ceiling = np.full(signal.size, 0.90)
+    found = measure.headroom(signal, floor, ceiling)
+    assert found.low_margin == pytest.approx(0.08)
+    assert found.low_index == (1 if first < second else 5)
+    assert found.high_margin == pytest.approx(0.03)
+    assert found.high_index == 7
+
+
+@pytest.mark.parametrize("early, late", [(0.35, 0.30), (0.30, 0.35)])
+def test_headroom_moving_floor(early, late):
+    # The floor moves, so the least margin is not at the signal's trough.
+    signal = np.array([0.50, 0.40, 0.45, 0.39, 0.50])
+    floor = np.array([0.30, early, 0.30, late, 0.30])
+    ceiling = np.full(signal.size, 1.0)
+    found = measure.headroom(signal, floor, ceiling)
+    assert found.low_margin == pytest.approx(min(0.40 - early, 0.39 - late))
+    assert found.low_index == (1 if 0.40 - early < 0.39 - late else 3)
+
+
+def test_headroom_signs():
+    # a signal under its floor and over its ceiling gives negative margins
+    found = measure.headroom(np.array([0.2, 1.1]), np.array([0.25, 0.25]), np.array([1.0, 1.0]))
+    assert found.low_margin == pytest.approx(-0.05)
+    assert found.high_margin == pytest.approx(-0.1)
+
+
+def test_headroom_faults():
+    with pytest.raises(MeasureError, match="same length"):
+        measure.headroom(np.ones(3), np.ones(2), np.ones(3))
+    with pytest.raises(MeasureError, match="empty"):
+        measure.headroom(np.ones(0), np.ones(0), np.ones(0))
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.headroom(np.array([0.5, np.nan]), np.zeros(2), np.ones(2))
+
+
+# ------------------------------------------------------------------------------
 # Periodic means
 # ------------------------------------------------------------------------------
 

@@ -134,7 +134,14 @@ def thd_text(stop=4e-3, dead=False):
     column += np.where(time < stop - 2.1e-3, 0.01 * np.sin(2 * np.pi * 10e3 * time), 0.0)
     output = 0.6 - 5.0 * time + 1000 * time ** 2 + 0.25 * np.sin(2 * np.pi * 2e3 * time - 0.3)
     filtered = 0.3 + 0.15 * np.sin(2 * np.pi * 2e3 * time) - 4.0 * time
-    return table_text({"time": time, "v(col)": column, "v(xdut.out)": output, "v(xdut.f)": filtered})
+
+    # The cascodes' nodes are still, except for a dip of FOUT and POUT before
+    # the window, which a window in the wrong place would catch.
+    early = np.where(time < stop - 2.1e-3, 0.3, 0.0)
+    fout = np.full(time.size, 0.2) + early
+    pout = np.full(time.size, 1.0) - early
+    return table_text({"time": time, "v(col)": column, "v(xdut.out)": output, "v(xdut.f)": filtered,
+                       "v(xdut.xcore.xota.fout)": fout, "v(xdut.xcore.xota.pout)": pout})
 
 
 CLOCK_RISE = 10e-9
@@ -220,7 +227,8 @@ def test_thd_post(tmp_path):
     (tmp_path / "thd.txt").write_text(thd_text())
     found = single_figures(run_post("thd_post.py", tmp_path))
     assert set(found) == {"thd_pct", "out_swing_mvpp", "out_trend_mv", "out_high_v", "out_low_v",
-                          "f_high_v", "f_low_v", "col_high_v", "col_low_v"}
+                          "f_high_v", "f_low_v", "col_high_v", "col_low_v", "out_floor_v",
+                          "out_ceiling_v", "nmos_cascode_margin_mv", "pmos_cascode_margin_mv"}
     assert found["thd_pct"] == pytest.approx(0.5831, abs=0.02)
     assert found["out_swing_mvpp"] == pytest.approx(500.0, rel=1e-3)
 
@@ -234,6 +242,49 @@ def test_thd_post(tmp_path):
     assert found["out_high_v"] > found["out_low_v"] + 0.49
     peak = 2.125e-3
     assert found["col_high_v"] == pytest.approx(0.6 + 9.0 * peak - 4500 * peak ** 2 + 0.2, abs=3e-3)
+
+
+# OUT's trough in the window is 0.3437602 V at 2.399 ms and its peak 0.8450699 V
+# at 3.649 ms; VDS,sat is 4.4 kT/q, 0.1138057 V at 27 C and 0.1301097 V at 70 C.
+@pytest.mark.parametrize("settings, arguments, vdsat", [
+    ({}, (), 0.1138057),
+    ({"SIGNOFF_TEMP": "70"}, (), 0.1301097),
+    ({"SIGNOFF_TEMP": "0"}, ("--temp", "70"), 0.1301097),
+])
+def test_thd_post_headroom(tmp_path, settings, arguments, vdsat):
+    (tmp_path / "thd.txt").write_text(thd_text())
+    found = single_figures(run_post("thd_post.py", tmp_path, *arguments, **settings))
+    assert found["out_low_v"] == pytest.approx(0.3437602, abs=1e-5)
+    assert found["out_high_v"] == pytest.approx(0.8450699, abs=1e-5)
+    assert found["out_floor_v"] == pytest.approx(0.2 + vdsat, abs=1e-6)
+    assert found["out_ceiling_v"] == pytest.approx(1.0 - vdsat, abs=1e-6)
+    assert found["nmos_cascode_margin_mv"] == pytest.approx(1e3 * (0.3437602 - 0.2 - vdsat), abs=0.01)
+    assert found["pmos_cascode_margin_mv"] == pytest.approx(1e3 * (1.0 - vdsat - 0.8450699), abs=0.01)
+
+
+@pytest.mark.parametrize("settings, arguments, drop", [
+    ({}, (), ["SIGNOFF_TEMP"]),
+    ({"SIGNOFF_TEMP": ""}, (), []),
+    ({"SIGNOFF_TEMP": "hot"}, (), []),
+    ({"SIGNOFF_TEMP": "-300"}, (), []),
+    ({}, ("--temp", "nan"), []),
+])
+def test_thd_post_temperature_faults(tmp_path, settings, arguments, drop):
+    (tmp_path / "thd.txt").write_text(thd_text())
+    result = run_post("thd_post.py", tmp_path, *arguments, drop=drop, **settings)
+    assert_failed(result, "thd_post.py")
+    assert "temp" in result.stderr.lower()
+
+
+def test_thd_post_without_cascode_nodes(tmp_path):
+    lines = thd_text().splitlines(keepends=True)
+    header = lines[0].split()
+    keep = [index for index, name in enumerate(header) if name != "v(xdut.xcore.xota.pout)"]
+    text = "".join(" " + " ".join(line.split()[index] for index in keep) + "\n" for line in lines)
+    (tmp_path / "thd.txt").write_text(text)
+    result = run_post("thd_post.py", tmp_path)
+    assert_failed(result, "thd_post.py")
+    assert "v(xdut.xcore.xota.pout)" in result.stderr
 
 
 @pytest.mark.parametrize("settings, arguments, divide_by", [
