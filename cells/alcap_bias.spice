@@ -34,14 +34,16 @@ XMN2  VBPC   IBIAS  SN2   VSS  sg13_lv_nmos w=0.5u l=8u
 XRN2  SN2    VSS    VSS        rhigh w=1u l=181u
 XMP1  VBPC   VBPC   VDD   VDD  sg13_lv_pmos w=1u l=8u
 
-* VBNC is an HV diode's VGS, which lies 0.4 V above the LV cascodes' VGS
-* (30 nA/um at L 4u, VGS 0.57 V, hv_nmos tt, against 0.16 V, lv_nmos tt),
-* so FREF sits near 0.31 V. No resistor, so the line's impedance is 1/gm
-* (200 kohm) and little of the source's noise or supply error appears on it.
-* The source is cascoded from VBPC, so VBNC does not follow VDD.
+* VBNC is an HV diode's VGS, which lies about 0.37 V above the LV cascodes'
+* VGS (12 nA/um at L 4u, VGS 0.54 V, hv_nmos tt, against 0.16 V, lv_nmos tt),
+* so FOUT sits near 0.27 V. The diode is wide because FOUT + VDS,sat is the
+* floor of OUT's trough at ff_hot, while the folding sinks under FOUT still
+* keep 20 mV beyond their own VDS,sat at every corner. No resistor, so the
+* line's impedance is 1/gm and little of the source's noise or supply error
+* appears on it. The source is cascoded from VBPC, so VBNC does not follow VDD.
 XMP2  PB2    VBP    VDD   VDD  sg13_lv_pmos w=2u l=8u
 XMP2C VBNC   VBPC   PB2   VDD  sg13_lv_pmos w=2u l=2u
-XMN3  VBNC   VBNC   VSS   VSS  sg13_hv_nmos w=8u l=4u
+XMN3  VBNC   VBNC   VSS   VSS  sg13_hv_nmos w=20u l=4u ng=4
 
 * ------------------------------------------------------------------------------
 * Level-shift sink bias
