@@ -32,12 +32,15 @@ XMS4  B      PH2    VSHIFT VSS  sg13_lv_nmos w=0.15u l=0.13u
 * Capacitors
 * ------------------------------------------------------------------------------
 
-* one 21.1 fF unit (3.7u by 3.7u), C6 of 5 units and C7 of 19 units, so C7/C6 is 3.8
+* one 21.1 fF unit (3.7u by 3.7u), C6 of 6 units and C7 of 21 units, so
+* C7/C6 is 3.5 and the filter's own pole sits near 8.1 kHz. The amplifier's
+* pole near 40 kHz (C5 on OUT) then brings the corner at COL to 7.5 kHz.
 XC6A  A      B      cap_cmim w=3.7u l=3.7u
 XC6B  A      B      cap_cmim w=3.7u l=3.7u
 XC6C  A      B      cap_cmim w=3.7u l=3.7u
 XC6D  A      B      cap_cmim w=3.7u l=3.7u
 XC6E  A      B      cap_cmim w=3.7u l=3.7u
+XC6F  A      B      cap_cmim w=3.7u l=3.7u
 
 XC7A  F      VSS    cap_cmim w=3.7u l=3.7u
 XC7B  F      VSS    cap_cmim w=3.7u l=3.7u
@@ -58,6 +61,8 @@ XC7P  F      VSS    cap_cmim w=3.7u l=3.7u
 XC7Q  F      VSS    cap_cmim w=3.7u l=3.7u
 XC7R  F      VSS    cap_cmim w=3.7u l=3.7u
 XC7S  F      VSS    cap_cmim w=3.7u l=3.7u
+XC7T  F      VSS    cap_cmim w=3.7u l=3.7u
+XC7U  F      VSS    cap_cmim w=3.7u l=3.7u
 
 * ------------------------------------------------------------------------------
 * Wire load

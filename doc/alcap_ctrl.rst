@@ -195,7 +195,7 @@ The settle bench (``benches/settle.sp``) takes RST, FAST and TUNE[2:0] of the ch
 
    .param tune_inputs=1
 
-   .model ctrl       d_cosim simulation="ivlng" sim_args=["alcap_ctrl.vvp"]
+   .model ctrl       d_cosim delay={output_delay} simulation="ivlng" sim_args=["alcap_ctrl.vvp"]
    .model ctrl_clock d_osc cntl_array=[-1 1] freq_array=[200k 200k]
    .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}
    .model to_analog  dac_bridge out_low=0 out_high=1 t_rise=10n t_fall=10n
@@ -214,11 +214,11 @@ The settle bench (``benches/settle.sp``) takes RST, FAST and TUNE[2:0] of the ch
    shell bash $ROOT/scripts/build_cosim.sh .
    ...
 
-The controller counts its own clock, a digital oscillator whose first rising edge is at 2.5 us, because the bench holds the channel's CLK in phase 1. The bridges give unit levels that are scaled by VDD, so the pins come up with the supply as on the chip. RSTIN and FASTIN reach the channel through the fixture's 1 kohm resistors. With tune_inputs set to 1 the fixture replaces its tune sources VTN2 to VTN0 by 1 kohm resistors from TUNE2IN to TUNE0IN, and every other bench keeps the sources.
+The controller counts its own clock, a digital oscillator whose first rising edge is at 2.5 us, because the bench holds the channel's CLK in phase 1. Its outputs reach the bridges 7.5 us (output_delay) after the clock edge that makes them. d_cosim cannot take Icarus back in time, and an output that falls inside an analog step makes it cut that step back, which the solver can refuse. With a delay longer than the bench's 5 us step limit no step is ever cut back. Each arrival is also a breakpoint of the bench's source VMARK, because a 10 ns edge of a bridge that follows a long step without one ends in "timestep too small". The bridges give unit levels that are scaled by VDD, so the pins come up with the supply as on the chip. RSTIN and FASTIN reach the channel through the fixture's 1 kohm resistors. With tune_inputs set to 1 the fixture replaces its tune sources VTN2 to VTN0 by 1 kohm resistors from TUNE2IN to TUNE0IN, and every other bench keeps the sources.
 
-The bench's stimuli are placed for the default RST_CYCLES and FAST_CYCLES, and every release is read from the waveforms of RST and FAST at half the supply. A failed build is seen only as "Unable to open input file" in the log and as outputs that never move, and ngspice still exits 0. The bench therefore stops with an error unless RST is high at the end of the supply ramp, the code reads 100 before the load and 101 after it, and each release comes within 10 us after its planned time. A change of either parameter must be followed in the bench's plan.
+The bench's stimuli are placed for the default RST_CYCLES and FAST_CYCLES, and every release is read from the waveforms of RST and FAST at half the supply. A failed build is seen only as "Unable to open input file" in the log and as outputs that never move, and ngspice still exits 0. The bench therefore stops with an error unless RST is high at the end of the supply ramp, the code reads 100 before the load and 101 after it, and each release comes within 20 us (latency) after its planned time. The breakpoints of VMARK follow the same plan. A change of either parameter must be followed in the bench's plan.
 
-The requests and the releases are given in the table below, from the settle bench of the sign-off run (``signoff run signoff/alcap.toml``, RTL of alcap_ctrl with the extracted core). They are the same at every corner and in every mismatch sample.
+The requests and the releases are given in the table below, from the settle bench at tt, ss_cold and ff_hot with 10 mismatch samples (``signoff sim signoff/alcap.toml settle --corner C --samples 10 --schematic``, RTL of alcap_ctrl with the core's schematic). They are the same at every corner and in every mismatch sample, and do not depend on the view of the core.
 
 .. list-table::
    :header-rows: 1
@@ -230,13 +230,13 @@ The requests and the releases are given in the table below, from the settle benc
      - FAST released
    * - power-up, RESET_N rises at 1.000 ms
      - 1.0075 ms (second edge)
-     - 6.0075 ms
-     - 26.0075 ms
+     - 6.0150 ms
+     - 26.0150 ms
    * - SETTLE after the electrode step
-     - 26.6125 ms
-     - 31.6125 ms
-     - 51.6125 ms
+     - 26.6225 ms
+     - 31.6300 ms
+     - 51.6300 ms
    * - LOAD of code 101
-     - 52.1225 ms
-     - 57.1225 ms
-     - 77.1225 ms
+     - 52.1425 ms
+     - 57.1500 ms
+     - 77.1500 ms
