@@ -18,10 +18,10 @@ XPR   X Y T VT VTG OUT VBLS RST FAST VFAST REF VDD VSS alcap_pseudores
 * unit Cu = 125 fF (cap_cmim 9.08u square); gain C1/Cgain with
 * Cgain = C2 C4 / (C2 + C3 + C4) = Cu/9, so 12 x 9 = 108
 
-* The cap_cmim model has 55 mohm in series with its top plate (PLUS). At a
-* teraohm node that series resistor leaves a rounding error of a few fA in
-* the operating point, so bottom plates (MINUS) face X and T wherever the
-* other plate allows, and T has no top plate at all.
+* The cap_cmim model has 55 mohm in series with its top plate (PLUS). On a
+* teraohm node that resistor rounds the node's current in steps of about
+* 1 fA (18 S times the last bit of 0.25 V), which can move X's rest point by
+* tens of mV in the operating point, so X and T face bottom plates only.
 
 * C1, 12 units, electrode on the top plate
 XC1_0  ELEC X   cap_cmim w=9.08u l=9.08u
@@ -37,8 +37,13 @@ XC1_9  ELEC X   cap_cmim w=9.08u l=9.08u
 XC1_10 ELEC X   cap_cmim w=9.08u l=9.08u
 XC1_11 ELEC X   cap_cmim w=9.08u l=9.08u
 
-* C2 and C4, one unit each
-XC2_0  X    T   cap_cmim w=9.08u l=9.08u
+* C2, two pairs of units in series, top plates on the floating node XT
+XC2_0  XT   X   cap_cmim w=9.08u l=9.08u
+XC2_1  XT   X   cap_cmim w=9.08u l=9.08u
+XC2_2  XT   T   cap_cmim w=9.08u l=9.08u
+XC2_3  XT   T   cap_cmim w=9.08u l=9.08u
+
+* C4, one unit
 XC4_0  OUT  T   cap_cmim w=9.08u l=9.08u
 
 * C3, 7 units, bottom plate on T
