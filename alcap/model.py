@@ -244,6 +244,29 @@ def capacitance(pairs, a, b):
     return pairs.get(tuple(sorted((a.lower(), b.lower()))), 0.0)
 
 
+def eliminate_node(pairs, net):
+    """Pairs with a node that only capacitors reach folded into its neighbours.
+
+    Each pair of the node's neighbours gains Ci Cj / sum of the node's
+    capacitances (the star-delta transform), which is exact at every
+    frequency. Pairs without the node come back unchanged.
+    """
+    net = net.lower()
+    star = {(b if a == net else a): value for (a, b), value in pairs.items() if net in (a, b)}
+    if not star:
+        return dict(pairs)
+    total = sum(star.values())
+    if not total > 0:
+        raise MeasureError(f"node {net} has no capacitance to fold")
+    folded = {key: value for key, value in pairs.items() if net not in key}
+    neighbours = sorted(star)
+    for index, first in enumerate(neighbours):
+        for second in neighbours[index + 1:]:
+            key = tuple(sorted((first, second)))
+            folded[key] = folded.get(key, 0.0) + star[first] * star[second] / total
+    return folded
+
+
 def capacitance_to_others(pairs, net, exclude=()):
     """Total capacitance from one net to every net not excluded."""
     net = net.lower()

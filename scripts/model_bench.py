@@ -34,8 +34,9 @@ class Parameters:
         netlist = corner.netlist
         self.times = {}
 
-        # capacitors
-        self.pairs = model.read_capacitances(netlist, "alcap_core", corner.cap)
+        # capacitors, with C2's floating middle node XT folded into X and T
+        self.pairs = model.eliminate_node(
+            model.read_capacitances(netlist, "alcap_core", corner.cap), "xt")
         self.core = model.Core(self.pairs)
         self.c6, self.c6_wire, self.c7 = model.filter_capacitances(netlist, corner.cap)
         channel_pairs = model.read_capacitances(ROOT / "cells" / "alcap_channel.spice",

@@ -632,3 +632,35 @@ def test_log_error():
         "Error: no such vector onoise_total"
     assert blocks.log_error("doAnalyses: TRAN:  Timestep too small\n") == \
         "doAnalyses: TRAN:  Timestep too small"
+
+
+# ------------------------------------------------------------------------------
+# Floating node of C2
+# ------------------------------------------------------------------------------
+
+def test_eliminate_node_series_pair():
+    # two pairs of units in series give one unit from X to T
+    pairs = {("x", "xt"): 2 * UNIT, ("t", "xt"): 2 * UNIT, ("t", "vss"): 7 * UNIT}
+    folded = model.eliminate_node(pairs, "xt")
+    assert folded[("t", "x")] == pytest.approx(UNIT, rel=1e-12)
+    assert folded[("t", "vss")] == 7 * UNIT
+    assert not any("xt" in key for key in folded)
+
+
+def test_eliminate_node_with_parasitic():
+    # a stray capacitance at the node splits into both sides by their weights
+    pairs = {("x", "xt"): 3.0, ("t", "xt"): 1.0, ("vss", "xt"): 2.0, ("t", "x"): 0.5}
+    folded = model.eliminate_node(pairs, "xt")
+    assert folded[("t", "x")] == pytest.approx(0.5 + 3.0 * 1.0 / 6.0)
+    assert folded[("vss", "x")] == pytest.approx(3.0 * 2.0 / 6.0)
+    assert folded[("t", "vss")] == pytest.approx(1.0 * 2.0 / 6.0)
+    # the order of the pairs does not matter
+    swapped = model.eliminate_node(dict(reversed(list(pairs.items()))), "XT")
+    assert swapped == pytest.approx(folded)
+
+
+def test_eliminate_node_absent_and_empty():
+    pairs = {("t", "x"): 1.0}
+    assert model.eliminate_node(pairs, "xt") == pairs
+    with pytest.raises(MeasureError):
+        model.eliminate_node({("x", "xt"): 0.0, ("t", "xt"): 0.0}, "xt")
