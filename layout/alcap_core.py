@@ -33,15 +33,16 @@ OUT_GDS = ROOT / "build/gds/alcap_core.gds"
 
 # name: (PCell, total width um, length um, fingers, drain, gate, source, bulk)
 # Every finger is W/fingers wide. MD are the pair's dummies, shorted to TAIL,
-# which LVS drops. RT is one chain of fingers in series from T to VT.
+# which LVS drops. RT is one chain of fingers in series from T to VT, drawn
+# as two rows that meet on RTM.
 DEVICES = {
     "MTN": ("nmos",   4.0,   8.0,  1,  "TN",   "VBN",  "STN",   "VSS"),
     "MTC": ("nmos",   40.0,  2.0,  8,  "VBT",  "VBN",  "TN",    "VSS"),
     "MTM": ("pmosHV", 32.0,  8.0,  4,  "VBT",  "VBT",  "VDD",   "VDD"),
     "MT":  ("pmosHV", 168.0, 4.0,  8,  "TAIL", "VBT",  "VDD",   "VDD"),
-    "MIN": ("pmosHV", 200.0, 1.0,  32, "FOUT", "X",    "TAIL",  "TAIL"),
-    "MIP": ("pmosHV", 200.0, 1.0,  32, "FREF", "REF",  "TAIL",  "TAIL"),
-    "MD":  ("pmosHV", 50.0,  1.0,  8,  "TAIL", "TAIL", "TAIL",  "TAIL"),
+    "MIN": ("pmosHV", 200.06, 1.0, 28, "FOUT", "X",    "TAIL",  "TAIL"),
+    "MIP": ("pmosHV", 200.06, 1.0, 28, "FREF", "REF",  "TAIL",  "TAIL"),
+    "MD":  ("pmosHV", 71.45, 1.0,  10, "TAIL", "TAIL", "TAIL",  "TAIL"),
     "MSR": ("nmos",   24.0,  8.0,  4,  "FREF", "VBN",  "SREF",  "VSS"),
     "MSO": ("nmos",   24.0,  8.0,  4,  "FOUT", "VBN",  "SOUT",  "VSS"),
     "MCR": ("nmos",   8.0,   8.0,  2,  "DREF", "VBNC", "FREF",  "VSS"),
@@ -51,7 +52,8 @@ DEVICES = {
     "MQR": ("pmos",   4.0,   2.0,  2,  "DREF", "VBPC", "PREF",  "VDD"),
     "MQO": ("pmos",   4.0,   2.0,  2,  "OUT",  "VBPC", "POUT",  "VDD"),
     "R":   ("pmosHV", 0.3,   2.0,  1,  "X",    "T",    "Y",     "Y"),
-    "RT":  ("pmosHV", 4.8,   2.0,  16, "T",    "VTG",  "VT",    "VT"),
+    "RTA": ("pmosHV", 2.4,   2.0,  8,  "RTM",  "VTG",  "T",     "VT"),
+    "RTB": ("pmosHV", 2.4,   2.0,  8,  "RTM",  "VTG",  "VT",    "VT"),
     "LS":  ("nmos",   0.5,   8.0,  1,  "VDD",  "OUT",  "Y",     "VSS"),
     "LSI": ("nmos",   1.0,   8.0,  1,  "Y",    "VBLS", "VSS",   "VSS"),
     "SX":  ("nmosHV", 0.3,   0.45, 1,  "X",    "RST",  "REF",   "VSS"),
@@ -70,24 +72,31 @@ DEVICES = {
     "RBN": ("nmos",   0.3,   0.13, 1,  "RSTB", "RST",  "VSS",   "VSS"),
     "RBP": ("pmos",   0.3,   0.13, 1,  "RSTB", "RST",  "VDD",   "VDD"),
 }
-SERIES = ("RT",)
+SERIES = ("RTA", "RTB")
 
 # name: (PCell, width um, total length um, bars, end, end)
 # The bars of one resistor are in series, which LVS merges back into one.
 RESISTORS = {
-    "RTN": ("rhigh", 1.0, 181.0, 5, "STN",  "VSS"),
-    "RSR": ("rhigh", 1.0, 30.0,  1, "SREF", "VSS"),
-    "RSO": ("rhigh", 1.0, 30.0,  1, "SOUT", "VSS"),
+    "RTN": ("rhigh", 1.0, 181.0, 3, "STN",  "VSS"),
+    "RSR": ("rhigh", 1.0, 30.0,  2, "SREF", "VSS"),
+    "RSO": ("rhigh", 1.0, 30.0,  2, "SOUT", "VSS"),
+}
+RESISTOR_GROUPS = {
+    "degeneration": ("RSR", "RSO"),
+    "master":       ("RTN",),
 }
 BAR_PITCH = 1.82
 
 # MIM units of 125 fF: (top plate on TopMetal1, bottom plate on Metal5, side um)
+# C2 is two pairs of units in series whose top plates meet on XT, so that X
+# and T face bottom plates only.
 CAPACITORS = {
-    "C1": ("ELEC", "X",   9.08),
-    "C2": ("X",    "T",   9.08),
-    "C3": ("VSS",  "T",   9.08),
-    "C4": ("OUT",  "T",   9.08),
-    "C5": ("OUT",  "VSS", 9.08),
+    "C1":  ("ELEC", "X",   9.08),
+    "C2X": ("XT",   "X",   9.08),
+    "C2T": ("XT",   "T",   9.08),
+    "C3":  ("VSS",  "T",   9.08),
+    "C4":  ("OUT",  "T",   9.08),
+    "C5":  ("OUT",  "VSS", 9.08),
 }
 
 PORTS = ["ELEC", "REF", "RST", "FAST", "OUT", "VT", "VTG", "VBN", "VBNC", "VBP", "VBPC", "VBLS", "VOREF",
@@ -97,24 +106,27 @@ PORTS = ["ELEC", "REF", "RST", "FAST", "OUT", "VT", "VTG", "VBN", "VBNC", "VBP",
 # MIM array
 # ------------------------------------------------------------------------------
 
-# Top row first. C1 lies over the input pair alone. C2 and C4 sit in the
-# middle row with C3 on every side but C2's left, where C2's top plate drops
-# onto the next C1 bottom plate. "--" is a slot with no unit.
+# Top row first. The X plates (C1, C2X) fill the three left columns and the
+# T plates (C2T, C3, C4) the two middle columns of the right half, so X meets
+# T along one straight gap, which holds a grounded Metal5 guard. C2 and C4
+# have C1 and C3 units on every side.
 ARRAY = [
-    ["C1", "C1", "C1", "C5", "C5", "C5", "C5"],
-    ["C1", "C1", "C1", "C3", "C5", "C3", "C5"],
-    ["C1", "C1", "C1", "C2", "C3", "C4", "C3"],
-    ["C1", "C1", "C1", "C3", "C3", "C3", "C5"],
-    ["--", "--", "C5", "C5", "C5", "C5", "C5"],
+    ["C1", "C1", "C1",  "C3",  "C3", "C5"],
+    ["C1", "C1", "C1",  "C4",  "C3", "C5"],
+    ["C1", "C1", "C2X", "C2T", "C3", "C5"],
+    ["C1", "C1", "C2X", "C2T", "C3", "C5"],
+    ["C5", "C1", "C1",  "C3",  "C3", "C5"],
+    ["C5", "C5", "C5",  "C5",  "C5", "C5"],
 ]
 
-# Metal5 gap between bottom plates. A plate's exit (TopMetal1 stub onto a
-# TopVia1 outside the MIM) needs the wide gap, for TM1.b to the next plate.
-GAP        = 0.62
-GAP_EXIT   = 2.2
-WIDE_COLS  = (2,)                       # wide gap right of these columns
-WIDE_ROWS  = (0, 2, 3)                  # wide gap below these rows
-ARRAY_Y    = 21.38                      # array bottom, above the device band
+# Metal5 gap right of each column and below each row. A plate's exit (TopMetal1
+# stub onto a TopVia1 outside the MIM) needs 2.2 um, for TM1.b to the next
+# plate, and the guard 1.8 um, for M5.f on both sides.
+COLUMN_GAPS = (0.62, 0.62, 1.8, 2.2, 2.2)
+ROW_GAPS    = (0.62, 0.62, 0.62, 0.62, 0.62)
+GUARD_COLUMN = 2                        # guard in the gap right of this column
+GUARD_WIDTH  = 0.6
+ARRAY_TOP    = 80.0
 
 # ------------------------------------------------------------------------------
 # Layers
@@ -457,7 +469,7 @@ class Row:
 # Each block is a stack of rows, bottom first, with Metal3 spines that join
 # its buses; "spines" gives each spine's x from the block's left edge.
 BLOCKS = {
-    "pair": {
+    "pair_top": {
         "rows": [
             {"groups": [("TAIL", True, [("ntap", "TAIL"),
                          ["MD", "MIN", "MIN", "MIP", "MIP", "MIP", "MIP", "MIN", "MIN",
@@ -469,25 +481,43 @@ BLOCKS = {
                           "MIP", "MIP", "MIN", "MIN", "MIN", "MIN", "MIP", "MIP", "MD"],
                          ("ntap", "TAIL")])],
              "bottom": ["REF"], "tie": ["TAIL"]},
+        ],
+        "spines": {"X": 10.58, "REF": 11.78, "FREF": 14.18, "FOUT": 15.38, "TAIL": 16.58},
+    },
+    "pair_mid": {
+        "rows": [
             {"groups": [("TAIL", True, [("ntap", "TAIL"),
-                         ["MD", "MIN", "MIN", "MIP", "MIP", "MIP", "MIP", "MIN", "MIN",
-                          "MIN", "MIN", "MIP", "MIP", "MIP", "MIP", "MIN", "MIN", "MD"],
+                         ["MD", "MIP", "MIP", "MIN", "MIN", "MIN", "MIN", "MIP", "MIP", "MD"],
                          ("ntap", "TAIL")])],
              "bottom": ["REF"], "tie": ["TAIL"]},
             {"groups": [("TAIL", True, [("ntap", "TAIL"),
-                         ["MD", "MIP", "MIP", "MIN", "MIN", "MIN", "MIN", "MIP", "MIP",
-                          "MIP", "MIP", "MIN", "MIN", "MIN", "MIN", "MIP", "MIP", "MD"],
+                         ["MD", "MIN", "MIN", "MIP", "MIP", "MIP", "MIP", "MIN", "MIN", "MD"],
                          ("ntap", "TAIL")])],
              "bottom": ["REF"], "tie": ["TAIL"]},
         ],
-        "spines": {"REF": 0.6, "X": 8.77, "FREF": 26.4, "FOUT": 27.0, "TAIL": 27.6},
+        "spines": {"X": 10.78, "REF": 11.98, "FREF": 14.38, "FOUT": 15.58, "TAIL": 16.78},
+    },
+    "pair_low": {
+        "rows": [
+            {"groups": [("TAIL", True, [("ntap", "TAIL"),
+                         ["MD", "MIP", "MIP", "MIN", "MIN", "MIN", "MIN", "MIP", "MIP", "MD"],
+                         ("ntap", "TAIL")])],
+             "bottom": ["REF"], "tie": ["TAIL"]},
+        ],
+        "spines": {"X": -0.72, "REF": 0.48, "FREF": 2.88, "FOUT": 4.08, "TAIL": 5.28},
     },
     "tail": {
         "rows": [
             {"groups": [("VDD", True, [("ntap", "VDD"), ["MTM"] * 4, ("ntap", "VDD")])]},
             {"groups": [("VDD", True, [("ntap", "VDD"), ["MT"] * 8, ("ntap", "VDD")])]},
         ],
-        "spines": {"VDD": 0.5, "VBT": 1.2, "TAIL": 1.9},
+        "spines": {"VDD": 0.5, "VBT": 1.18, "TAIL": 6.13},
+    },
+    "bias": {
+        "rows": [
+            {"groups": [(None, False, [("ptap", "VSS"), ["MTC"] * 8, ["MTN"], ("ptap", "VSS")])]},
+        ],
+        "spines": {"VSS": 0.5, "VBT": 1.77, "VBN": 5.69, "STN": 21.69},
     },
     "sinks": {
         "rows": [
@@ -495,51 +525,73 @@ BLOCKS = {
             {"groups": [(None, False, [("ptap", "VSS"), ["MSO"], ["MSR"], ["MSR"], ["MSO"], ("ptap", "VSS")])]},
             {"groups": [(None, False, [("ptap", "VSS"), ["MSR"], ["MSO"], ["MSO"], ["MSR"], ("ptap", "VSS")])]},
         ],
-        "spines": {"VSS": 0.5, "SREF": 3.0, "SOUT": 3.6, "FREF": 4.2, "FOUT": 4.8, "VBN": 5.4,
-                   "VBNC": 6.0, "DREF": 6.6, "OUT": 7.2},
+        "spines": {"VSS": 0.5, "DREF": 2.69, "SREF": 3.29, "SOUT": 3.89, "FREF": 4.49, "FOUT": 5.09, "VBN": 5.69,
+                   "VBNC": 6.29, "OUT": 6.89},
     },
     "loads": {
         "rows": [
             {"groups": [("VDD", False, [("ntap", "VDD"), ["MPO", "MPO", "MPR", "MPR"], ("ntap", "VDD")])]},
             {"groups": [("VDD", False, [("ntap", "VDD"), ["MPR", "MPR", "MPO", "MPO"], ("ntap", "VDD")])]},
         ],
-        "spines": {"VDD": 0.5, "PREF": 2.6, "POUT": 3.2, "DREF": 3.8},
+        "spines": {"VDD": 0.1, "DREF": 1.7, "PREF": 2.3, "POUT": 2.9},
     },
-    "bias": {
+    "dummy": {
         "rows": [
-            {"groups": [(None, False, [("ptap", "VSS"), ["MTC"] * 8, ["MTN"], ("ptap", "VSS")])]},
+            {"groups": [(None, True, [("ptap", "VSS"), ["FD1"], ["FD2"]])], "pads": True},
         ],
-        "spines": {"VSS": 0.5, "VBT": 5.0, "VBN": 6.2, "STN": 29.0},
+        "spines": {"VSS": 0.48, "GD": 4.58, "X": 11.38},
     },
-    "chain": {
+    "x_switches": {
         "rows": [
-            {"groups": [("VT", True, [("ntap", "VT"), ["RT"] * 16, ("ntap", "VT")])], "pads": True},
+            {"groups": [(None, True, [["F"], ["SX"], ("ptap", "VSS")]), ("Y", True, [("ntap", "Y"), ["R"]])],
+             "pads": True, "group_gap": 1.3, "order": ["X", "REF", "VSS", "Y", "T"]},
         ],
-        "spines": {"VT": 0.5, "VTG": 1.1, "T": 1.7},
+        "spines": {"Y": 0.38, "GF": 4.34, "X": 8.68, "REF": 9.43, "VSS": 12.28, "RST": 15.38, "T": 16.25},
     },
-    "switches": {
+    "fast_drive": {
         "rows": [
-            {"groups": [(None, True, [("ptap", "VSS"), ["GDN"], 0.6, ["GFN"], 0.6, ["FD1"], 0.3, ["FD2"], 0.6,
-                                      ["F"], 0.6, ["SX"], 0.6, ["ST"], ("ptap", "VSS")])],
-             "pads": True, "order": ["X", "FM", "REF", "GD", "GF", "VSS", "VT", "T", "Y"]},
-            {"groups": [("Y", True, [("ntap", "Y"), ["R"]])], "pads": True, "x0": 20.0},
+            {"groups": [(None, True, [("ptap", "VSS"), ["GFN"], ["GDN"]])], "pads": True},
+            {"groups": [("VFAST", False, [("ntap", "VFAST"), ["GFP"], ["GDP"]])], "pads": True, "lift": 0.4},
         ],
-        "spines": {"VSS": 0.9, "FAST": 1.5, "GD": 2.58, "FB": 3.3, "GF": 4.31, "X": 9.47, "Y": 20.5,
-                   "REF": 24.75, "RST": 25.5, "VT": 26.48, "T": 27.31},
+        "spines": {"VSS": 0.28, "FB": 0.88, "GF": 2.18, "FAST": 3.38, "GD": 4.38},
     },
-    "drivers": {
+    "chain_t": {
         "rows": [
-            {"groups": [(None, False, [("ptap", "VSS"), ["LSI"], ["LS"], ["FBN"], ["RBN"], ["SON"],
-                                       ("ptap", "VSS")])],
-             "pads": True},
-            {"groups": [("VDD", False, [("ntap", "VDD"), ["MQR"], ["MQO"], ["MQO"], ["MQR"], ["FBP"], ["RBP"],
-                                        ["SOP"]]),
-                        ("VFAST", False, [("ntap", "VFAST"), ["GFP"], ["GDP"]])],
-             "pads": True, "group_gap": 2.4},
+            {"groups": [("VT", True, [("ntap", "VT"), ["RTA"] * 8, ("ntap", "VT")]),
+                        (None, True, [["ST"], ("ptap", "VSS")])],
+             "pads": True, "group_gap": 1.3},
         ],
-        "spines": {"VDD": 0.5, "PREF": 2.6, "POUT": 3.2, "DREF": 3.8, "VBPC": 4.4, "OUT": 5.0, "VSS": 5.6,
-                   "VBLS": 6.2, "Y": 10.6, "FB": 15.9, "RSTB": 17.2, "VOREF": 18.5, "FAST": 19.8,
-                   "RST": 21.0, "VFAST": 22.2, "GF": 23.01, "GD": 24.42},
+        "spines": {"RTM": 1.75, "VTG": 20.08, "VT": 21.18, "T": 24.88, "VSS": 26.08, "RST": 29.18},
+    },
+    "chain_vt": {
+        "rows": [
+            {"groups": [("VT", True, [("ntap", "VT"), ["RTB"] * 8, ("ntap", "VT")])], "pads": True},
+        ],
+        "spines": {"RTM": 1.75, "VTG": 20.08, "VT": 21.18},
+    },
+    "follower": {
+        "rows": [
+            {"groups": [(None, False, [("ptap", "VSS"), ["LSI"], ["LS"]])], "pads": True},
+        ],
+        "spines": {"VSS": 1.07, "VBLS": 5.94, "Y": 14.77, "OUT": 16.27, "VDD": 19.41},
+    },
+    "cascodes": {
+        "rows": [
+            {"groups": [("VDD", False, [("ntap", "VDD"), ["MQR"], ["MQO"], ["MQO"], ["MQR"]])], "pads": True},
+        ],
+        "spines": {"VDD": 0.5, "OUT": 11.68, "PREF": 12.38, "DREF": 12.98, "POUT": 13.58},
+    },
+    "logic_p": {
+        "rows": [
+            {"groups": [("VDD", False, [("ntap", "VDD"), ["FBP"], ["RBP"], ["SOP"]])], "pads": True},
+        ],
+        "spines": {"FAST": 1.38, "FB": 1.98, "VDD": 2.88, "RST": 3.48, "RSTB": 4.08, "VOREF": 4.68, "OUT": 5.28},
+    },
+    "logic_n": {
+        "rows": [
+            {"groups": [(None, False, [("ptap", "VSS"), ["FBN"], ["RBN"], ["SON"]])], "pads": True},
+        ],
+        "spines": {"VSS": 0.97, "FAST": 1.97, "FB": 2.57, "RST": 4.07, "RSTB": 4.67, "VOREF": 5.27, "OUT": 5.87},
     },
 }
 
@@ -597,35 +649,36 @@ def merge(boxes):
 
 
 class Resistors:
-    """Bars of rhigh laid along x, bottom first, each resistor's bars in series."""
+    """Upright bars of rhigh side by side along x, each resistor's bars in series."""
 
-    def __init__(self, cells):
-        self.cell = gdstk.Cell("alcap_core_resistors")
+    def __init__(self, cells, group):
+        self.cell = gdstk.Cell(f"alcap_core_{group}")
         drawing = Drawing(self.cell)
-        self.pins, bar = {}, 0
-        for name, (_, width, length, bars, first, second) in RESISTORS.items():
+        self.pins, column = {}, 0
+        for name in RESISTOR_GROUPS[group]:
+            _, width, length, bars, first, second = RESISTORS[name]
             piece = snap(length / bars)
             ends = []
             for number in range(bars):
-                y = bar * BAR_PITCH
-                drawing.place(cells[f"{name}_bar"], 0.61 + piece, y, rotation=math.pi / 2)
-                ends.append(((0.33, y + width / 2), (piece + 0.89, y + width / 2)))
-                bar += 1
+                x = column * BAR_PITCH
+                drawing.place(cells[f"{name}_bar"], x, 0.0)
+                ends.append(((x + width / 2, -0.28), (x + width / 2, piece + 0.28)))
+                column += 1
 
-            # series joins alternate between the right and the left ends
+            # series joins alternate between the top and the bottom ends
             for number in range(bars - 1):
                 side = 1 if number % 2 == 0 else 0
-                x = ends[number][side][0]
-                drawing.rect(METAL1, x - 0.13, ends[number][side][1], x + 0.13, ends[number + 1][side][1])
+                y = ends[number][side][1]
+                drawing.rect(METAL1, ends[number][side][0], y - 0.13, ends[number + 1][side][0], y + 0.13)
             last = ends[-1][1 if bars % 2 else 0]
             for net, (x, y) in ((first, ends[0][0]), (second, last)):
-                outward = -1 if x < 1 else 1
-                pin_x = x + outward * 1.0
+                outward = -1 if y < 0 else 1
+                pin_y = y + outward * 1.0
                 drawing.via1(x, y)
-                drawing.rect(METAL2, min(x, pin_x) - 0.15, y - 0.15, max(x, pin_x) + 0.15, y + 0.15)
-                drawing.via2(pin_x, y)
-                drawing.rect(METAL3, pin_x - 0.15, y - 0.3, pin_x + 0.15, y + 0.3)
-                self.pins.setdefault(net, []).append((pin_x, y))
+                drawing.rect(METAL2, x - 0.15, min(y, pin_y) - 0.15, x + 0.15, max(y, pin_y) + 0.15)
+                drawing.via2(x, pin_y)
+                drawing.rect(METAL3, x - 0.15, pin_y - 0.3, x + 0.15, pin_y + 0.3)
+                self.pins.setdefault(net, []).append((x, pin_y))
         (self.x0, self.y0), (self.x1, self.y1) = self.cell.bounding_box()
 
 
@@ -637,13 +690,10 @@ class Resistors:
 # TopVia1 lands on the next unit's bottom plate or on an island of its own
 # that drops through Via4 to Metal4.
 EXITS = [
-    ((2, 3), (-1, 0), "join"),           # C2's X onto the C1 beside it
-    ((1, 3), (0, 1), "join"),            # lone C3 tops onto C5 bottoms (VSS)
-    ((1, 5), (0, 1), "join"),
-    ((2, 6), (0, -1), "join"),
-    ((3, 4), (0, -1), "join"),           # the four joined C3 tops
-    ((2, 5), (0, -1), "island"),         # C4's OUT
-    ((4, 5), (0, -1), "island"),         # C5's OUT
+    ((2, 4), (1, 0), "join"),            # C3 tops onto a C5 bottom (VSS)
+    ((1, 3), (1, 0), "island"),          # C4's OUT
+    ((1, 5), (-1, 0), "island"),         # C5's OUT beside it
+    ((5, 3), (0, -1), "island"),         # C5's OUT below the array
 ]
 BRIDGE     = 2.0                        # Metal5 join between bottom plates
 BRIDGE_OFF = 3.0                        # its offset from the slot's centre line
@@ -658,10 +708,10 @@ class Array:
         rows, columns = len(ARRAY), len(ARRAY[0])
         self.xs = [0.0]
         for column in range(columns - 1):
-            self.xs.append(self.xs[-1] + self.pitch + (GAP_EXIT if column in WIDE_COLS else GAP))
-        self.ys = [ARRAY_Y]
-        for row in range(rows - 2, -1, -1):
-            self.ys.insert(0, self.ys[0] + self.pitch + (GAP_EXIT if row in WIDE_ROWS else GAP))
+            self.xs.append(self.xs[-1] + self.pitch + COLUMN_GAPS[column])
+        self.ys = [ARRAY_TOP - self.pitch]
+        for row in range(rows - 1):
+            self.ys.append(self.ys[-1] - ROW_GAPS[row] - self.pitch)
         self.pins = {}
         for row in range(rows):
             for column in range(columns):
@@ -672,6 +722,7 @@ class Array:
         self.joins()
         for (row, column), direction, landing in EXITS:
             self.exit(row, column, direction, landing)
+        self.guard()
 
     def group(self, row, column):
         if 0 <= row < len(ARRAY) and 0 <= column < len(ARRAY[0]):
@@ -723,6 +774,12 @@ class Array:
                         else:
                             drawing.rect(TOPMETAL1, centre_x - 1.5, b[3] - 0.1, centre_x + 1.5, a[1] + 0.1)
 
+    def guard(self):
+        """Grounded Metal5 down the gap where X plates face T plates, into the VSS bridge of the last row."""
+        gap_x = self.xs[GUARD_COLUMN] + self.pitch + COLUMN_GAPS[GUARD_COLUMN] / 2
+        _, _, _, bridge_y = self.slot(len(ARRAY) - 1, GUARD_COLUMN)
+        self.drawing.rect(METAL5, gap_x - GUARD_WIDTH / 2, bridge_y + BRIDGE_OFF, gap_x + GUARD_WIDTH / 2, ARRAY_TOP)
+
     def exit(self, row, column, direction, landing):
         """TopMetal1 stub from the plate onto a TopVia1 outside the MIM."""
         drawing = self.drawing
@@ -763,14 +820,6 @@ class Array:
         self.pins.setdefault(net, []).append((x, bottom[1] - depth + 0.6))
         return x, bottom[1] - depth + 0.6
 
-    def right_strip(self, row0, row1, column):
-        """TopMetal1 along the array's right edge, joining two top plates past a unit between them."""
-        a, b = self.plate(row0, column), self.plate(row1, column)
-        x = max(self.plate(row, column)[2] for row in range(row0, row1 + 1)) + 1.64
-        self.drawing.rect(TOPMETAL1, x, b[1], x + 1.64, a[3])
-        for plate in (a, b):
-            self.drawing.rect(TOPMETAL1, plate[2] - 0.1, plate[1], x + 0.1, plate[3])
-
 
 # ------------------------------------------------------------------------------
 # Cell
@@ -778,15 +827,24 @@ class Array:
 
 # lower left corner of each block's box
 PLACES = {
-    "pair":      (1.2, 36.6),
-    "tail":      (36.0, 35.0),
-    "sinks":     (0.2, 0.3),
-    "loads":     (41.0, 0.3),
-    "bias":      (36.0, 22.0),
-    "chain":     (36.0, 29.0),
-    "switches":  (0.5, 22.0),
-    "drivers":   (41.0, -20.5),
-    "resistors": (36.0, 67.2),
+    "pair_top":     (1.0, 61.6),
+    "pair_mid":     (0.8, 39.2),
+    "pair_low":     (12.05, 27.0),
+    "degeneration": (23.6, 39.5),
+    "tail":         (34.2, 47.6),
+    "bias":         (34.2, 41.0),
+    "sinks":        (34.2, 20.4),
+    "loads":        (34.6, 1.0),
+    "master":       (74.6, 8.0),
+    "fast_drive":   (0.4, 26.5),
+    "dummy":        (0.2, 19.5),
+    "x_switches":   (14.0, 19.5),
+    "chain_t":      (0.2, 14.8),
+    "chain_vt":     (0.2, 11.35),
+    "follower":     (0.2, 6.63),
+    "cascodes":     (0.2, 0.3),
+    "logic_p":      (25.9, 6.2),
+    "logic_n":      (25.9, 0.3),
 }
 
 # ------------------------------------------------------------------------------
@@ -797,114 +855,98 @@ PLACES = {
 # Metal3; a hop is (net, y, x0, x1) on Metal4 with a Via3 at each end, onto a
 # spine or riser of its net.
 RISERS = [
-    ("X",     10.59, 31.0,  46.0),
-    ("REF",   2.42,  33.5,  38.0),
-    ("REF",   25.87, 23.2,  33.5),
-    ("FREF",  28.22, 37.1,  45.0),
-    ("FREF",  32.1,  16.4,  37.1),
-    ("FOUT",  28.82, 36.5,  41.0),
-    ("FOUT",  31.5,  17.0,  36.5),
-    ("FOUT",  5.03,  17.0,  19.4),
-    ("TAIL",  38.52, 45.24, 66.0),
-    ("VBN",   5.63,  20.0,  20.9),
-    ("VBN",   42.23, 20.9,  27.8),
-    ("VBT",   37.82, 33.7,  43.5),
-    ("VBT",   41.03, 24.6,  33.7),
-    ("VDD",   37.12, 34.4,  36.2),
-    ("VDD",   47.0,  10.0,  34.4),
-    ("VDD",   42.12, -6.1,  1.4),
-    ("PREF",  44.22, -6.7,  8.7),
-    ("POUT",  44.82, -7.9,  5.1),
-    ("DREF",  45.42, -7.3,  9.6),
-    ("DREF",  6.83,  2.0,   2.6),
-    ("OUT",   7.43,  3.0,   4.3),
-    ("OUT",   46.62, -8.5,  3.0),
-    ("OUT",   61.22, 3.0,   45.79),
-    ("VSS",   0.73,  0.9,   19.9),
-    ("VSS",   2.02,  19.9,  27.0),
-    ("VSS",   47.22, -16.9, 0.9),
-    ("VSS",   77.0,  0.9,   78.0),
-    ("VSS",   68.71, 77.0,  78.82),
-    ("Y",     21.62, 21.5,  24.0),
-    ("Y",     52.22, -17.5, 21.5),
-    ("T",     28.43, 22.1,  23.0),
-    ("T",     33.2,  22.1,  33.06),
-    ("T",     38.32, 29.1,  33.06),
-    ("VT",    27.6,  22.7,  29.76),
-    ("RST",   26.62, 29.1,  31.0),
-    ("RST",   62.62, -3.0,  29.1),
-    ("FAST",  2.62,  22.7,  28.6),
-    ("FAST",  34.0,  -3.0,  22.7),
-    ("FAST",  61.42, -3.0,  -2.9),
-    ("FB",    4.42,  23.3,  29.2),
-    ("FB",    34.6,  -3.6,  23.3),
-    ("GF",    5.43,  23.9,  25.8),
-    ("GF",    35.2,  -4.2,  23.9),
-    ("GF",    64.63, -11.4, -4.2),
-    ("GD",    3.7,   24.5,  26.4),
-    ("GD",    35.8,  -4.8,  24.5),
-    ("GD",    66.04, -12.0, -4.8),
-    ("STN",   76.4,  25.83, 67.9),
-    ("SREF",  77.6,  15.0,  77.0),
-    ("SOUT",  78.2,  15.6,  78.82),
+    # input pair and its nets out of the X plates
+    ("X",     12.2,  20.25, 78.93),
+    ("REF",   13.4,  25.5,  70.7),
+    ("FREF",  15.8,  31.29, 74.82),
+    ("FOUT",  17.0,  33.6,  78.04),
+    ("TAIL",  18.2,  28.07, 78.51),
+
+    # tail, bias, sinks and loads
+    ("VDD",   35.32, 1.97,  58.21),
+    ("VBT",   36.0,  43.73, 55.87),
+    ("VSS",   34.73, 20.93, 41.53),
+    ("VBN",   39.92, 40.4,  46.72),
+    ("DREF",  36.92, 1.65,  22.58),
+    ("PREF",  37.52, 2.25,  9.27),
+    ("POUT",  38.12, 1.05,  5.62),
+    ("SREF",  37.52, 35.53, 39.8),
+    ("SOUT",  38.12, 38.19, 40.4),
+    ("SOUT",  27.94, 39.8,  40.4),
+    ("VSS",   26.12, 39.8,  41.0),
+    ("VSS",   29.76, 39.8,  41.0),
+    ("STN",   75.3,  8.3,   44.83),
+    ("VSS",   68.5,  70.9,  71.5),
+    ("T",     43.3,  15.55, 27.0),
+    ("OUT",   41.12, 14.67, 24.23),
+
+    # switches, chain, follower and logic
+    ("GD",    5.4,   22.45, 26.65),
+    ("GF",    3.2,   24.95, 27.25),
+    ("GF",    18.96, 23.34, 24.95),
+    ("FAST",  4.4,   12.0,  30.04),
+    ("FB",    1.9,   12.6,  29.45),
+    ("VSS",   1.3,   7.98,  27.86),
+    ("RTM",   2.57,  11.51, 16.16),
+    ("VT",    22.0,  12.11, 16.75),
+    ("VTG",   20.9,  13.7,  18.34),
+    ("Y",     15.0,  7.38,  19.65),
+    ("REF",   24.05, 20.85, 25.5),
+    ("RST",   30.0,  5.74,  23.95),
+    ("VSS",   26.9,  2.85,  20.25),
+    ("FAST",  27.9,  5.14,  12.0),
+    ("FB",    28.5,  2.25,  12.6),
+    ("VDD",   29.4,  2.85,  8.75),
+    ("RSTB",  30.6,  1.65,  12.25),
+    ("VOREF", 31.2,  1.05,  6.96),
+    ("OUT",   31.8,  0.45,  14.67),
+    ("VDD",   19.64, 2.85,  6.79),
 ]
 HOPS = [
-    ("REF",   33.5,  2.42,  25.87),
-    ("FREF",  37.1,  28.22, 32.1),
-    ("FREF",  16.4,  4.43,  32.1),
-    ("FOUT",  36.5,  28.82, 31.5),
-    ("FOUT",  17.0,  5.03,  31.5),
-    ("TAIL",  45.24, 29.42, 38.52),
-    ("VBN",   20.9,  5.63,  42.23),
-    ("VBT",   33.7,  37.82, 41.03),
-    ("VDD",   34.4,  37.12, 47.0),
-    ("VDD",   10.0,  42.12, 47.0),
-    ("DREF",  2.0,   6.83,  45.42),
-    ("OUT",   3.0,   7.43,  61.22),
-    ("VSS",   0.9,   0.73,  77.0),
-    ("VSS",   19.9,  0.73,  2.02),
-    ("Y",     21.5,  21.62, 52.22),
-    ("T",     22.1,  28.43, 33.2),
-    ("T",     33.06, 33.2,  38.32),
-    ("VT",    29.76, 27.6,  37.12),
-    ("RST",   29.1,  26.62, 62.62),
-    ("FAST",  22.7,  2.62,  34.0),
-    ("FAST",  -3.0,  34.0,  61.42),
-    ("FB",    23.3,  4.42,  34.6),
-    ("FB",    -3.6,  34.6,  57.52),
-    ("GF",    23.9,  5.43,  35.2),
-    ("GF",    -4.2,  35.2,  64.63),
-    ("GD",    24.5,  3.7,   35.8),
-    ("GD",    -4.8,  35.8,  66.04),
-    ("STN",   25.83, 65.03, 76.4),
-    ("STN",   67.9,  36.15, 76.4),
-    ("SREF",  15.0,  3.23,  77.6),
-    ("SREF",  77.0,  36.15, 77.6),
-    ("SOUT",  15.6,  3.83,  78.2),
-    ("SOUT",  78.82, 36.15, 78.2),
+    ("X",     21.45, 12.2,  23.3),
+    ("REF",   25.5,  13.4,  24.05),
+    ("FREF",  33.0,  15.8,  38.72),
+    ("FOUT",  33.6,  17.0,  39.32),
+    ("TAIL",  78.51, 18.2,  40.95),
+    ("GF",    24.95, 3.2,   18.96),
+    ("FAST",  12.0,  4.4,   27.9),
+    ("FB",    12.6,  1.9,   28.5),
+    ("SREF",  39.8,  24.3,  37.52),
+    ("SOUT",  40.4,  27.94, 38.12),
+    ("VSS",   41.0,  26.12, 34.73),
+    ("STN",   44.83, 55.92, 75.3),
+    ("VSS",   71.2,  68.5,  78.94),
+    ("T",     24.54, 30.87, 43.3),
+    ("T",     15.55, 25.7,  43.3),
+    ("OUT",   14.67, 31.8,  41.12),
+    ("OUT",   10.88, 16.5,  31.8),
+    ("OUT",   0.45,  12.5,  31.8),
+    ("VDD",   2.85,  1.32,  35.32),
+    ("PREF",  2.25,  13.2,  37.52),
+    ("DREF",  1.65,  13.8,  36.92),
+    ("POUT",  1.05,  14.4,  38.12),
 ]
-# Via3 where a riser meets a hop between its ends
-TAPS = [(46.62, 3.0), (47.22, 0.9)]
+# Via3 where a hop crosses a riser of its net between its ends
+TAPS = [(29.76, 41.0), (19.64, 2.85), (29.4, 2.85)]
 
-# Via3 and Via4 from a VSS riser or pin up to the C5 bottom plate above it
-VSS_STACKS = [(36.53, 22.53), (77.0, 23.0), (77.0, 75.0), (68.71, 77.9), (74.91, 75.18)]
+# Metal4 between the two OUT islands of the second row, with no Via3
+LINKS = [("OUT", 63.96, 44.71, 58.29)]
 
-# grounded Metal4 over X between the C1 plates and the switches, and over OUT
-# where it passes under the T plates
-SHIELDS = [
-    ((9.79, 24.9, 11.39, 33.0), (2.02, 26.96)),
-    ((60.4, 30.0, 62.0, 45.2), None),
-]
-X_DROP = (10.59, 53.48)
+# Via3 and Via4 from a VSS riser up to the C5 bottom plate above it
+VSS_STACKS = [(1.3, 24.0), (26.9, 17.5), (34.73, 22.0), (68.5, 71.2)]
+
+# Via4 and Via3 from the X and T bottom plates onto their risers
+X_DROP = (12.2, 57.5)
+T_DROP = (43.3, 27.0)
 
 LABELS = {
-    "REF": (METAL4, 14.0, 33.5), "RST": (METAL4, 50.0, 29.1), "FAST": (METAL4, 40.0, -3.0),
-    "OUT": (METAL4, 20.0, 3.0), "VT": (METAL4, 30.0, 29.76), "VTG": (METAL3, 37.72, 31.35),
-    "VBN": (METAL4, 20.0, 20.9), "VBNC": (METAL3, 6.23, 5.02), "VBPC": (METAL3, 46.02, -2.67),
-    "VBLS": (METAL3, 47.82, -14.46), "VOREF": (METAL3, 60.12, -12.0), "VFAST": (METAL3, 63.82, -10.76),
-    "VDD": (METAL4, 45.0, 34.4), "VSS": (METAL4, 20.0, 0.9),
+    "REF": (METAL3, 13.4, 26.5), "RST": (METAL3, 30.0, 14.0), "FAST": (METAL3, 4.4, 24.0),
+    "OUT": (METAL3, 31.8, 13.0), "VT": (METAL3, 22.0, 14.5), "VTG": (METAL3, 20.9, 16.0),
+    "VBN": (METAL3, 39.92, 44.0), "VBNC": (METAL3, 40.52, 25.12), "VBPC": (METAL2, 8.0, 6.14),
+    "VBLS": (METAL3, 6.17, 10.28), "VOREF": (METAL3, 31.2, 4.0), "VFAST": (METAL2, 2.5, 32.34),
+    "VDD": (METAL3, 35.32, 30.0), "VSS": (METAL3, 34.73, 30.0),
 }
-VBP_STUB = (20.0, -5.0)
+VBP_STUB = (33.0, 3.0)
 
 
 def draw_wiring(drawing, array):
@@ -914,23 +956,13 @@ def draw_wiring(drawing, array):
         drawing.rect(METAL4, min(x0, x1) - 0.15, y - 0.15, max(x0, x1) + 0.15, y + 0.15)
         drawing.via3(x0, y)
         drawing.via3(x1, y)
+    for net, y, x0, x1 in LINKS:
+        drawing.rect(METAL4, min(x0, x1) - 0.15, y - 0.15, max(x0, x1) + 0.15, y + 0.15)
     for x, y in TAPS:
         drawing.via3(x, y)
-    for x, y in VSS_STACKS:
+    for x, y in VSS_STACKS + [X_DROP, T_DROP]:
         drawing.via3(x, y)
         drawing.via4_array(x, y)
-    for (x0, y0, x1, y1), tie in SHIELDS:
-        drawing.rect(METAL4, x0, y0, x1, y1)
-        if tie:
-            drawing.rect(METAL4, tie[0] - 0.15, tie[1] - 0.15, x0 + 0.1, tie[1] + 0.15)
-            drawing.via3(*tie)
-        else:
-            drawing.via4_array((x0 + x1) / 2, y0 + 0.6)
-    drawing.via4_array(*X_DROP)
-    drawing.via3(*X_DROP)
-    for x, y in array.pins.get("OUT", []):
-        drawing.via3(x, y)
-    array.tab(3, 3, "T", -3.0)
 
     unlabelled = set(PORTS) - set(LABELS) - {"VBP", "ELEC"}
     if unlabelled:
@@ -939,8 +971,9 @@ def draw_wiring(drawing, array):
         drawing.label(layer, net, x, y)
     drawing.rect(METAL3, VBP_STUB[0] - 0.15, VBP_STUB[1] - 0.5, VBP_STUB[0] + 0.15, VBP_STUB[1] + 0.5)
     drawing.label(METAL3, "VBP", *VBP_STUB)
-    x0, y0, x1, y1 = array.plate(0, 0)
-    drawing.label(TOPMETAL1, "ELEC", (x0 + x1) / 2, (y0 + y1) / 2)
+    for net, (row, column) in (("ELEC", (0, 0)), ("XT", (2, 2))):
+        x0, y0, x1, y1 = array.plate(row, column)
+        drawing.label(TOPMETAL1, net, (x0 + x1) / 2, (y0 + y1) / 2)
 
 
 def main():
@@ -960,9 +993,9 @@ def main():
     top = gdstk.Cell("alcap_core")
     drawing = Drawing(top)
     array = Array(drawing, cells)
-    array.right_strip(1, 3, 6)
     blocks = {name: Block(name, cells) for name in BLOCKS}
-    blocks["resistors"] = Resistors(cells)
+    for group in RESISTOR_GROUPS:
+        blocks[group] = Resistors(cells, group)
     pins = {}
     for name, block in blocks.items():
         x, y = PLACES[name]
@@ -975,6 +1008,9 @@ def main():
                 for px, py in pin:
                     pins.setdefault(net, []).append((name, round(px + dx, 3), round(py + dy, 3)))
     draw_wiring(drawing, array)
+    if "--pins" in sys.argv:
+        for net in sorted(pins):
+            print(net, pins[net])
 
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(top, *top.dependencies(True))
