@@ -94,7 +94,7 @@ CAPACITORS = {
     "C1":  ("ELEC", "X",   9.08),
     "C2X": ("XT",   "X",   9.08),
     "C2T": ("XT",   "T",   9.08),
-    "C3":  ("VSS",  "T",   9.08),
+    "C3":  ("VSS",  "T",   9.21),
     "C4":  ("OUT",  "T",   9.08),
     "C5":  ("OUT",  "VSS", 9.08),
 }
@@ -109,22 +109,26 @@ PORTS = ["ELEC", "REF", "RST", "FAST", "OUT", "VT", "VTG", "VBN", "VBNC", "VBP",
 # Top row first. The X plates (C1, C2X) fill the three left columns and the
 # T plates (C2T, C3, C4) the two middle columns of the right half, so X meets
 # T along one straight gap, which holds a grounded Metal5 guard. C2 and C4
-# have C1 and C3 units on every side.
+# have C1 and C3 units on every side. No OUT top plate sits beside an X
+# bottom plate: the slot left of the lowest C1 row stays empty and its C5 unit
+# is placed below the array, and a wide gap parts that row from the C5 row.
 ARRAY = [
     ["C1", "C1", "C1",  "C3",  "C3", "C5"],
     ["C1", "C1", "C1",  "C4",  "C3", "C5"],
     ["C1", "C1", "C2X", "C2T", "C3", "C5"],
     ["C1", "C1", "C2X", "C2T", "C3", "C5"],
-    ["C5", "C1", "C1",  "C3",  "C3", "C5"],
+    ["--", "C1", "C1",  "C3",  "C3", "C5"],
     ["C5", "C5", "C5",  "C5",  "C5", "C5"],
+    ["--", "--", "--",  "--",  "--", "C5"],
 ]
 
 # Metal5 gap right of each column and below each row. A plate's exit (TopMetal1
 # stub onto a TopVia1 outside the MIM) needs 2.2 um, for TM1.b to the next
 # plate, and the guard 1.8 um, for M5.f on both sides.
 COLUMN_GAPS = (0.62, 0.62, 1.8, 2.2, 2.2)
-ROW_GAPS    = (0.62, 0.62, 0.62, 0.62, 0.62)
+ROW_GAPS    = (0.62, 0.62, 0.62, 0.62, 2.2, 0.62)
 GUARD_COLUMN = 2                        # guard in the gap right of this column
+GUARD_ROW    = 5                        # down to the VSS bridge of this row
 GUARD_WIDTH  = 0.6
 ARRAY_TOP    = 80.0
 
@@ -777,7 +781,7 @@ class Array:
     def guard(self):
         """Grounded Metal5 down the gap where X plates face T plates, into the VSS bridge of the last row."""
         gap_x = self.xs[GUARD_COLUMN] + self.pitch + COLUMN_GAPS[GUARD_COLUMN] / 2
-        _, _, _, bridge_y = self.slot(len(ARRAY) - 1, GUARD_COLUMN)
+        _, _, _, bridge_y = self.slot(GUARD_ROW, GUARD_COLUMN)
         self.drawing.rect(METAL5, gap_x - GUARD_WIDTH / 2, bridge_y + BRIDGE_OFF, gap_x + GUARD_WIDTH / 2, ARRAY_TOP)
 
     def exit(self, row, column, direction, landing):
@@ -878,12 +882,12 @@ RISERS = [
     ("STN",   75.3,  8.3,   44.83),
     ("VSS",   68.5,  70.9,  71.5),
     ("T",     43.3,  15.55, 27.0),
-    ("OUT",   41.12, 14.67, 24.23),
+    ("OUT",   41.12, 12.375, 24.23),
 
     # switches, chain, follower and logic
     ("GD",    5.4,   22.45, 26.65),
-    ("GF",    3.2,   24.95, 27.25),
-    ("GF",    18.96, 23.34, 24.95),
+    ("GF",    3.2,   24.1,  27.25),
+    ("GF",    18.96, 23.34, 24.1),
     ("FAST",  4.4,   12.0,  30.04),
     ("FB",    1.9,   12.6,  29.45),
     ("VSS",   1.3,   7.98,  27.86),
@@ -899,7 +903,7 @@ RISERS = [
     ("VDD",   29.4,  2.85,  8.75),
     ("RSTB",  30.6,  1.65,  12.25),
     ("VOREF", 31.2,  1.05,  6.96),
-    ("OUT",   31.8,  0.45,  14.67),
+    ("OUT",   31.8,  0.45,  12.375),
     ("VDD",   19.64, 2.85,  6.79),
 ]
 HOPS = [
@@ -908,7 +912,7 @@ HOPS = [
     ("FREF",  33.0,  15.8,  38.72),
     ("FOUT",  33.6,  17.0,  39.32),
     ("TAIL",  78.51, 18.2,  40.95),
-    ("GF",    24.95, 3.2,   18.96),
+    ("GF",    24.1,  3.2,   18.96),
     ("FAST",  12.0,  4.4,   27.9),
     ("FB",    12.6,  1.9,   28.5),
     ("SREF",  39.8,  24.3,  37.52),
@@ -918,7 +922,7 @@ HOPS = [
     ("VSS",   71.2,  68.5,  78.94),
     ("T",     24.54, 30.87, 43.3),
     ("T",     15.55, 25.7,  43.3),
-    ("OUT",   14.67, 31.8,  41.12),
+    ("OUT",   12.375, 31.8, 41.12),
     ("OUT",   10.88, 16.5,  31.8),
     ("OUT",   0.45,  12.5,  31.8),
     ("VDD",   2.85,  1.32,  35.32),
@@ -930,10 +934,13 @@ HOPS = [
 TAPS = [(29.76, 41.0), (19.64, 2.85), (29.4, 2.85)]
 
 # Metal4 between the two OUT islands of the second row, with no Via3
-LINKS = [("OUT", 63.96, 44.71, 58.29)]
+LINKS = [("OUT", 63.765, 45.165, 59.005)]
 
 # Via3 and Via4 from a VSS riser up to the C5 bottom plate above it
-VSS_STACKS = [(1.3, 24.0), (26.9, 17.5), (34.73, 22.0), (68.5, 71.2)]
+VSS_STACKS = [(1.3, 22.5), (26.9, 17.5), (34.73, 22.0), (68.5, 71.2)]
+
+# grounded Metal4 over X where it leaves the C1 plates, fed from a VSS stack
+SHIELDS = [(0.94, 22.14, 1.66, 25.95), (0.94, 24.6, 12.9, 25.95)]
 
 # Via4 and Via3 from the X and T bottom plates onto their risers
 X_DROP = (12.2, 57.5)
@@ -941,7 +948,7 @@ T_DROP = (43.3, 27.0)
 
 LABELS = {
     "REF": (METAL3, 13.4, 26.5), "RST": (METAL3, 30.0, 14.0), "FAST": (METAL3, 4.4, 24.0),
-    "OUT": (METAL3, 31.8, 13.0), "VT": (METAL3, 22.0, 14.5), "VTG": (METAL3, 20.9, 16.0),
+    "OUT": (METAL3, 31.8, 10.0), "VT": (METAL3, 22.0, 14.5), "VTG": (METAL3, 20.9, 16.0),
     "VBN": (METAL3, 39.92, 44.0), "VBNC": (METAL3, 40.52, 25.12), "VBPC": (METAL2, 8.0, 6.14),
     "VBLS": (METAL3, 6.17, 10.28), "VOREF": (METAL3, 31.2, 4.0), "VFAST": (METAL2, 2.5, 32.34),
     "VDD": (METAL3, 35.32, 30.0), "VSS": (METAL3, 34.73, 30.0),
@@ -960,6 +967,8 @@ def draw_wiring(drawing, array):
         drawing.rect(METAL4, min(x0, x1) - 0.15, y - 0.15, max(x0, x1) + 0.15, y + 0.15)
     for x, y in TAPS:
         drawing.via3(x, y)
+    for box in SHIELDS:
+        drawing.rect(METAL4, *box)
     for x, y in VSS_STACKS + [X_DROP, T_DROP]:
         drawing.via3(x, y)
         drawing.via4_array(x, y)
