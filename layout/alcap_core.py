@@ -3,7 +3,6 @@
 # alcap_core.py    amplifier core under its MIM array, kit PCells and gdstk
 # ==============================================================================
 
-import math
 import os
 import pathlib
 import sys
@@ -32,9 +31,10 @@ OUT_GDS = ROOT / "build/gds/alcap_core.gds"
 # ------------------------------------------------------------------------------
 
 # name: (PCell, total width um, length um, fingers, drain, gate, source, bulk)
-# Every finger is W/fingers wide. MD are the pair's dummies, shorted to TAIL,
-# which LVS drops. RT is one chain of fingers in series from T to VT, drawn
-# as two rows that meet on RTM.
+# Every finger is W/fingers wide. MIN and MIP are 28 fingers of 7.145 um, so
+# 200.06 um stands for the schematic's 200 um, within LVS's 1%. MD are the
+# pair's dummies, shorted to TAIL, which LVS drops. RT is one chain of fingers
+# in series from T to VT, drawn as two rows that meet on RTM.
 DEVICES = {
     "MTN": ("nmos",   4.0,   8.0,  1,  "TN",   "VBN",  "STN",   "VSS"),
     "MTC": ("nmos",   40.0,  2.0,  8,  "VBT",  "VBN",  "TN",    "VSS"),
@@ -81,6 +81,7 @@ RESISTORS = {
     "RSR": ("rhigh", 1.0, 30.0,  2, "SREF", "VSS"),
     "RSO": ("rhigh", 1.0, 30.0,  2, "SOUT", "VSS"),
 }
+# resistors drawn side by side in one cell
 RESISTOR_GROUPS = {
     "degeneration": ("RSR", "RSO"),
     "master":       ("RTN",),
@@ -89,7 +90,8 @@ BAR_PITCH = 1.82
 
 # MIM units of 125 fF: (top plate on TopMetal1, bottom plate on Metal5, side um)
 # C2 is two pairs of units in series whose top plates meet on XT, so that X
-# and T face bottom plates only.
+# and T face bottom plates only. The C3 unit is 9.21 um, 2.9% above Cu, which
+# centres the extracted gain on 40 dB; the schematic has the same size.
 CAPACITORS = {
     "C1":  ("ELEC", "X",   9.08),
     "C2X": ("XT",   "X",   9.08),
@@ -548,7 +550,7 @@ BLOCKS = {
     "x_switches": {
         "rows": [
             {"groups": [(None, True, [["F"], ["SX"], ("ptap", "VSS")]), ("Y", True, [("ntap", "Y"), ["R"]])],
-             "pads": True, "group_gap": 1.3, "order": ["X", "REF", "VSS", "Y", "T"]},
+             "pads": True, "group_gap": 1.3, "order": ["X", "REF", "VSS", "Y"]},
         ],
         "spines": {"Y": 0.38, "GF": 4.34, "X": 8.68, "REF": 9.43, "VSS": 12.28, "RST": 15.38, "T": 16.25},
     },
@@ -814,16 +816,6 @@ class Array:
             drawing.box(METAL4, via_x, via_y, 0.3)
             self.pins.setdefault(self.group(row, column)[0], []).append((via_x, via_y))
 
-    def tab(self, row, column, net, offset_x, depth=1.4):
-        """Metal5 tab below a unit's bottom plate with a Via4 array onto Metal4."""
-        bottom = self.bottom(row, column)
-        _, _, centre_x, _ = self.slot(row, column)
-        x = centre_x + offset_x
-        self.drawing.rect(METAL5, x - 0.6, bottom[1] - depth, x + 0.6, bottom[1] + 0.1)
-        self.drawing.via4_array(x, bottom[1] - depth + 0.6)
-        self.pins.setdefault(net, []).append((x, bottom[1] - depth + 0.6))
-        return x, bottom[1] - depth + 0.6
-
 
 # ------------------------------------------------------------------------------
 # Cell
@@ -831,15 +823,20 @@ class Array:
 
 # lower left corner of each block's box
 PLACES = {
+    # under the X plates
     "pair_top":     (1.0, 61.6),
     "pair_mid":     (0.8, 39.2),
     "pair_low":     (12.05, 27.0),
     "degeneration": (23.6, 39.5),
+
+    # right of the guard
     "tail":         (34.2, 47.6),
     "bias":         (34.2, 41.0),
     "sinks":        (34.2, 20.4),
     "loads":        (34.6, 1.0),
     "master":       (74.6, 8.0),
+
+    # below the X plates
     "fast_drive":   (0.4, 26.5),
     "dummy":        (0.2, 19.5),
     "x_switches":   (14.0, 19.5),
@@ -1016,7 +1013,11 @@ def main():
             else:
                 for px, py in pin:
                     pins.setdefault(net, []).append((name, round(px + dx, 3), round(py + dy, 3)))
+    for net, points in array.pins.items():
+        pins.setdefault(net, []).extend(("array", x, y) for x, y in points)
     draw_wiring(drawing, array)
+
+    # pin list for editing the wiring tables
     if "--pins" in sys.argv:
         for net in sorted(pins):
             print(net, pins[net])
