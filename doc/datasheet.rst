@@ -409,34 +409,26 @@ At tt, X ends FAST 38 uV from REF, and OUT moves by 0.06 mV from 20 us to 0.5 ms
 6. Layout
 =========
 
-alcap_core is drawn by ``layout/alcap_core.py`` in gdstk with the PDK's PCells, and measures 91.8 by 251.0 um (23,048 um², the figure alcap_core.area_um2). It passes DRC, LVS and extraction in ``signoff run signoff/alcap_core.toml``, and its planted layout fault fails LVS there. The floorplan is listed from top to bottom in the table below.
+alcap_core is drawn by ``layout/alcap_core.py`` in gdstk with the PDK's PCells, and measures 79.6 by 79.7 um (6,342 um², the figure alcap_core.area_um2). It passes DRC, LVS and extraction in ``signoff run signoff/alcap_core.toml``, and its planted layout fault fails LVS there. The MIM array lies over the devices, which use Metal1 to Metal4 only, and the floorplan is listed in the table below.
 
 .. list-table::
    :header-rows: 1
    :widths: 18 82
 
-   * - Rows
+   * - Region
      - Contents
    * - MIM array
-     - 21 units of 125 fF in three rows of seven. C2 and C4 sit in the centre of the middle row with the seven C3 units around them, and the twelve C1 units fill the two outer columns on each side. No dummy ring is drawn.
-   * - 1 and 2
-     - input pair MIN and MIP in a common-centroid pattern, with the dummies MD at both ends, in the well on TAIL
-   * - 3
-     - reset switches SX and ST, the FAST device F and its dummy halves FD1 and FD2 with their inner node FM on Metal2, R and RT each in its own well, output cascodes MCR and MCO
-   * - 4 and 5
-     - folding sinks MSR and MSO interleaved, LS and LSI, the OUT reset switch SO, the FAST gate drivers and the tail master's sink MTN
-   * - 6
-     - the cascode MTC of the tail master
-   * - 7 to 10
-     - rhigh degeneration of the folding sinks (RSR, RSO) and of MTN (RTN, six bars)
-   * - 11 and 12
-     - HV PMOS tail MT
-   * - 13
-     - tail master diode MTM, PMOS cascodes MQR and MQO, FAST gate drivers on VFAST
-   * - 14
-     - mirror loads MPR and MPO
+     - 36 units of 125 fF (the C3 units 9.21 um square) in six columns at 11.03 um pitch, with one C5 unit below them. C1 and the two C2 units on X fill the three left columns, the two C2 units on T, C4 and C3 the next two, and C5 the right column and the bottom row. C2 and C4 have C1 and C3 units on every side, no OUT top plate faces an X bottom plate, and a grounded Metal5 strip runs in the gap between the X and T plates. No dummy ring is drawn.
+   * - Under C1
+     - input pair MIN and MIP in five rows, an ABBA pattern in each with the dummies MD at both ends, in the well on TAIL
+   * - Under C2 on X
+     - rhigh degeneration of the folding sinks (RSR, RSO)
+   * - Right of the guard
+     - HV PMOS tail MT and its master MTM under the T plates, the master's sink MTN and cascode MTC, folding sinks MSR and MSO with the cascodes MCR and MCO, mirror loads MPR and MPO, and RTN upright along the right edge
+   * - Below the X plates
+     - FAST device F, reset switch SX and R in one row, FAST's dummy halves FD1 and FD2, RT in two rows with the reset switch ST, LS and LSI, the cascodes MQR and MQO, the FAST and reset inverters with the OUT reset switch SO, and the FAST gate drivers on VFAST
 
-Nets run on vertical Metal4 trunks and on horizontal tracks under each row. X takes the track nearest the row and OUT the last, and the Metal5 gap between X and T plates is widened to 2.62 um, because every capacitance from X to OUT, Y or T adds to the feedback capacitance. The extracted netlist of that run holds 1099 fF of wiring capacitance, of which 0.21 fF lies from X to OUT and 0.50 fF from X to Y. Every port is labelled on metal in the top cell.
+Each block joins its rows on Metal3 spines, and blocks are joined by Metal3 risers and Metal4 hops. X leaves the C1 plates through a Via4 stack into the pair's riser and reaches the switches under a grounded Metal4 strip and the C5 row. The extracted netlist of that run holds 779 fF of wiring capacitance, of which 0.12 fF lies from X to T, 0.08 fF from X to OUT, 0.40 fF from X to Y and 0.16 fF from X to VDD. Every port, and the node XT between the C2 units, is labelled on metal in the top cell.
 
 .. figure:: alcap_core_layout.png
    :width: 250

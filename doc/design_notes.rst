@@ -256,61 +256,97 @@ The model bench first took the DC current into X as R's drain current at the cha
 8. Redrawn core
 ===============
 
-The core was redrawn with its 33 MIM units in one array of five rows and seven columns over the OTA. C1 covers the three left columns of the upper four rows, over the input pair and its TAIL well alone. C2 and C4 sit in the middle row with C3 on every side, and C2's top plate drops onto the C1 plate beside it. The tail and its master lie under the T plates, and the folding sinks, cascodes and mirror loads in a band below the array. Figures in this section are from the extracted layout: the couplings from the sign-off netlist (``signoff run signoff/alcap_core.toml``, C lines of ``build/signoff/alcap_core/netlists/alcap_core.spice``), the channel from ``signoff sim signoff/alcap.toml BENCH --corner C --samples 0``.
+The core holds its 36 MIM units over the OTA in six columns at 11.03 um pitch and measures 79.6 by 79.7 um (6,342 um2, the figure alcap_core.area_um2). The twelve C1 units and the two C2 units on X fill the three left columns, and the two C2 units on T, C4 and the seven C3 units the next two, so the X and T bottom plates meet along one straight gap that holds a grounded Metal5 strip. C5 fills the right column and the bottom row, and one C5 unit sits below the array, because the slot left of the lowest C1 row stays empty (section 8.4). The input pair lies under C1 alone, in five rows of two lengths that follow the outline of the C1 plates, and the degeneration resistors of the folding sinks lie under the C2 units on X. The tail, its master, the bias, the folding sinks and the mirror loads stand right of the guard, with RTN upright along the right edge. The switches, RT, the level-shift follower, the output cascodes and the FAST and reset logic lie below the X plates under the C5 row, and X reaches them from the pair's riser under a grounded Metal4 strip.
 
-The table below gives the couplings of X that the extraction reports, against those of the first drawn core.
+Every figure in this section is from the extracted layout. The core passes DRC, LVS and extraction in ``signoff run signoff/alcap_core.toml -j 3``, which ends SIGNOFF OPEN with core_noise as its only open row. The couplings come from the model bench (``signoff sim signoff/alcap.toml model --corner tt --samples 0``), the gain and the high-pass corner from ``signoff sim signoff/alcap.toml ac --corner tt,ss_cold,ff_hot --samples 0 -j 3``, and the noise and the model rows from ``signoff sim signoff/alcap.toml noise model --corner tt,ss_cold,ff_hot --samples 0 -j 3``.
 
-=========  ============  ===============
-Pair       First core    Redrawn core
-=========  ============  ===============
-X to T     5.58 fF       2.06 fF
-X to OUT   0.21 fF       0.06 fF
-X to Y     0.50 fF       0.56 fF
-X to VDD   (not read)    0.10 fF
-=========  ============  ===============
+The table below gives the couplings of X.
 
-The table below gives the channel with the redrawn core.
+=========  ========
+Pair       Coupling
+=========  ========
+X to T     0.12 fF
+X to OUT   0.08 fF
+X to Y     0.40 fF
+X to VDD   0.16 fF
+=========  ========
 
-=========  ============  ============  ============
-Corner     Gain          HP corner     Noise
-=========  ============  ============  ============
-tt         39.76 dB      2.39 Hz       7.59 uVrms
-ss_cold    39.87 dB      2.24 Hz       7.10 uVrms
-ff_hot     39.57 dB      2.70 Hz       8.52 uVrms
-=========  ============  ============  ============
+The table below gives the channel with this core.
 
-8.1 Gate buses on one net with its diffusion
---------------------------------------------
+=========  ========  =========  ============  ============
+Corner     Gain      HP corner  Noise at OUT  Noise at COL
+=========  ========  =========  ============  ============
+tt         40.01 dB  1.17 Hz    7.43 uVrms    7.06 uVrms
+ss_cold    40.12 dB  0.85 Hz    6.94 uVrms    6.60 uVrms
+ff_hot     39.82 dB  1.91 Hz    8.44 uVrms    8.01 uVrms
+=========  ========  =========  ============  ============
 
-The first build of the tail block left single Via1 cuts on MTM's drain (M2.d), because MTM's gate and drain are both VBT and the gate's Metal2 bus took the place of the drain's bus in the row's table. R's gate on T and ST's drain on T did the same in the switch row. A row now keeps its diffusion buses and its gate buses apart, each with its own level.
+The table below gives the model bench's rows against their limits. The row leakage_ff_cold is taken at 0 C.
 
-8.2 Gate pads of fingers of unequal width
------------------------------------------
+===============  =========  =========  =========  ========
+Row              tt         ss_cold    ff_hot     Limit
+===============  =========  =========  =========  ========
+model_noise      3.30 %     2.68 %     3.91 %     15 %
+noise_col_error  2.74 %     2.25 %     3.16 %     15 %
+settled_shift    5.38 mV    6.93 mV    0.06 mV    20 mV
+fast_decay       0.21 ms    0.20 ms    0.22 ms    5 ms
+leakage          0.17       0.08       0.56       1
+leakage_ff_cold  0.08       0.08       0.06       1
+x_vdd_coupling   0.16 fF    0.16 fF    0.16 fF    1 fF
+===============  =========  =========  =========  ========
 
-LVS first found OUT without LS's gate and VBLS with it. In a row of single pads, each pad sat 0.54 um above its own finger, so the pads of LS (0.5 um) and LSI (1 um) landed 0.1 um apart and their Metal2 buses merged. FB and RSTB merged the same way. Every pad of a row now sits on one level above the row's tallest finger.
+8.1 Operating point of X with C2's top plate on it
+--------------------------------------------------
 
-8.3 Series chain, well spacing and latch-up ties
-------------------------------------------------
+C2 was first one unit with its top plate on X. The cap_cmim model has 55 mohm in series with its top plate, and on a teraohm node that resistor rounds the node's current in steps of about 1 fA in ngspice's operating point. X's rest point moved by about 90 mV, and the high-pass corner read 2.2 to 2.7 Hz instead of about 1.1 to 1.9 Hz. C2 is now four units, two with the bottom plate on X and two with it on T, whose top plates meet on the floating node XT, so X and T face bottom plates only. XT is labelled in the top cell, the model bench folds it into X and T, and the corner reads 0.85 to 1.91 Hz.
 
-The inner diffusions of RT's 16 fingers keep only the PCell's Metal1 (0.16 by 0.3 um), under M1.d, and now carry a patch of their own. R's well on Y sat 0.4 um from the pair's TAIL well (TGO.e, NW.b), so the pair was raised by 1.6 um. RT's chain reached 40 um from its one VT tap (LU.a), and now has a tap at each end.
-
-8.4 A riser met a hop between its ends
---------------------------------------
-
-LVS found the OUT of the driver block (LS's gate, SON, SOP and MQO) on a net of its own. The driver's OUT riser ended on the Metal4 OUT line between that line's ends, where no Via3 was drawn. Such meeting points are now listed and get their Via3.
-
-8.5 Y beside X in the switch row
---------------------------------
-
-The first clean extraction gave 0.89 fF from X to Y and 39.61 dB at tt. In the switch row, F's source bus on Y ran 1.2 um beside the X bus. With X's bus nearest the devices and Y's farthest from them, X to Y fell to 0.56 fF and the gain at tt rose to 39.76 dB.
-
-8.6 Area
+8.2 Area
 --------
 
-The core is 79.8 by 100.5 um (8,021 um2), over its 6,400 um2 budget, and the row stands in signoff/pending. The array and the band under it fill 80 by 80 um, and the driver block (LS, LSI, the FAST and reset inverters, MQR and MQO, 26 by 20.5 um) lies below the band. The 12 C1 units cover about 1,480 um2 while the input pair needs about 940 um2, and nothing else may lie under C1. The 50 by 50 um stretch is out of reach for 33 units of 125 fF, whose array alone takes about 3,900 um2 at its pitch.
+The first redraw measured 79.8 by 100.5 um (8,021 um2). Its array and the device band under it filled 80 by 80 um, and the driver block (LS, LSI, the FAST and reset inverters, MQR and MQO) lay below the band. That block was mostly bus channels, because a row gives every net a Metal2 level across its whole width, and the C1 units covered about 500 um2 more than the pair under them. The rows are now short blocks of a few nets each, which took the switches and drivers from about 920 to 460 um2, and the pair's rows follow the C1 outline. The core meets its 6,400 um2 row.
+
+8.3 X beside the T plates
+-------------------------
+
+The first redraw had 2.06 fF from X to T, which adds to C2, because X's plates and C2's top plate on X faced T plates across open gaps. The X and T plates now meet along one gap of 1.8 um with a grounded Metal5 strip of 0.6 um in it, which keeps the 0.6 um of M5.f to the plates on both sides. X to T is 0.12 fF, nearly all of it within R, whose gate on T lies beside its drain on X.
+
+8.4 OUT plates beside the X plates
+----------------------------------
+
+The first draw of the six columns gave 0.33 fF from X to OUT. Trial drawings, extracted with the sign-off's Magic script, put 0.14 fF of it on a C5 unit left of the lowest C1 row, whose OUT top plate faced two C1 bottom plates, and 0.10 fF on the C5 row 0.62 um below that C1 row. That slot is now empty, its C5 unit sits below the array, and the gap above the C5 row is 2.2 um, so X to OUT is 0.08 fF.
+
+8.5 X to Y in the switch row
+----------------------------
+
+In the first redraw F's source bus on Y ran 1.2 um beside the X bus and gave 0.89 fF from X to Y, which fell to 0.56 fF with X's bus nearest the devices. The switch row now holds only F, SX and R, with the REF and VSS buses between X and Y, and X to Y is 0.40 fF. A trial drawing without R, extracted the same way, gave 0.04 fF, so the rest lies in R, whose drain on X sits in its own well on Y.
+
+8.6 Gain below its centre
+-------------------------
+
+With the couplings above and C3 units of 9.08 um the gain read 39.83, 39.94 and 39.65 dB at tt, ss_cold and ff_hot, below the 40 dB that centres the 0.3 dB spread of the corners. The C3 unit is now 9.21 um square, 2.9% above Cu, in the schematic and the drawing alike, which raises the gain by 0.18 dB to the figures of the table above. The schematic with that unit reads 40.09 dB at tt (the same ac run with ``--schematic``), so the extracted wiring costs 0.08 dB.
+
+8.7 Gate buses on one net with its diffusion
+--------------------------------------------
+
+The tail block first left single Via1 cuts on MTM's drain (M2.d), because MTM's gate and drain are both VBT and the gate's bus took the drain's place in the row's table. R's gate and ST's drain on T did the same. A row now keeps its diffusion buses and its gate buses apart, each with its own level.
+
+8.8 Gate pads of fingers of unequal width
+-----------------------------------------
+
+LVS first found OUT without LS's gate, because pads set 0.54 um above each finger left the pads of LS (0.5 um) and LSI (1 um) 0.1 um apart and merged their Metal2 buses. Every pad of a row now sits on one level above the row's tallest finger.
+
+8.9 Wells, thick oxide and latch-up ties
+----------------------------------------
+
+The inner diffusions of RT keep only the PCell's Metal1 (0.16 by 0.3 um), under M1.d, and now carry a patch of their own. RT's row reached more than 20 um from a single VT tap (LU.a), so each of its two rows has a tap at each end. Between two groups of one row the well must keep 0.62 um from thick-oxide diffusion and ties (NW.d1, NW.f1), so such groups stand 1.3 um apart, and two thick-oxide blocks stand at least 0.86 um apart (TGO.e).
+
+8.10 A riser met a hop between its ends
+---------------------------------------
+
+LVS once found part of OUT on a net of its own, because a riser ended on an OUT hop between the hop's ends, where no Via3 was drawn. Such meeting points are listed and get their Via3.
 
 9. Noise at the column
-===============
+======================
 
 Figures in this section come from the noise, loop and model benches with the extracted core of the redrawn layout and every other block as a schematic (``signoff sim signoff/alcap.toml BENCH --corner C --samples 0``), or from the schematic of every block where the run adds ``--schematic``.
 
@@ -324,9 +360,9 @@ The table below gives the input-referred noise from 10 Hz to 10 kHz with C5, fro
 =========  ===============  ===============  ===============  ===============
 Corner     OUT, schematic   COL, schematic   OUT, extracted   COL, extracted
 =========  ===============  ===============  ===============  ===============
-tt         7.40 uVrms       7.03 uVrms       7.59 uVrms       7.24 uVrms
-ss_cold    6.89 uVrms       6.55 uVrms       7.11 uVrms       6.79 uVrms
-ff_hot     8.45 uVrms       8.00 uVrms       8.53 uVrms       8.11 uVrms
+tt         7.40 uVrms       7.03 uVrms       7.43 uVrms       7.06 uVrms
+ss_cold    6.89 uVrms       6.55 uVrms       6.94 uVrms       6.60 uVrms
+ff_hot     8.45 uVrms       8.00 uVrms       8.44 uVrms       8.01 uVrms
 =========  ===============  ===============  ===============  ===============
 
 The estimate at COL lies below the noise at OUT, because the filter takes off the band's top above its 7.5 kHz corner and the aliases that remain are small.
@@ -355,4 +391,3 @@ At ff_hot the operating point of the extracted channel meets a singular matrix i
 ------------------------------
 
 RT is sixteen of R's fingers in series at R's own VSG, so its channel alone conducts about a sixteenth of R. The pseudores testbench gives the ratio of R's conductance at mid-code to the whole DC conductance from T to VT as 10.7 at tt, 22.3 at ss_cold, 2.0 at ff_hot and 14.2 at ff and 0 C (``rt_ratio`` of the model bench), so RT is not ten times R at ff_hot. The fingers' p+ junctions sit in n-wells on VT, and at 70 C each conducts at zero bias about 2.3e-14 S (one hv_pmos of 0.3 by 2 um with drain and source joined gives 4.5e-14 S at ff and 70 C). The drain junction of the first finger ties T to VT directly, and the junctions of the inner nodes shunt the chain, so T's conductance is 8.9e-14 S against R's 1.8e-13 S. The reset switch's junction on T leaks 0.46 fA at ff_hot (model bench), which moves T about 5 mV from VT through that conductance. T's pole still lies at 0.013 Hz, 0.008 of the model's high-pass corner, so the gain curve shows no step near the corner, and RT's share of the noise is 0.16 uVrms. The ratio is printed with ``t_pole_ratio`` and is not held by a row.
-=======
