@@ -46,15 +46,14 @@ XC2_3  XT   T   cap_cmim w=9.08u l=9.08u
 * C4, one unit
 XC4_0  OUT  T   cap_cmim w=9.08u l=9.08u
 
-* C3, 7 units, bottom plate on T. The unit is 9.21u square, 2.9% above Cu,
-* which centres the extracted gain on 40 dB over the corners.
-XC3_0  VSS  T   cap_cmim w=9.21u l=9.21u
-XC3_1  VSS  T   cap_cmim w=9.21u l=9.21u
-XC3_2  VSS  T   cap_cmim w=9.21u l=9.21u
-XC3_3  VSS  T   cap_cmim w=9.21u l=9.21u
-XC3_4  VSS  T   cap_cmim w=9.21u l=9.21u
-XC3_5  VSS  T   cap_cmim w=9.21u l=9.21u
-XC3_6  VSS  T   cap_cmim w=9.21u l=9.21u
+* C3, 7 units, bottom plate on T
+XC3_0  VSS  T   cap_cmim w=9.08u l=9.08u
+XC3_1  VSS  T   cap_cmim w=9.08u l=9.08u
+XC3_2  VSS  T   cap_cmim w=9.08u l=9.08u
+XC3_3  VSS  T   cap_cmim w=9.08u l=9.08u
+XC3_4  VSS  T   cap_cmim w=9.08u l=9.08u
+XC3_5  VSS  T   cap_cmim w=9.08u l=9.08u
+XC3_6  VSS  T   cap_cmim w=9.08u l=9.08u
 
 * C5, 12 units on OUT: the loop crosses over near 40 kHz instead of 240 kHz,
 * so little of OUT's white noise is left above 100 kHz to fold in the

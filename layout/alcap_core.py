@@ -90,13 +90,12 @@ BAR_PITCH = 1.82
 
 # MIM units of 125 fF: (top plate on TopMetal1, bottom plate on Metal5, side um)
 # C2 is two pairs of units in series whose top plates meet on XT, so that X
-# and T face bottom plates only. The C3 unit is 9.21 um, 2.9% above Cu, which
-# centres the extracted gain on 40 dB; the schematic has the same size.
+# and T face bottom plates only.
 CAPACITORS = {
     "C1":  ("ELEC", "X",   9.08),
     "C2X": ("XT",   "X",   9.08),
     "C2T": ("XT",   "T",   9.08),
-    "C3":  ("VSS",  "T",   9.21),
+    "C3":  ("VSS",  "T",   9.08),
     "C4":  ("OUT",  "T",   9.08),
     "C5":  ("OUT",  "VSS", 9.08),
 }
@@ -701,6 +700,7 @@ EXITS = [
     ((1, 5), (-1, 0), "island"),         # C5's OUT beside it
     ((5, 3), (0, -1), "island"),         # C5's OUT below the array
 ]
+PITCH      = 10.41                      # slot pitch, fixed so a unit can be trimmed in place
 BRIDGE     = 2.0                        # Metal5 join between bottom plates
 BRIDGE_OFF = 3.0                        # its offset from the slot's centre line
 EXIT_VIA   = 1.15                       # TopVia1 of an exit, from the MIM edge
@@ -709,8 +709,7 @@ EXIT_VIA   = 1.15                       # TopVia1 of an exit, from the MIM edge
 class Array:
     def __init__(self, drawing, cells):
         self.drawing = drawing
-        side = max(group[2] for group in CAPACITORS.values())
-        self.pitch = side + 1.2
+        self.pitch = PITCH
         rows, columns = len(ARRAY), len(ARRAY[0])
         self.xs = [0.0]
         for column in range(columns - 1):
@@ -936,8 +935,12 @@ LINKS = [("OUT", 63.765, 45.165, 59.005)]
 # Via3 and Via4 from a VSS riser up to the C5 bottom plate above it
 VSS_STACKS = [(1.3, 22.5), (26.9, 17.5), (34.73, 22.0), (68.5, 71.2)]
 
-# grounded Metal4 over X where it leaves the C1 plates, fed from a VSS stack
-SHIELDS = [(0.94, 22.14, 1.66, 25.95), (0.94, 24.6, 12.9, 25.95)]
+# grounded Metal4 over X where it leaves the C1 plates, fed from a VSS stack,
+# and under the T plates over the tail, its master's diode and the sinks,
+# joined to the VSS hop at y 41. Without it VBT and the VDD well couple
+# 10 fF into T, which carries the supply to OUT through C4 (PSRR near 58 dB).
+SHIELDS = [(0.94, 22.14, 1.66, 25.95), (0.94, 24.6, 12.9, 25.95),
+           (33.6, 40.85, 55.5, 63.0), (33.6, 64.55, 69.0, 78.1), (39.7, 27.6, 55.5, 41.0)]
 
 # Via4 and Via3 from the X and T bottom plates onto their risers
 X_DROP = (12.2, 57.5)
