@@ -30,7 +30,9 @@ VFAST FASTIN 0 pwl(0 {vdd} {fast_end} {vdd} {fast_end + 10n} 0)
 
 .control
 save v(col) v(xdut.out) v(xdut.f) v(xdut.xcore.x) v(ref)
-save v(xdut.xcore.xota.fout) v(xdut.xcore.xota.pout)
+* The OTA's inner nets carry the names of the extracted core, where the
+* OTA is flattened into alcap_core, so this deck needs the drawn core.
+save v(xdut.xcore.xota_fout) v(xdut.xcore.xota_pout)
 tran 0.05u 2.5m 0 0.05u
 * The transient's first point is its operating point, in which the .ic
 * above holds F; it must be the loop's in reset, not a false state.
@@ -44,6 +46,6 @@ if op_ok = 0
 end
 set wr_singlescale
 set wr_vecnames
-wrdata thd.txt v(col) v(xdut.out) v(xdut.f) v(xdut.xcore.xota.fout) v(xdut.xcore.xota.pout)
+wrdata thd.txt v(col) v(xdut.out) v(xdut.f) v(xdut.xcore.xota_fout) v(xdut.xcore.xota_pout)
 .endc
 .end

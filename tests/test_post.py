@@ -147,7 +147,7 @@ def thd_text(stop=4e-3, dead=False):
     fout = np.full(time.size, 0.2) + early
     pout = np.full(time.size, 1.0) - early
     return table_text({"time": time, "v(col)": column, "v(xdut.out)": output, "v(xdut.f)": filtered,
-                       "v(xdut.xcore.xota.fout)": fout, "v(xdut.xcore.xota.pout)": pout})
+                       "v(xdut.xcore.xota_fout)": fout, "v(xdut.xcore.xota_pout)": pout})
 
 
 CLOCK_RISE = 10e-9
@@ -303,12 +303,12 @@ def test_thd_post_temperature_faults(tmp_path, settings, arguments, drop):
 def test_thd_post_without_cascode_nodes(tmp_path):
     lines = thd_text().splitlines(keepends=True)
     header = lines[0].split()
-    keep = [index for index, name in enumerate(header) if name != "v(xdut.xcore.xota.pout)"]
+    keep = [index for index, name in enumerate(header) if name != "v(xdut.xcore.xota_pout)"]
     text = "".join(" " + " ".join(line.split()[index] for index in keep) + "\n" for line in lines)
     (tmp_path / "thd.txt").write_text(text)
     result = run_post("thd_post.py", tmp_path)
     assert_failed(result, "thd_post.py")
-    assert "v(xdut.xcore.xota.pout)" in result.stderr
+    assert "v(xdut.xcore.xota_pout)" in result.stderr
 
 
 @pytest.mark.parametrize("settings, arguments, divide_by", [

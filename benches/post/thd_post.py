@@ -16,8 +16,8 @@ FUNDAMENTAL_HZ = 2000
 HIGHEST        = 9
 
 OUT  = "v(xdut.out)"
-FOUT = "v(xdut.xcore.xota.fout)"
-POUT = "v(xdut.xcore.xota.pout)"
+FOUT = "v(xdut.xcore.xota_fout)"
+POUT = "v(xdut.xcore.xota_pout)"
 
 
 def main():
