@@ -236,7 +236,7 @@ The record benches were first named thd and noise, and the locked rows of those 
 6.4 RT conducts more than R at tt and ff_hot
 --------------------------------------------
 
-The T-node conductance that the pseudores testbench measures is RT's alone (removing the reset switch on T changes it by less than 0.1%). It is 6.1e-15 S at ss_cold, 1.5e-13 S at tt and 7.7e-12 S at ff_hot, against R's 9.5e-14, 1.1e-13 and 1.8e-13 S at mid-code. RT sits at VSG = 0, while the tune loop holds R's VSG slightly negative, so RT is not ten times R except at ss_cold. At ff_hot the T node's pole (about 1.2 Hz) lies near the high-pass corner and RT adds 1.56 uVrms of noise against its 0.5 uV allotment, and the noise row is still met (8.73 uVrms before the dummy of section 5.3, 8.51 uVrms after). No fix has been made, because RT sits in the drawn core. A longer RT, or its gate above VT, would restore the ratio.
+The T-node conductance that the pseudores testbench measures is RT's alone (removing the reset switch on T changes it by less than 0.1%). It is 6.1e-15 S at ss_cold, 1.5e-13 S at tt and 7.7e-12 S at ff_hot, against R's 9.5e-14, 1.1e-13 and 1.8e-13 S at mid-code. RT sits at VSG = 0, while the tune loop holds R's VSG slightly negative, so RT is not ten times R except at ss_cold. At ff_hot the T node's pole (about 1.2 Hz) lies near the high-pass corner and RT adds 1.56 uVrms of noise against its 0.5 uV allotment, and the noise row is still met (8.73 uVrms before the dummy of section 5.3, 8.51 uVrms after). Section 7.3 gives the fix.
 
 6.5 Leakage into X of the extracted core
 ----------------------------------------
@@ -253,12 +253,63 @@ The first planted fault of the model put the source of the VFAST replica on VSS,
 
 The model bench first took the DC current into X as R's drain current at the channel's operating point, and listed 1.84 fA at ff_hot, about twice UT/(5R), in signoff/pending. That figure rests on X - Y, which the operating point sets only to within about 10 mV (section 5.5), and it read 0.07, 0.62 and 0.96 fA at tt in three runs with different nodesets. The bench now reads the currents of the devices themselves on X and T (every MOS terminal there except R's and RT's channel, the nets' DC paths), which depend on X's and T's levels and not on R's bias. The kit's PSP reports drain and source after swapping them so that VDS >= 0, so a device with only one of them on X is given the larger of the two, a bound. The largest device current is 0.10 fA at tt, 0.04 fA at ss_cold, 0.58 fA at ff_hot (each half of FAST's dummy, whose inner node's junction drains through its channel) and 0.04 fA at ff and 0 C, against UT/(5R) of 0.58, 0.45, 1.05 and 0.66 fA (``signoff sim signoff/alcap.toml model --corner C``, and ``--at temp=0`` at ff_hot). Every device thus meets the rule of the review's finding R5, which the rows leakage and leakage_ff_cold now hold. Their sum into X is at most 0.35, 0.13, 1.98 and 0.14 fA, so at ff_hot R still carries about twice UT/(5R) and sits about 8 mV off its rest point; the ac bench's high-pass corner there (0.96 Hz) lies within 5% of the model's (0.92 Hz).
 
+7. Reset, settle and headroom
+=============================
+
+Figures in this section are from the channel with the extracted core of section 8 and every other block as its schematic, unless a schematic run is named. Runs are ``signoff sim signoff/alcap.toml BENCH --corner C --samples N``.
+
+7.1 OUT reset at ss_cold
+------------------------
+
+The OUT reset was a thin NMOS of 1 by 0.13 um with its source on VOREF near 0.65 V. At ss_cold it had 0.49 V of VGS against a threshold of 0.58 V, so during RST OUT sat at VOREF plus about 50 times the OTA's offset. In 10 mismatch samples at ss_cold OUT reached 1.061 V during RST in one sample, and T ended FAST up to 46.4 mV from VT against the 5 mV row. Mismatch had run at tt alone, so no row saw it. The reset is now a transmission gate with an inverter for RSTB inside the core, and the settle rows run over 10 samples at ss_cold as well. There the release step reads 6.67 to 7.07 mV, the window margin at least 4.62 mV and T's offset at most 4.35 mV (``settle --corner ss_cold --samples 10``).
+
+7.2 Time reversal in the co-simulation
+--------------------------------------
+
+One mismatch sample of the settle bench at ss_cold stopped with "time reversal in Icarus Shim VPI" at the code load. d_cosim cannot take Icarus back in time. When a controller output fell inside an analog step, d_cosim cut the step back to the output's time, and when the solver then refused the shortened step too, ngspice's time fell behind Icarus's. The controller's outputs now reach the bridges 7.5 us after their clock edge, longer than the bench's 5 us step limit, so no step is cut back, and each arrival is a breakpoint of a marker source, because a 10 ns bridge edge after a 5 us step without one ended in "timestep too small". The releases move by 7.5 us and the bench's latency allows 20 us. Every sample of both mismatch runs now completes.
+
+7.3 RT at R's own bias
+----------------------
+
+RT (section 6.4) is now sixteen fingers of R's size in series, whose gates sit on VTG. alcap_tune makes VTG with a second copy of its chain whose follower's gate is on VT, so VTG - VT equals VT - REF and each finger of RT has R's VSG at every code and corner. The T node's conductance to VT is then set by two more paths. The drain junction of RT's first finger on T, a p+ diffusion in the well on VT at zero bias, conducts about 2.3e-14 S at 70 C, and the reset switch's n+ junction on T leaks about 0.46 fA to the substrate at ff_hot, which holds T about 5 mV below VT. The table below gives R's conductance over T's whole conductance to VT from the model bench, with the T node's pole (``model --corner C --samples 0``, and ``--at temp=0`` at ff_hot).
+
+==============  ==========  ===========  =============
+Corner          G_R / G_T   T pole       HP corner, ac
+==============  ==========  ===========  =============
+tt              10.7        1.4 mHz      1.20 Hz
+ss_cold         22.2        0.5 mHz      0.87 Hz
+ff_hot          1.98        13 mHz       1.94 Hz
+ff at 0 C       14.0        1.4 mHz
+==============  ==========  ===========  =============
+
+RT therefore holds ten times R's resistance except at ff_hot, where the junction alone conducts more than a tenth of R. Three attempts were made on the schematic: twelve fingers in series (G_R/G_T of 2.0 at ff_hot), twelve fingers with a reset switch on T of 2 um length instead of 0.45 um (2.0, so the switch's channel is not the path), and sixteen fingers (2.0). The T node's pole still lies more than two decades below the high-pass corner at every corner, and RT's share of the noise fell from 1.56 to 0.16 uVrms at ff_hot. The miss stands in signoff/pending.
+
+The FAST gate drivers' pull-downs are HV NMOS of 0.3 by 0.45 um, because the minimum LV NMOS leaked 0.38 nA of VFAST's 2.5 nA at ff_hot.
+
+7.4 THD at the output stage's real level
+----------------------------------------
+
+The thd bench applied its tone while FAST was high, and FAST's device rectified it, which raised OUT's mean at ff_hot by about 40 mV (0.594 V against 0.555 V in the channel bench). With the tone started 10 us after FAST's release, THD at ff_hot read 0.44% and OUT's trough reached 0.390 V, under the output NMOS cascode's saturation edge of 0.413 V (FOUT plus 4.4 UT). The bench now starts the tone after FAST's release and prints OUT's margins to both output cascodes' edges, which rows of the project's own hold at zero or more. The VBNC diode is now 20 by 4 um in four fingers instead of 8 by 4 um, which lowers VBNC and FOUT by about 30 mV while the folding sinks keep 20 mV beyond their own VDS,sat. The table below gives the figures (``thd --corner C``).
+
+=========  ========  ================  ================
+Corner     THD       NMOS cascode      PMOS cascode
+=========  ========  ================  ================
+tt         0.253 %   61.2 mV           217.4 mV
+ss_cold    0.253 %   96.4 mV           115.7 mV
+ff_hot     0.433 %   35.2 mV           319.5 mV
+=========  ========  ================  ================
+
+7.5 Low-pass corner behind the amplifier's pole
+-----------------------------------------------
+
+C5 puts the amplifier's closed-loop pole near 40 kHz ahead of the filter, and with C6 of five units and C7 of nineteen the corner at COL fell to 7050, 7029 and 7018 Hz at tt, ss_cold and ff_hot, under the specification's 7125 Hz (lpf bench, schematic). The filter now has six C6 units and twenty-one C7 units, whose own pole lies near 8.1 kHz, and the corner reads 7418, 7401 and 7361 Hz (``lpf --corner C``).
+
 8. Redrawn core
 ===============
 
 The core holds its 36 MIM units over the OTA in six columns at 11.03 um pitch and measures 79.6 by 79.7 um (6,342 um2, the figure alcap_core.area_um2). The twelve C1 units and the two C2 units on X fill the three left columns, and the two C2 units on T, C4 and the seven C3 units the next two, so the X and T bottom plates meet along one straight gap that holds a grounded Metal5 strip. C5 fills the right column and the bottom row, and one C5 unit sits below the array, because the slot left of the lowest C1 row stays empty (section 8.4). The input pair lies under C1 alone, in five rows of two lengths that follow the outline of the C1 plates, and the degeneration resistors of the folding sinks lie under the C2 units on X. The tail, its master, the bias, the folding sinks and the mirror loads stand right of the guard, with RTN upright along the right edge. The switches, RT, the level-shift follower, the output cascodes and the FAST and reset logic lie below the X plates under the C5 row, and X reaches them from the pair's riser under a grounded Metal4 strip.
 
-Every figure in this section is from the extracted layout. The core passes DRC, LVS and extraction in ``signoff run signoff/alcap_core.toml -j 3``, which ends SIGNOFF OPEN with core_noise as its only open row. The couplings come from the model bench (``signoff sim signoff/alcap.toml model --corner tt --samples 0``), the gain and the high-pass corner from ``signoff sim signoff/alcap.toml ac --corner tt,ss_cold,ff_hot --samples 0 -j 3``, and the noise and the model rows from ``signoff sim signoff/alcap.toml noise model --corner tt,ss_cold,ff_hot --samples 0 -j 3``.
+Every figure in this section is from the extracted layout. The core passes DRC, LVS and extraction in ``signoff run signoff/alcap_core.toml -j 3``, which ends SIGNOFF OPEN with core_noise as its only open row. The couplings and the model rows come from the model bench (``signoff sim signoff/alcap.toml model --corner tt,ss_cold,ff_hot --samples 0``), and the gain, the high-pass corner, the noise and the PSRR from ``signoff sim signoff/alcap.toml ac noise psrr --corner tt,ss_cold,ff_hot --samples 0``.
 
 The table below gives the couplings of X.
 
@@ -273,23 +324,23 @@ X to VDD   0.16 fF
 
 The table below gives the channel with this core.
 
-=========  ========  =========  ============  ============
-Corner     Gain      HP corner  Noise at OUT  Noise at COL
-=========  ========  =========  ============  ============
-tt         40.01 dB  1.17 Hz    7.43 uVrms    7.06 uVrms
-ss_cold    40.12 dB  0.85 Hz    6.94 uVrms    6.60 uVrms
-ff_hot     39.82 dB  1.91 Hz    8.44 uVrms    8.01 uVrms
-=========  ========  =========  ============  ============
+=========  ========  =========  ============  ============  ========
+Corner     Gain      HP corner  Noise at OUT  Noise at COL  PSRR
+=========  ========  =========  ============  ============  ========
+tt         40.18 dB  1.20 Hz    7.44 uVrms    7.09 uVrms    63.8 dB
+ss_cold    40.21 dB  0.87 Hz    6.94 uVrms    6.63 uVrms    62.1 dB
+ff_hot     39.93 dB  1.94 Hz    8.46 uVrms    8.05 uVrms    64.6 dB
+=========  ========  =========  ============  ============  ========
 
 The table below gives the model bench's rows against their limits. The row leakage_ff_cold is taken at 0 C.
 
 ===============  =========  =========  =========  ========
 Row              tt         ss_cold    ff_hot     Limit
 ===============  =========  =========  =========  ========
-model_noise      3.30 %     2.68 %     3.91 %     15 %
-noise_col_error  2.74 %     2.25 %     3.16 %     15 %
-settled_shift    5.38 mV    6.93 mV    0.06 mV    20 mV
-fast_decay       0.21 ms    0.20 ms    0.22 ms    5 ms
+model_noise      3.24 %     2.59 %     3.82 %     15 %
+noise_col_error  2.73 %     2.21 %     3.16 %     15 %
+settled_shift    5.99 mV    7.52 mV    0.26 mV    20 mV
+fast_decay       0.21 ms    0.20 ms    0.21 ms    5 ms
 leakage          0.17       0.08       0.56       1
 leakage_ff_cold  0.08       0.08       0.06       1
 x_vdd_coupling   0.16 fF    0.16 fF    0.16 fF    1 fF
@@ -298,7 +349,7 @@ x_vdd_coupling   0.16 fF    0.16 fF    0.16 fF    1 fF
 8.1 Operating point of X with C2's top plate on it
 --------------------------------------------------
 
-C2 was first one unit with its top plate on X. The cap_cmim model has 55 mohm in series with its top plate, and on a teraohm node that resistor rounds the node's current in steps of about 1 fA in ngspice's operating point. X's rest point moved by about 90 mV, and the high-pass corner read 2.2 to 2.7 Hz instead of about 1.1 to 1.9 Hz. C2 is now four units, two with the bottom plate on X and two with it on T, whose top plates meet on the floating node XT, so X and T face bottom plates only. XT is labelled in the top cell, the model bench folds it into X and T, and the corner reads 0.85 to 1.91 Hz.
+C2 was first one unit with its top plate on X. The cap_cmim model has 55 mohm in series with its top plate, and on a teraohm node that resistor rounds the node's current in steps of about 1 fA in ngspice's operating point. X's rest point moved by about 90 mV, and the high-pass corner read 2.2 to 2.7 Hz instead of about 1.1 to 1.9 Hz. C2 is now four units, two with the bottom plate on X and two with it on T, whose top plates meet on the floating node XT, so X and T face bottom plates only. XT is labelled in the top cell, the model bench folds it into X and T, and the corner reads 0.87 to 1.94 Hz.
 
 8.2 Area
 --------
@@ -320,10 +371,10 @@ The first draw of the six columns gave 0.33 fF from X to OUT. Trial drawings, ex
 
 In the first redraw F's source bus on Y ran 1.2 um beside the X bus and gave 0.89 fF from X to Y, which fell to 0.56 fF with X's bus nearest the devices. The switch row now holds only F, SX and R, with the REF and VSS buses between X and Y, and X to Y is 0.40 fF. A trial drawing without R, extracted the same way, gave 0.04 fF, so the rest lies in R, whose drain on X sits in its own well on Y.
 
-8.6 Gain below its centre
--------------------------
+8.6 Gain centre and the T plates over the tail
+----------------------------------------------
 
-With the couplings above and C3 units of 9.08 um the gain read 39.83, 39.94 and 39.65 dB at tt, ss_cold and ff_hot, below the 40 dB that centres the 0.3 dB spread of the corners. The C3 unit is now 9.21 um square, 2.9% above Cu, in the schematic and the drawing alike, which raises the gain by 0.18 dB to the figures of the table above. The schematic with that unit reads 40.09 dB at tt (the same ac run with ``--schematic``), so the extracted wiring costs 0.08 dB.
+With the couplings above the gain read 39.83, 39.94 and 39.65 dB at tt, ss_cold and ff_hot, below the 40 dB that centres the 0.3 dB spread of the corners, and the PSRR fell from 70 dB on the schematic to 57.5 dB at ss_cold. The tail, its master's diode and the folding sinks lie under the T plates, and VBT (which follows VDD) and the VDD well gave 7.1 and 3.0 fF to T, which C4 carries to OUT. A first cure drew C3's units 9.21 um square, 2.9% above Cu, which put the gain at 39.96, 40.02 and 39.68 dB but left the PSRR alone. Grounded Metal4 now covers the tail, the bias row and the sinks under the T plates, joined to VSS through the Metal4 hop at y 41 and the VSS stack under C5. VBT and VDD now couple 1.0 and 0.95 fF into T, the PSRR reads 62.1 dB or more, and the 22 fF that the shield adds from T to VSS raises the gain by itself, so C3 is drawn from plain units again and the gain reads 39.93 to 40.21 dB. The array's pitch is fixed at 10.41 um, so a unit's side can change without moving the floorplan.
 
 8.7 Gate buses on one net with its diffusion
 --------------------------------------------
