@@ -108,3 +108,63 @@ A second reading of the plan raised two cases. Both held for the plan as read.
      - With R's gate on a teraohm midpoint, the gate stands still at 2 kHz and R rectifies, so OUT walks down by up to 120 mV.
      - Handled by the design. R's gate is on T, a capacitive divider of OUT with a low impedance at signal frequencies. The model gives a settled shift of 6.31 mV or less at 3 mVpp.
      - ``out_trend_mv`` of the thd bench, which starts after FAST's release at 0.25 ms, and the model's row settled_shift.
+
+4. Review after the specification was built
+===========================================
+
+Once every locked row held, the landed channel was read again with reruns of its benches, and the revised plan (every block drawn with the MIM array over the OTA, and the row of sites) was read once more. The table below keeps the findings on the channel and the drawn core. The findings R20, R21 and R23 concern the row, which is not built yet, and stand in signoff/pending. Runs are ``signoff sim signoff/alcap.toml BENCH --corner C`` on the extracted core unless stated otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The thin NMOS that reset OUT had 0.49 V of VGS against a 0.58 V threshold at ss_cold. In 10 mismatch samples there OUT sat at 1.061 V during RST and T ended FAST up to 46.4 mV from VT. One sample stopped with a time reversal in the co-simulation.
+     - high
+     - The OUT reset is a transmission gate. The controller's outputs reach the bench 7.5 us after their clock edge, beyond the 5 us step limit, so d_cosim never cuts a step back (ALCAP Design Notes, sections 7.1 and 7.2).
+     - Rows settle_step_mismatch_cold, settle_window_mismatch_cold and settle_t_offset_mismatch_cold (10 samples at ss_cold): release step 6.67 to 7.07 mV, window margin 4.62 mV or more, T offset 4.35 mV or less (``settle --corner ss_cold --samples 10``).
+   * - R13
+     - The thd bench applied its tone while FAST rectified it, which raised OUT by about 40 mV and hid the output stage's headroom. With the tone after FAST's release OUT's trough at ff_hot fell under the NMOS cascode's edge.
+     - medium
+     - The tone starts 10 us after FAST's release, the bench prints OUT's margins to both output cascodes' edges, and the VBNC diode is wider, which lowers FOUT by about 30 mV.
+     - Rows thd, nmos_cascode_headroom and pmos_cascode_headroom: THD 0.253, 0.253 and 0.433 %, NMOS margin 61.2, 96.4 and 35.2 mV, PMOS margin 217.4, 115.7 and 319.5 mV at tt, ss_cold and ff_hot (``thd --corner C``).
+   * - R14
+     - RT at VSG = 0 conducted 1.5e-13 S at tt and 7.7e-12 S at ff_hot against R's 1.1e-13 and 1.8e-13 S, so T's pole sat near the high-pass corner at ff_hot and RT added 1.56 uVrms.
+     - medium
+     - RT is sixteen fingers of R's size in series at R's own VSG, from a second tune chain that makes VTG. At ff_hot the drain junction of RT's first finger on T conducts about 2.3e-14 S, so RT holds 1.98 times R's resistance there, not ten (ALCAP Design Notes, section 7.3, and signoff/pending).
+     - ``rt_ratio`` and ``t_pole_hz`` of the model bench: 10.7, 22.2, 1.98 and 14.0 at tt, ss_cold, ff_hot and ff with 0 C, with T's pole at 1.4, 0.5, 13 and 1.4 mHz against high-pass corners of 0.87 to 1.94 Hz. RT's noise share at ff_hot is 0.16 uVrms.
+   * - R15
+     - X's Metal5 strip ran 1.16 um from the T plates and gave 5.58 fF from X to T, 0.34 dB of gain.
+     - medium
+     - X and T plates meet along one gap that holds a grounded Metal5 strip, X leaves between C1 units, and C2's top plates sit on the floating node XT (ALCAP Design Notes, sections 8.1 and 8.3).
+     - ``x_t_ff``, ``x_out_ff``, ``x_y_ff`` and ``x_vdd_ff`` of the model bench (0.12, 0.08, 0.40 and 0.16 fF) and the row x_vdd_coupling. The gain reads 40.18, 40.21 and 39.93 dB at tt, ss_cold and ff_hot (``ac --corner C``), within 0.3 dB of 40 dB.
+   * - R16
+     - The first drawn core placed the MIM array beside 251 um of device rows, 23,048 um2.
+     - medium
+     - The 36 MIM units lie over the OTA, and the core measures 79.6 by 79.7 um (ALCAP Design Notes, section 8.2).
+     - Rows core_area (at most 6,400 um2) and core_area_stretch (2,500 um2, not met, in signoff/pending) of ``signoff run signoff/alcap_core.toml``.
+   * - R17
+     - The loop crossed over at 229 to 254 kHz, and the 200 kHz sampler folded OUT's white noise into the band, 10.9 uV at tt and 12.5 uV at ff_hot at COL.
+     - high
+     - C5, 1.5 pF of MIM from OUT to VSS, lowers the crossover to 35 to 38 kHz. The noise bench sums the aliases of OUT's density through the sampler, the filter and the hold, and the model does the same from its own parameters (ALCAP Design Notes, section 9).
+     - Row noise_col (7.09, 6.63 and 8.05 uVrms at tt, ss_cold and ff_hot, ``noise --corner C``) and row noise_col_error of the model bench (2.73, 2.21 and 3.16 %).
+   * - R18
+     - ``make run`` failed as the first command on a fresh clone, because the extracted core needs the layout.
+     - low
+     - The run target builds the layout first.
+     - ``make run`` on a fresh clone.
+   * - R19
+     - The FAST gate drivers' pull-downs were minimum LV NMOS, which leak 0.38 nA of VFAST's 2.5 nA at ff_hot.
+     - high
+     - The pull-downs are HV NMOS of 0.3 by 0.45 um.
+     - The schematic of alcap_pseudores and LVS of the drawn core. The row's leakage of VFAST over 40 sites is for the row settle bench (signoff/pending).
+   * - R22
+     - C1's Metal5 on X over the tail's VDD well would give about 7 fF from X to VDD and a PSRR near 46 dB, and an OUT or Y line under C1 adds about 0.1 fF a micrometre to the gain.
+     - medium
+     - Only the input pair, its TAIL well and VSS lie under C1, and grounded Metal4 covers the tail and the sinks under the T plates, whose coupling to VBT and VDD had cost 12 dB of PSRR (ALCAP Design Notes, section 8.6).
+     - Row x_vdd_coupling (0.16 fF) and row psrr: 63.8, 62.1 and 64.6 dB at tt, ss_cold and ff_hot (``psrr --corner C``).
