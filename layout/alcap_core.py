@@ -781,7 +781,7 @@ class Array:
                             drawing.rect(TOPMETAL1, centre_x - 1.5, b[3] - 0.1, centre_x + 1.5, a[1] + 0.1)
 
     def guard(self):
-        """Grounded Metal5 down the gap where X plates face T plates, into the VSS bridge of the last row."""
+        """Grounded Metal5 down the gap where X plates face T plates, into the VSS bridge of GUARD_ROW."""
         gap_x = self.xs[GUARD_COLUMN] + self.pitch + COLUMN_GAPS[GUARD_COLUMN] / 2
         _, _, _, bridge_y = self.slot(GUARD_ROW, GUARD_COLUMN)
         self.drawing.rect(METAL5, gap_x - GUARD_WIDTH / 2, bridge_y + BRIDGE_OFF, gap_x + GUARD_WIDTH / 2, ARRAY_TOP)
