@@ -125,7 +125,7 @@ The planted fault ``tests/faults/fast_ends_with_rst.patch`` gives FAST the thres
 5.2 Results
 -----------
 
-The results of the RTL simulation are given in the table below, from the logic bench of the sign-off run (``signoff run signoff/alcap.toml``, Verilator 5.046, Icarus 13.0). The planted fault is the same bench in that run's fault group.
+The results of the RTL simulation are given in the table below, from the logic bench of the sign-off run that ``.ci/run`` made on a clean clone of commit 54828ad (``signoff run signoff/alcap.toml``, Verilator 5.046). The planted fault is the same bench in that run's fault group.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +151,7 @@ The results of the RTL simulation are given in the table below, from the logic b
 6. Implementation
 =================
 
-``flow/run_flow.sh`` runs the kit's stock OpenROAD flow on alcap_ctrl with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners of the standard cells, a 5 us clock and 5% early and late derates (``flow/alcap_ctrl.sdc``). RESET_N is held to a delay of 500 ns, a tenth of the period, with no hold check, because its release passes the synchroniser. The table below gives the figures of the routed layout with OpenRCX parasitics, from the flow bench of the sign-off run (``signoff run signoff/alcap.toml``).
+``flow/run_flow.sh`` runs the kit's stock OpenROAD flow on alcap_ctrl with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners of the standard cells, a 5 us clock and 5% early and late derates (``flow/alcap_ctrl.sdc``). RESET_N is held to a delay of 500 ns, a tenth of the period, with no hold check, because its release passes the synchroniser. The table below gives the figures of the routed layout with OpenRCX parasitics, from the flow bench of the same sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +176,7 @@ The results of the RTL simulation are given in the table below, from the logic b
      - 111.8 by 111.8 um
      -
 
-The setup figure is set by the bound on RESET_N. At the slow corner the worst path from a data input, behind its 2000 ns input delay, has 2998 ns of slack, and the recovery check of the released reset 4999 ns. The flow adds 15 buffers, mostly at the ports, and 10 hold buffers on the paths from the inputs, whose minimum delay is taken as zero.
+The setup figure is set by the bound on RESET_N. At the slow corner the worst path from a data input, behind its 2000 ns input delay, has 2998 ns of slack, and the recovery check of the released reset 4998.8 ns. The flow adds 15 buffers, mostly at the ports, and 10 hold buffers on the paths from the inputs, whose minimum delay is taken as zero.
 
 7. Co-simulation
 ================
@@ -218,7 +218,7 @@ The controller counts its own clock, a digital oscillator whose first rising edg
 
 The bench's stimuli are placed for the default RST_CYCLES and FAST_CYCLES, and every release is read from the waveforms of RST and FAST at half the supply. A failed build is seen only as "Unable to open input file" in the log and as outputs that never move, and ngspice still exits 0. The bench therefore stops with an error unless RST is high at the end of the supply ramp, the code reads 100 before the load and 101 after it, and each release comes within 20 us (latency) after its planned time. The breakpoints of VMARK follow the same plan. A change of either parameter must be followed in the bench's plan.
 
-The requests and the releases are given in the table below, from the settle bench at tt, ss_cold and ff_hot with 10 mismatch samples (``signoff sim signoff/alcap.toml settle --corner C --samples 10 --schematic``, RTL of alcap_ctrl with the core's schematic). They are the same at every corner and in every mismatch sample, and do not depend on the view of the core.
+The requests and the releases are given in the table below, from the settle bench of the sign-off run (RTL of alcap_ctrl with the extracted core). Each release is the time at which RST or FAST crosses half the supply, 7.5 us after the clock edge that makes it. The start is the clock edge that takes the request, and lies RST_CYCLES periods and the output delay before RST's release. The releases read the same at tt, ss_cold and ff_hot and in the 10 mismatch samples at tt and the 10 at ss_cold, 23 runs in all.
 
 .. list-table::
    :header-rows: 1
@@ -232,11 +232,11 @@ The requests and the releases are given in the table below, from the settle benc
      - 1.0075 ms (second edge)
      - 6.0150 ms
      - 26.0150 ms
-   * - SETTLE after the electrode step
+   * - SETTLE at 26.62 ms, after the electrode step
      - 26.6225 ms
      - 31.6300 ms
      - 51.6300 ms
-   * - LOAD of code 101
+   * - LOAD of code 101 at 52.14 ms
      - 52.1425 ms
      - 57.1500 ms
      - 77.1500 ms

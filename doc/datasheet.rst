@@ -5,7 +5,7 @@ ALCAP Datasheet
 1. Description
 ==============
 
-ALCAP is the recording front end of one site of an active microelectrode array for brain slices, in IHP SG13G2 at 1.2 V. The electrode couples through C1 into the inverting input X of a folded-cascode OTA with an HV PMOS input pair. A capacitive T-network (C2, C3 and C4) from OUT back to X sets a midband gain of about 40 dB, and no two capacitors of the channel differ by more than 17:1. An HV PMOS pseudo-resistor R, with its gate on the T-network's middle node T, closes the DC loop through the level-shift follower LS and sets a high-pass corner near 1 Hz, which a 3-bit code tunes through VT. RST and FAST bring the amplifier back to its operating point after power-up, after an electrode step and after a code change. A switched-capacitor low-pass clocked at 200 kHz samples OUT, sets the 7.5 kHz corner and re-references the level to VSHIFT, and a PMOS source follower drives the 2 pF column. alcap_ctrl holds the tune code and runs the reset sequence.
+ALCAP is the recording front end of one site of an active microelectrode array for brain slices, in IHP SG13G2 at 1.2 V. The electrode couples through C1 into the inverting input X of a folded-cascode OTA with an HV PMOS input pair. A capacitive T-network (C2, C3 and C4) from OUT back to X sets a midband gain of about 40 dB, and no two capacitors of the channel differ by more than 17:1. C5 loads OUT with 1.5 pF, which lowers the loop's crossover far enough below the 200 kHz clock that little of OUT's white noise folds into the band. An HV PMOS pseudo-resistor R, with its gate on the T-network's middle node T, closes the DC loop through the level-shift follower LS and sets a high-pass corner near 1 Hz, which a 3-bit code tunes through VT. RT holds T at VT through sixteen fingers of R's size in series, whose gates sit on VTG, so each finger runs at R's own VSG. RST and FAST bring the amplifier back to its operating point after power-up, after an electrode step and after a code change. A switched-capacitor low-pass clocked at 200 kHz samples OUT, sets the 7.5 kHz corner and re-references the level to VSHIFT, and a PMOS source follower drives the 2 pF column. alcap_ctrl holds the tune code and runs the reset sequence.
 
 .. figure:: plots/blocks.png
    :width: 500
@@ -22,25 +22,25 @@ The blocks are listed in the table below with the form in which the benches simu
      - Contents
      - Simulated as
    * - alcap_core
-     - alcap_ota, alcap_pseudores, C1 to C4 as 21 unit MIM capacitors of 125 fF, OUT reset switch
+     - alcap_ota, alcap_pseudores, 36 unit MIM capacitors of 125 fF (C1 12, C2 4, C3 7, C4 1, C5 12), OUT reset transmission gate with its inverter for RSTB
      - extracted layout
    * - alcap_ota
      - HV PMOS input pair, degenerated NMOS folding sinks, NMOS cascodes, cascoded PMOS mirror
      - extracted, in alcap_core
    * - alcap_pseudores
-     - R, RT, LS, reset switches on X and T, FAST device across R with its half-size dummy, drawn as two halves in series
+     - R, RT as sixteen fingers in series with their gates on VTG, LS, reset switches on X and T, FAST device across R with its half-size dummy drawn as two halves in series, FAST gate drivers with HV NMOS pull-downs
      - extracted, in alcap_core
    * - alcap_tune
-     - replica HV PMOS chain and 3-bit code that set VT
+     - replica HV PMOS chain and 3-bit code that set VT, and a second copy of the chain with its follower's gate on VT that sets VTG = VT + (VT - REF)
      - schematic
    * - alcap_bias
-     - cascoded mirror from IBIAS, cascode gates, VOREF, VSHIFT and VFAST
+     - cascoded mirror from IBIAS, cascode gates, VOREF, VSHIFT and VFAST, with VBNC from an HV diode of 20 by 4 um in four fingers
      - schematic
    * - alcap_nonoverlap
      - CLK to phase 1, early phase 1, phase 2 and their complements
      - schematic
    * - alcap_lpf
-     - switches S1 to S4, C6 (5 units) and C7 (19 units)
+     - switches S1 to S4, C6 (6 units) and C7 (21 units)
      - schematic
    * - alcap_buffer
      - PMOS follower with its well on its source, PMOS current source, select switches
@@ -48,6 +48,8 @@ The blocks are listed in the table below with the form in which the benches simu
    * - alcap_ctrl
      - tune register and reset sequencer
      - RTL, and routed by the OpenROAD flow
+
+C2 is two series pairs of units whose top plates meet on the floating node XT, so X and T face bottom plates only. VTG and XT are inner nets of the channel and add no pin.
 
 2. Pins
 =======
@@ -110,7 +112,7 @@ The pins of alcap_channel are given in the table below, in the order of its subc
 3. Electrical characteristics
 =============================
 
-The figures below are from the sign-off run that ``.ci/run`` makes on a clean clone (``signoff run signoff/alcap.toml``) at tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C) and ff_hot (1.26 V, 70 C), on the channel with the extracted alcap_core and every other block as its schematic. signoff labels such a run "schematic", because not every block is drawn. Rows with a limit are the run's judged figures, and rows without one are printed by the same benches in the same run. Typical is tt, and minimum and maximum are taken over the three corners. Noise is referred to the input by the 1 kHz gain and includes the electrode model's noise. The limits are the specification's.
+The figures below are from the sign-off run that ``.ci/run`` made on a clean clone of commit 54828ad (``signoff run signoff/alcap.toml``) at tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C) and ff_hot (1.26 V, 70 C), on the channel with the extracted alcap_core and every other block as its schematic. signoff labels such a run "schematic", because not every block is drawn. Rows with a limit are the run's judged figures, and rows without one are printed by the same benches in the same run. Typical is tt, and minimum and maximum are taken over the three corners. Noise is referred to the input by the 1 kHz gain and includes the electrode model's noise. The limits of the rows noise_col, nmos_cascode_headroom, pmos_cascode_headroom and x_vdd_coupling are the project's own, and the others are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -124,128 +126,142 @@ The figures below are from the sign-off run that ``.ci/run`` makes on a clean cl
      - Limit
      - Run
    * - Midband gain at OUT, 1 kHz
-     - 39.45
-     - 39.64
-     - 39.76
+     - 39.93
+     - 40.18
+     - 40.21
      - dB
      - 39 to 41
      - ac
    * - High-pass corner, code 100
-     - 0.81
-     - 1.01
-     - 1.01
+     - 0.87
+     - 1.20
+     - 1.94
      - Hz
      - 0.3 to 50
      - ac
    * - Input noise, 10 Hz to 10 kHz
-     - 6.89
-     - 7.37
-     - 8.52
+     - 6.94
+     - 7.44
+     - 8.46
      - uVrms
      - 9 at most
      - noise
    * - Electrode share of the noise
-     - 3.47
-     - 3.64
-     - 3.89
+     - 3.45
+     - 3.61
+     - 3.86
      - uVrms
      -
      - noise
-   * - Input noise at COL, folded estimate
-     - 10.08
-     - 10.94
-     - 12.48
+   * - Input noise at COL, 10 Hz to 10 kHz, alias sum
+     - 6.63
+     - 7.09
+     - 8.05
      - uVrms
-     -
+     - 9 at most
      - noise
    * - PSRR, input-referred, 1 kHz
-     - 66.4
-     - 72.2
-     - 74.8
+     - 62.1
+     - 63.8
+     - 64.6
      - dB
      - 50 at least
      - psrr
    * - Phase margin, FAST low
-     - 81.4
-     - 82.7
-     - 85.0
+     - 90.7
+     - 90.7
+     - 91.8
      - deg
      - 60 at least
      - loop
    * - Phase margin, FAST high
-     - 79.9
-     - 81.0
-     - 83.3
+     - 78.6
+     - 78.9
+     - 79.6
      - deg
      -
      - loop
-   * - Loop crossover
-     - 229
-     - 246
-     - 254
+   * - Loop crossover, FAST low
+     - 35.3
+     - 37.9
+     - 37.9
      - kHz
      -
      - loop
    * - Loop gain at 1 kHz
-     - 32.1
-     - 48.1
-     - 62.5
+     - 15.6
+     - 24.2
+     - 24.2
      - V/V
      -
      - loop
    * - Low-pass corner at COL
-     - 7540
-     - 7567
-     - 7585
+     - 7361
+     - 7418
+     - 7418
      - Hz
      - 7125 to 7875
      - lpf
    * - THD at COL, 3 mVpp at 2 kHz
-     - 0.114
-     - 0.129
-     - 0.204
+     - 0.253
+     - 0.253
+     - 0.433
      - %
      - 1 at most
      - thd
    * - Swing at OUT, same input
-     - 281
-     - 288
-     - 292
+     - 296
+     - 305
+     - 306
      - mVpp
      -
      - thd
+   * - Margin of OUT's trough above FOUT + 4.4 UT, same input
+     - 35.2
+     - 61.2
+     - 96.4
+     - mV
+     - 0 at least
+     - thd
+   * - Margin of OUT's peak below POUT - 4.4 UT, same input
+     - 115.7
+     - 217.4
+     - 319.5
+     - mV
+     - 0 at least
+     - thd
    * - Gain from source to COL, 1 kHz
-     - 39.32
-     - 39.54
-     - 39.65
+     - 39.82
+     - 40.09
+     - 40.11
      - dB
      - 37 to 41
      - channel
    * - Supply current, clock running
-     - 10.92
      - 11.12
-     - 11.47
+     - 11.35
+     - 11.71
      - uA
      - 14 at most, tt
      - channel
    * - OUT level, clock running
-     - 0.555
-     - 0.604
-     - 0.653
+     - 0.567
+     - 0.616
+     - 0.664
      - V
      -
      - channel
    * - COL level, clock running
-     - 0.539
-     - 0.663
-     - 0.769
+     - 0.549
+     - 0.673
+     - 0.777
      - V
      -
      - channel
    * - Release step of OUT at FAST's release
-     - 5.03
-     - 5.50
-     - 6.56
+     - 5.97
+     - 7.48
+     - 7.48
      - mV
      - 10 at most
      - settle
@@ -257,42 +273,61 @@ The figures below are from the sign-off run that ``.ci/run`` makes on a clean cl
      - 0 at least
      - settle
    * - Offset of T from VT at the end of FAST
-     - 1.66
-     - 1.85
-     - 1.85
+     - 1.11
+     - 1.26
+     - 1.53
      - mV
      - 5 at most
      - settle
    * - Settling time after the release of RST
-     - 94
-     - 106
-     - 125
+     - 74
+     - 85
+     - 101
      - us
      -
      - settle
    * - Largest capacitor ratio
      -
-     - 14.2
+     - 12
      -
      -
      - 17 at most
      - caps
+   * - Extracted wire capacitance from X to VDD
+     -
+     - 0.16
+     -
+     - fF
+     - 1 at most
+     - model
    * - Largest DC current into one device on X or T, over UT/(5R)
-     - 0.085
-     - 0.174
+     - 0.084
+     - 0.173
      - 0.555
      -
      - 1 at most
      - model
 
-The supply current row holds at tt alone, where it reads 11.12 uA, under the 12 uA design target. At ff_hot the channel draws 11.47 uA. The noise row meets its limit, but not the stretch goal of 6 uVrms. ngspice has no periodic noise analysis, so the noise at COL is an estimate from .noise, in which OUT's noise from 100 kHz to 10 MHz is spread evenly over the band below 100 kHz. The capacitor ratio does not move with the corner, and comes from the extracted alcap_core and the schematic of alcap_lpf. The thd bench removes a fitted trend from OUT before its fit, and the trend read over its window was -2.7 to -1.5 mV.
+The supply current row holds at tt alone, and the design target there is 12 uA. The noise row meets its limit, but not the stretch goal of 6 uVrms. At ff and 0 C the largest DC current into a device on X or T is 0.064 of UT/(5R) (row leakage_ff_cold of the same run). The capacitor ratio counts the unit MIM capacitors of alcap_core and alcap_lpf, and neither it nor the extracted coupling moves with the corner.
+
+ngspice has no periodic noise analysis, so the noise at COL is an estimate from ``.noise``. The noise bench writes OUT's density from 10 Hz to 10 MHz, sums its aliases through the 200 kHz sampler, the C6 and C7 filter and the hold, and refers the result to the input by the gain to COL at 1 kHz (ALCAP Channel Model, section 2.4). It lies below the noise at OUT, because the filter takes off the top of the band and C5 leaves little of OUT's noise above 100 kHz to fold.
+
+The thd bench starts its tone 10 us after FAST's release, because FAST's device would rectify a tone that runs while it conducts and raise OUT. It removes a fitted trend from OUT before its fit over 0.5 to 2.5 ms, and the trend read -0.30 to 0.36 mV over the corners. The headroom rows compare OUT's trough with FOUT plus the NMOS cascode's VDS,sat (4.4 UT) and OUT's peak with POUT less the PMOS cascode's. The levels under the same tone are given in the table below, from the thd bench of the same run.
+
+=========  ===================  ==========  ==========  ===================  ===================
+Corner     OUT                  NMOS edge   PMOS edge   F                    COL
+=========  ===================  ==========  ==========  ===================  ===================
+tt         0.441 to 0.747 V     0.380 V     0.965 V     0.136 to 0.436 V     0.504 to 0.800 V
+ss_cold    0.489 to 0.796 V     0.392 V     0.911 V     0.179 to 0.478 V     0.608 to 0.905 V
+ff_hot     0.398 to 0.695 V     0.363 V     1.015 V     0.095 to 0.385 V     0.386 to 0.673 V
+=========  ===================  ==========  ==========  ===================  ===================
 
 The mismatch rows and their results are given in section 9.2.
 
 4. Typical curves
 =================
 
-The curves below are drawn by ``make plots`` from the runs that it keeps under ``build/plots`` (``signoff sim signoff/alcap.toml BENCH --corner C --samples 0 --out build/plots/BENCH-C``), with the extracted alcap_core and every other block as its schematic. The figures of these runs agree with the sign-off run's.
+The curves below are drawn by ``make plots`` from runs that it keeps under ``build/plots`` (``signoff sim signoff/alcap.toml BENCH --corner C --samples 0 --out build/plots/BENCH-C``), with the extracted alcap_core and every other block as its schematic. These runs are separate from the sign-off run, and the figures of sections 3 and 5 are not read from them.
 
 .. figure:: plots/gain_phase.png
    :width: 500
@@ -336,14 +371,16 @@ The channel has three modes, set by RST and FAST as listed in the table below.
    * - Fast settle
      - low
      - high
-     - an HV NMOS of 1.04 to 1.40 Gohm across R closes the DC loop through LS, so X settles at REF plus the OTA's offset without gain
+     - an HV NMOS across R closes the DC loop through LS, so X settles at REF plus the OTA's offset without gain
 
-The gate of the FAST device is driven from VFAST, which a diode replica at 2.5 nA in alcap_bias sets. Its release leaves charge on X that only R removes, and a half-size dummy, switched the other way, takes most of it back. The dummy is drawn as two halves in series, because the extraction gives a single dummy with both ends on X a false junction on X. Their inner node floats while FAST holds X and shares its charge with X at the release, so OUT steps by 5.0 to 6.6 mV over the corners, against the 10 mV limit. With the default lengths RST is released while FAST is still high, so only FAST's release reaches OUT.
+The FAST device conducts 1.03 to 1.33 Gohm over the corners (model bench of the sign-off run, schematic of alcap_pseudores). Its gate is driven from VFAST, which a diode replica at 2.5 nA in alcap_bias sets. The gate drivers' pull-downs are HV NMOS, because a minimum LV NMOS would leak a large part of that current at ff_hot. The OUT reset is a transmission gate with its own inverter for RSTB, because VOREF near 0.65 V leaves an NMOS alone under its threshold at ss_cold.
+
+FAST's release leaves charge on X that only R removes, and a half-size dummy, switched the other way, takes most of it back. The dummy is drawn as two halves in series, because the extraction gives a single dummy with both ends on X a false junction on X. Their inner node floats while FAST holds X and shares its charge with X at the release, so OUT rises by the release step of section 3 there. With the default lengths RST is released while FAST is still high, so only FAST's release reaches OUT.
 
 5.2 Sequence
 ------------
 
-alcap_ctrl starts the sequence after power-up, on a settle request and on every load of a new code. RST and FAST rise together on a CLK edge, RST falls RST_CYCLES edges later and FAST falls FAST_CYCLES edges after RST. The default lengths are given in the table below.
+alcap_ctrl starts the sequence after power-up, on a settle request and on every load of a new code. RST and FAST rise together on a CLK edge, RST falls RST_CYCLES edges later and FAST falls FAST_CYCLES edges after RST. The default lengths are given in the table below, with the model's needs from the model bench of the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -356,60 +393,47 @@ alcap_ctrl starts the sequence after power-up, on a settle request and on every 
    * - RST_CYCLES
      - 1000
      - 5 ms
-     - twice the 2.26 ms that the model needs at ss_cold for T to come within 1 mV of VT
+     - more than twice the 2.38 ms that the model needs at ss_cold for T to come within 1 mV of VT
    * - FAST_CYCLES
      - 4000
      - 20 ms
-     - twice the 9.37 ms that the model needs at ss_cold for the electrode's tail after a 50 mV step to fall below 0.1 mV at OUT
+     - more than twice the 9.50 ms that the model needs at ss_cold for the electrode's tail after a 50 mV step to fall below 0.1 mV at OUT
 
 After power-up the sequence starts on the second CLK edge after RESET_N rises, so RST falls RST_CYCLES + 2 edges after it. A recording can start 25 ms after a request. The ports, the special cases and the controller's results are in `alcap_ctrl Controller <alcap_ctrl.rst>`__.
 
 5.3 Results
 -----------
 
-The settle bench ramps VDD and IBIAS from zero over 1 ms, with CLK held in phase 1 so that C6 loads OUT. It then applies power-up, a 50 mV electrode step with a settle request 0.1 ms after it, and a load of code 101, each followed by 5 ms of RST and 20 ms of FAST from alcap_ctrl. Its figures are the worst of the three requests and are given in the table below, from the settle bench of the sign-off run (extracted core).
+The settle bench ramps VDD and IBIAS from zero over 1 ms, with CLK held in phase 1 so that C6 loads OUT. It then applies power-up, a 50 mV electrode step with a settle request 0.1 ms after it, and a load of code 101, each followed by 5 ms of RST and 20 ms of FAST from alcap_ctrl. Its figures are the worst of the three requests, and those of the corners are given in section 3 and those of the mismatch samples in section 9.2.
+
+The release step compares OUT 20 us after the release of FAST with OUT 1 us before it, and OUT rises at every release of the run. The settling time runs from the release of RST to the last time OUT is 1 mV away from its level at the end of FAST. The table below gives two further figures of the settle bench of the sign-off run (extracted core).
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 19 19 19 19
+   :widths: 40 20 20 20
 
-   * - Run
-     - Release step
-     - Window margin
-     - T offset
-     - Settling time
-   * - tt
-     - 5.50 mV
-     - 57.9 mV
-     - 1.85 mV
-     - 106 us
-   * - ss_cold
-     - 5.03 mV
-     - 7.8 mV
-     - 1.66 mV
-     - 94 us
-   * - ff_hot
-     - 6.56 mV
-     - 40.6 mV
-     - 1.85 mV
-     - 125 us
-   * - tt, 10 samples
-     - 5.39 to 5.57 mV
-     - 55.9 to 63.6 mV
-     - 0.56 to 4.63 mV
-     - 25 to 288 us
-
-At tt, X ends FAST 38 uV from REF, and OUT moves by 0.06 mV from 20 us to 0.5 ms after FAST's release. The release step, a fall of OUT, compares OUT 20 us after the release of FAST with OUT 1 us before it, and the settling time runs from the release of RST to the last time OUT is 1 mV away from its level at the end of FAST.
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Offset of X from REF at the end of FAST
+     - 51 uV
+     - 19 uV
+     - 146 uV
+   * - Drift of OUT from 20 us to 0.5 ms after FAST's release
+     - 0.12 mV
+     - 0.12 mV
+     - 0.21 mV
 
 .. figure:: plots/settle.png
    :width: 500
 
-   OUT and the offset of T from VT through the settle bench (settle at tt, extracted core). RST and FAST are high from the start of the supply ramp. RST falls at 6.0, 31.6 and 57.1 ms and FAST at 26.0, 51.6 and 77.1 ms. The electrode steps by 50 mV at 26.5 ms with a request at 26.6 ms, and code 101 is loaded at 52.1 ms. The band marks OUT's window of 0.50 to 0.65 V, and the lower panel is clipped at 10 mV.
+   OUT and the offset of T from VT through the settle bench (settle at tt, extracted core). RST and FAST are high from the start of the supply ramp, and each request is followed by 5 ms of RST and a further 20 ms of FAST. The electrode steps by 50 mV at 26.52 ms with a request at 26.62 ms, and code 101 is loaded at 52.14 ms. The band marks OUT's window of 0.50 to 0.65 V, and the lower panel is clipped at 10 mV.
 
 6. Layout
 =========
 
-alcap_core is drawn by ``layout/alcap_core.py`` in gdstk with the PDK's PCells, and measures 79.6 by 79.7 um (6,342 um², the figure alcap_core.area_um2). It passes DRC, LVS and extraction in ``signoff run signoff/alcap_core.toml``, and its planted layout fault fails LVS there. The MIM array lies over the devices, which use Metal1 to Metal4 only, and the floorplan is listed in the table below.
+alcap_core is drawn by ``layout/alcap_core.py`` in gdstk with the PDK's PCells, and measures 79.6 by 79.7 um (6,342 um², the figure alcap_core.area_um2). It passes DRC, LVS (87 devices and 16 ports) and extraction in ``signoff run signoff/alcap_core.toml`` of the sign-off run, which meets the row core_area (6,400 um² at most) and misses the stretch row core_area_stretch (2,500 um²). Its planted layout fault fails LVS there. The MIM array lies over the devices, which use Metal1 to Metal4 only, and the floorplan is listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -418,17 +442,19 @@ alcap_core is drawn by ``layout/alcap_core.py`` in gdstk with the PDK's PCells, 
    * - Region
      - Contents
    * - MIM array
-     - 36 units of 125 fF (the C3 units 9.21 um square) in six columns at 11.03 um pitch, with one C5 unit below them. C1 and the two C2 units on X fill the three left columns, the two C2 units on T, C4 and C3 the next two, and C5 the right column and the bottom row. C2 and C4 have C1 and C3 units on every side, no OUT top plate faces an X bottom plate, and a grounded Metal5 strip runs in the gap between the X and T plates. No dummy ring is drawn.
+     - 36 units of 125 fF, each 9.08 um square, in six columns of slots at a fixed pitch of 10.41 um plus Metal5 gaps of 0.62 um, widened to 1.8 um at the guard and 2.2 um where a plate leaves the array. C1 and the two C2 units on X fill the three left columns, the two C2 units on T, C4 and C3 the next two, and C5 the right column and the bottom row, with one C5 unit below the array. C2 and C4 have C1 and C3 units on every side, no OUT top plate faces an X bottom plate, and a grounded Metal5 strip runs in the gap between the X and T plates. No dummy ring is drawn.
    * - Under C1
      - input pair MIN and MIP in five rows, an ABBA pattern in each with the dummies MD at both ends, in the well on TAIL
    * - Under C2 on X
      - rhigh degeneration of the folding sinks (RSR, RSO)
    * - Right of the guard
-     - HV PMOS tail MT and its master MTM under the T plates, the master's sink MTN and cascode MTC, folding sinks MSR and MSO with the cascodes MCR and MCO, mirror loads MPR and MPO, and RTN upright along the right edge
+     - HV PMOS tail MT and its master MTM under the T plates and under grounded Metal4, the master's sink MTN and cascode MTC, folding sinks MSR and MSO with the cascodes MCR and MCO, mirror loads MPR and MPO, and RTN upright along the right edge
    * - Below the X plates
-     - FAST device F, reset switch SX and R in one row, FAST's dummy halves FD1 and FD2, RT in two rows with the reset switch ST, LS and LSI, the cascodes MQR and MQO, the FAST and reset inverters with the OUT reset switch SO, and the FAST gate drivers on VFAST
+     - FAST device F, reset switch SX and R in one row, FAST's dummy halves FD1 and FD2, RT in two rows with the reset switch ST, LS and LSI, the cascodes MQR and MQO, the FAST inverter, the RSTB inverter and the OUT transmission gate SON and SOP, and the FAST gate drivers on VFAST
 
-Each block joins its rows on Metal3 spines, and blocks are joined by Metal3 risers and Metal4 hops. X leaves the C1 plates through a Via4 stack into the pair's riser and reaches the switches under a grounded Metal4 strip and the C5 row. The extracted netlist of that run holds 779 fF of wiring capacitance, of which 0.12 fF lies from X to T, 0.08 fF from X to OUT, 0.40 fF from X to Y and 0.16 fF from X to VDD. Every port, and the node XT between the C2 units, is labelled on metal in the top cell.
+Each block joins its rows on Metal3 spines, and blocks are joined by Metal3 risers and Metal4 hops. X leaves the C1 plates through a Via4 stack into the pair's riser and reaches the switches under a grounded Metal4 strip and the C5 row. The grounded Metal4 over the tail, the bias row and the sinks keeps VBT and the VDD well from coupling into T, which C4 would carry to OUT. Every port, and the node XT between the C2 units, is labelled on metal in the top cell.
+
+The extracted netlist of the sign-off run holds 860.9 fF of wiring capacitance. The model bench of the same run reads the wire couplings of X from it as 0.12 fF to T, 0.08 fF to OUT and 0.40 fF to Y, and the coupling to VDD is given in section 3.
 
 .. figure:: alcap_core_layout.png
    :width: 250
@@ -438,9 +464,9 @@ Each block joins its rows on Metal3 spines, and blocks are joined by Metal3 rise
 7. Model
 ========
 
-The channel model computes the channel from block parameters that its bench takes from block simulations at the same corner: the OTA's transconductance, input capacitance and noise density, R's current against its voltage at the tune code, the capacitors, the filter's pole and the follower's gain. From these it gives the gain, the high-pass and low-pass corners, the integrated noise with the electrode and with folding at COL, the settled shift that R's rectification leaves at OUT, and the decay through R of the step left at FAST's release. Its integrated noise must agree with the channel's .noise within 15%. The model, its bench and its records are described in `the channel model <model.rst>`__.
+The channel model computes the channel from block parameters that its bench takes from block simulations at the same corner: the OTA's transconductance, input capacitance and noise density, R's current against its voltage at the tune code, T's conductance to VT, the capacitors, the filter's pole and the follower's gain. From these it gives the gain, the high-pass and low-pass corners, the integrated noise with the electrode and at COL, the settled shift that R's rectification leaves at OUT, and the decay through R of the step left at FAST's release. Its integrated noise must agree with the channel's ``.noise`` within 15%, at OUT (row model_noise) and at COL (row noise_col_error). The model, its bench and its records are described in `ALCAP Channel Model <model.rst>`__.
 
-The model's figures at each corner are given in the table below, from ``signoff sim signoff/alcap.toml model --corner C --samples 0`` on the extracted core. The transistor figures beside them come from the channel's ``.noise`` in the same run, and the limits are those of the rows model_noise, settled_shift and fast_decay.
+The model's figures at each corner are given in the table below, from the model bench of the sign-off run (``signoff run signoff/alcap.toml``) on the extracted core. The transistor figures that they are compared with are those of section 3, which the model bench's own ``.noise`` of the channel reproduces.
 
 .. list-table::
    :header-rows: 1
@@ -451,48 +477,70 @@ The model's figures at each corner are given in the table below, from ``signoff 
      - ss_cold
      - ff_hot
      - Limit
-   * - Gain at 1 kHz, model / transistors (V/V)
-     - 94.22 / 95.96
-     - 95.97 / 97.33
-     - 91.70 / 93.88
+   * - Gain at 1 kHz, model (V/V)
+     - 101.00
+     - 102.16
+     - 98.56
      -
-   * - Noise 10 Hz to 10 kHz, model / transistors (uVrms)
-     - 7.66 / 7.37
-     - 7.12 / 6.89
-     - 8.89 / 8.52
+   * - Gain, model against transistors (dB)
+     - -0.09
+     - -0.03
+     - -0.06
      -
-   * - Noise error (%)
-     - 4.0
-     - 3.3
-     - 4.3
+   * - Noise 10 Hz to 10 kHz at OUT, model (uVrms)
+     - 7.68
+     - 7.12
+     - 8.78
+     -
+   * - Noise error at OUT (%)
+     - 3.24
+     - 2.59
+     - 3.82
+     - 15 at most
+   * - Noise at COL, model (uVrms)
+     - 7.29
+     - 6.77
+     - 8.31
+     -
+   * - Noise error at COL (%)
+     - 2.73
+     - 2.21
+     - 3.16
      - 15 at most
    * - High-pass corner at code 100 (Hz)
-     - 0.94
-     - 0.75
-     - 0.92
+     - 1.03
+     - 0.80
+     - 1.73
+     -
+   * - High-pass corner at codes 000 and 111 (Hz)
+     - 0.19, 1.62
+     - 0.15, 1.26
+     - 0.52, 2.50
      -
    * - Settled shift of OUT, 3 mVpp at 2 kHz (mV)
-     - 4.87 down
-     - 6.31 down
-     - 0.17 up
+     - 5.99 down
+     - 7.52 down
+     - 0.26 down
      - 20 at most
    * - Ten time constants of the FAST path (ms)
-     - 0.22
      - 0.21
-     - 0.26
+     - 0.20
+     - 0.21
      - 5 at most
 
-The two plots below are drawn by ``make plots`` from the model's records, which ``make records`` writes from the model at tt, ss_cold and ff_hot on the extracted core.
+The two plots below are drawn by ``make plots`` from the model's records, which ``make records`` writes from the model at tt, ss_cold and ff_hot on the extracted core, outside CI.
 
 .. figure:: plots/hp_code.png
    :width: 500
 
-   High-pass corner against tune code, from the model (``doc/records/hp_codes.csv``). The corner rises with the code from 0.14 to 1.49 Hz over the three corners.
+   High-pass corner against tune code, from the model (``doc/records/hp_codes.csv``).
 
 .. figure:: plots/thd_amplitude.png
    :width: 500
 
-   THD at COL against the input amplitude of a 2 kHz tone, from the model (``doc/records/thd_sweep.csv``). The dashed line marks the 1% limit and the dotted line the 3 mVpp of the thd row. The model holds only the static transfer of the OTA and the follower and the settled shift, so at 3 mVpp it reads 0.03 to 0.13% where the thd bench reads 0.11 to 0.20%. It shows where the swing runs into the OUT window, and the model's THD passes 1% between 4 and 5 mVpp at ff_hot and between 5 and 6 mVpp at tt and ss_cold.
+   THD at COL against the input amplitude of a 2 kHz tone, from the model (``doc/records/thd_sweep.csv``). The dashed line marks the 1% limit and the dotted line the 3 mVpp of the thd row. The model holds only the static transfer of the OTA and the follower and the settled shift, so it reads below the thd bench and shows where the swing runs into the OUT window.
+
+The model bench prints no THD, so the sign-off run holds no comparison of the model's THD with the thd bench.
 
 8. Logic
 ========
@@ -505,63 +553,93 @@ alcap_ctrl is synthesisable SystemVerilog clocked by the 200 kHz filter clock, w
 9.1 Open items
 --------------
 
-CI runs ``signoff run`` on ``signoff/alcap.toml`` and ``signoff/alcap_core.toml``. The items that are not met yet are listed in ``signoff/pending`` and given in the table below.
+CI runs ``signoff run`` on ``signoff/alcap.toml`` and ``signoff/alcap_core.toml``. The sign-off run of ``.ci/run`` on a clean clone of commit 54828ad ends with SIGNOFF PASS for ``signoff/alcap.toml`` and SIGNOFF OPEN for ``signoff/alcap_core.toml``, whose one open row is core_noise. Every item that is not met yet stands in ``signoff/pending`` and is given in the table below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 26 74
 
    * - Item
      - Reason
    * - alcap_core:spec:core_noise
-     - signoff fails the row because alcap_bias, alcap_tune, alcap_nonoverlap, alcap_lpf and alcap_buffer have no layout, although they stay schematic by design. The item core_noise/schematic, which simulates the extracted core, stands in and reads 6.89 to 8.52 uVrms (``signoff run signoff/alcap_core.toml``).
+     - signoff fails the row because alcap_bias, alcap_tune, alcap_nonoverlap, alcap_lpf and alcap_buffer have no layout. The item core_noise/schematic simulates the extracted core in the same configuration, stands in for it and reads the noise figures of section 3.
+   * - noise_stretch_goal
+     - The stretch goal of 6 uVrms input noise is not reached at any corner (row noise_stretch, which gates nothing). Going beyond this architecture's noise needs a larger C1 or chopping.
+   * - rt_ratio_ff_hot
+     - RT should hold at least ten times R's resistance. The model bench gives R's conductance at mid-code over T's whole conductance to VT as 10.7, 22.2 and 1.98 at tt, ss_cold and ff_hot, and 14.0 at ff and 0 C. At 70 C the drain junction of RT's first finger on T conducts whatever RT's channel does, and neither twelve fingers, a longer reset switch on T nor sixteen fingers raised the ratio there (ALCAP Design Notes, section 7.3). T's pole still lies at 0.0073 of the model's high-pass corner at ff_hot.
+   * - core_area_stretch_goal
+     - The stretch goal of 2,500 um² for alcap_core is not reached (row core_area_stretch, which gates nothing). The 36 MIM slots alone take about 3,900 um² at their pitch.
+   * - row_vt_driver
+     - Review finding R20. One alcap_tune drives every T of a row in RST, so a row settles more slowly than the 5 ms of RST allow. The row and its VT driver are not built yet.
+   * - row_voref_replica
+     - Review finding R21. In RST each open-loop OTA pushes a current set by its mismatch into VOREF, and in phase 1 VOREF charges every C6 of a row. The row's VOREF replica is not built yet.
+   * - row_settle_bench
+     - Review finding R23. No bench loads VFAST, VOREF and VT as 40 sites do. The row settle bench with 40 sites at three corners is not built yet.
+   * - alcap_site
+     - Cell not built yet. It holds alcap_core, alcap_nonoverlap, alcap_lpf and alcap_buffer as the site that a row repeats.
+   * - alcap_row
+     - Cell not built yet. It holds N sites on one column with one alcap_bias and one alcap_tune, with its benches, layout and configuration.
+   * - layout_other_blocks
+     - alcap_tune, alcap_bias, alcap_nonoverlap, alcap_lpf and alcap_buffer are not drawn yet and are simulated from their schematics with estimated wire loads.
 
-The sign-off run of ``.ci/run`` on a clean clone ends with SIGNOFF PASS for ``signoff/alcap.toml`` and SIGNOFF OPEN for ``signoff/alcap_core.toml``, whose one open item is the row above.
+The findings R20, R21 and R23 and their estimates are kept in the ALCAP Design Review of the Plan, section 4.
 
 9.2 Mismatch
 ------------
 
-The mismatch rows are run at tt with fixed seeds. Their sample counts and results are given in the table below, from the sign-off run.
+The mismatch rows are run with fixed seeds. Their sample counts and results are given in the table below, from the sign-off run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 10 14 50
+   :widths: 32 18 18 32
 
    * - Row
      - Samples
      - Limit
      - Result
    * - gain_sigma
-     - 30
+     - 30 at tt
      - 1% at most
      - 0.14%
    * - hp_corner_mismatch
-     - 10
+     - 10 at tt
      - 0.3 to 50 Hz
-     - 0.60 to 1.11 Hz
+     - 0.87 to 1.28 Hz
    * - psrr_mismatch
-     - 10
+     - 10 at tt
      - 50 dB at least
-     - 71.6 to 73.7 dB
+     - 63.3 to 64.2 dB
    * - settle_step_mismatch
-     - 10
+     - 10 at tt
      - 10 mV at most
-     - 5.39 to 5.57 mV
+     - 7.22 to 7.65 mV
    * - settle_window_mismatch
-     - 10
+     - 10 at tt
      - 0 mV at least
-     - 55.9 to 63.6 mV
+     - 54.7 to 63.6 mV
    * - settle_t_offset_mismatch
-     - 10
+     - 10 at tt
      - 5 mV at most
-     - 0.56 to 4.63 mV
+     - 0.41 to 4.34 mV
+   * - settle_step_mismatch_cold
+     - 10 at ss_cold
+     - 10 mV at most
+     - 6.67 to 7.07 mV
+   * - settle_window_mismatch_cold
+     - 10 at ss_cold
+     - 0 mV at least
+     - 4.62 to 13.44 mV
+   * - settle_t_offset_mismatch_cold
+     - 10 at ss_cold
+     - 5 mV at most
+     - 0.61 to 4.35 mV
 
-Every sample finds its operating point: the nodesets start Newton at VT's present level at tt, Newton may take 1000 iterations, and the benches that hold the clock still hold F at VSHIFT's level (ALCAP Design Notes, sections 5.5 and 5.6).
+The settle rows run at ss_cold as well, because the switches have the least overdrive there. In the same samples the settling time reads 27 to 232 us at tt and 27 to 234 us at ss_cold, and X ends FAST at most 1.25 mV from REF at tt and 1.22 mV at ss_cold. Every sample finds its operating point. The nodesets start Newton at VT's present level at tt, Newton may take 1000 iterations, and the benches that hold the clock still hold F at VSHIFT's level (ALCAP Design Notes, sections 5.5 and 5.6).
 
 9.3 Crossings
 -------------
 
-The shortest benches (ac, loop, psrr and channel) are run outside CI at the crossings of the supply and temperature ranges with ``make crossings``. Their results are recorded in `crossing results <crossings.rst>`__. The crossing of ff, 70 C and a 1.14 V supply is also held by three rows of the sign-off run, whose figures are given in the table below.
+The shortest benches (ac, loop, psrr and channel) are run outside CI at the crossings of the supply and temperature ranges with ``make crossings``. They were run again after the change to C5, RT on VTG and the OUT transmission gate, and their figures are given in `ALCAP Crossing Runs <crossings.rst>`__. The crossing of ff, 70 C and a 1.14 V supply is also held by three rows of the sign-off run, whose figures are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -572,48 +650,54 @@ The shortest benches (ac, loop, psrr and channel) are run outside CI at the cros
      - Limit
      - Bench
    * - gain_ff_low_supply
-     - 39.45 dB
+     - 39.92 dB
      - 39 to 41 dB
      - ac
    * - psrr_ff_low_supply
-     - 72.3 dB
+     - 64.1 dB
      - 50 dB at least
      - psrr
    * - phase_margin_ff_low_supply
-     - 81.6 deg
+     - 91.9 deg
      - 60 deg at least
      - loop
 
 9.4 Planted faults
 ------------------
 
-The planted faults are applied to a copy of the project by ``signoff run``, and each must fail the check named in the table below.
+The planted faults are applied to a copy of the project by ``signoff run``, and each must fail the check named in the table below. The sign-off run caught the four faults of ``signoff/alcap.toml`` and the one of ``signoff/alcap_core.toml``, with the results given in the last column.
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 12 22 30
+   :widths: 28 9 15 24 24
 
    * - Patch
      - Part
      - Must fail
      - Slip
+     - Result
    * - ``tests/faults/c3_unit_on_out.patch``
      - circuit
      - spec:gain
      - one C3 unit with its top plate on OUT, in the netlist and the drawn array
+     - gain of 34.68 to 34.77 dB at every corner
    * - ``tests/faults/fast_ends_with_rst.patch``
      - logic
      - spec:logic_bench
      - FAST given the threshold of RST
-   * - ``tests/faults/layout_pair_finger_swapped.patch``
-     - layout
-     - lvs (alcap_core)
-     - one input-pair finger drawn as MIN instead of MIP
+     - 1,413,855 failed checks
    * - ``tests/faults/fast_replica_on_vss.patch``
      - circuit
      - spec:fast_decay
      - source of the VFAST replica on VSS instead of REF, which starves the FAST device
+     - ten time constants of 453 to 1512 ms at every corner
    * - ``tests/faults/r_gate_on_vt.patch``
      - circuit
      - spec:settled_shift
-     - R's gate on VT instead of T, in the netlist and the drawn rows, so the model's settled shift passes 20 mV
+     - R's gate on VT instead of T, in the netlist and the drawn rows
+     - settled shift of 12.1 to 24.8 mV, above 20 mV at two corners
+   * - ``tests/faults/layout_pair_finger_swapped.patch``
+     - layout
+     - lvs (alcap_core)
+     - one input-pair finger drawn as MIN instead of MIP
+     - MIN of 214.35 um and MIP of 185.77 um against 200 um in the schematic

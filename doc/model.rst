@@ -5,7 +5,7 @@ ALCAP Channel Model
 1. Design
 =========
 
-The channel model (``alcap/model.py``) computes the channel from parameters that the model bench takes from short simulations of each block alone, at the corner of the run, through the kit header and the netlist that sign-off builds (``signoff sim signoff/alcap.toml model --corner C --samples 0``). In that netlist alcap_core is the extracted layout, and the other blocks are schematics. The extracted core holds the OTA and the pseudo-resistor flattened, so these two are simulated alone from ``cells/alcap_ota.spice`` and ``cells/alcap_pseudores.spice``, the schematics that LVS matches to the drawn core, with alcap_bias and alcap_tune taken from the netlist. The extracted wires at X and inside the OTA are added to the OTA's testbench, and every other capacitance between the core's nets is read from the extracted netlist.
+The channel model (``alcap/model.py``) computes the channel from parameters that the model bench takes from short simulations of each block alone, at the corner of the run, through the kit header and the netlist that sign-off builds. The bench runs in every ``signoff run signoff/alcap.toml``, and alone as ``signoff sim signoff/alcap.toml model --corner C --samples 0``. In that netlist alcap_core is the extracted layout, and the other blocks are schematics. The extracted core holds the OTA and the pseudo-resistor flattened, so these two are simulated alone from ``cells/alcap_ota.spice`` and ``cells/alcap_pseudores.spice``, the schematics that LVS matches to the drawn core, with alcap_bias and alcap_tune taken from the netlist. The extracted wires at X and inside the OTA are added to the OTA's testbench, and every other capacitance between the core's nets is read from the extracted netlist. C2's floating node XT is folded into X and T before the capacitances are read.
 
 The bench then runs the channel's ``.noise`` at the same corner, as the noise bench does, and prints the model's integrated noise against it, at OUT and at COL. A simulation that fails or a figure that is missing stops the bench with an error.
 
@@ -25,7 +25,7 @@ The block testbenches are listed below.
      - Open-loop gain A(f), gm and input capacitance Cin with OUT shorted, reverse capacitance Crev with INN held, input-referred noise density with the bias lines' noise
    * - pseudores
      - alcap_pseudores, alcap_tune and alcap_bias, X held at REF, Y and T driven
-     - R's current against Y and T at mid-code, R's conductance at every code, the FAST device's conductance, RT's conductance, the level shift's gain and VT
+     - R's current against Y and T at mid-code, R's conductance at every code, the FAST device's conductance, the whole conductance from T to VT with RT on VTG, the level shift's gain and VT
    * - tune
      - alcap_tune and alcap_pseudores under RST, T starting at VSS
      - Time for T to settle within 1 mV of VT
@@ -45,16 +45,16 @@ The block testbenches are listed below.
 2.1 Gain
 --------
 
-The T-network gives Cgain = C2 C4/(C2 + C3 + C4) and the ideal gain C1/Cgain, which is 108 for C1 = 12 Cu, C2 = C4 = Cu and C3 = 7 Cu. The model solves the currents at ELEC, X, T and OUT, with OUT = A(f) (X - vn), the electrode impedance, R's conductance g from Y (a OUT) to X and RT's conductance gT from T to VT. At midband the gain reduces to
+The T-network gives Cgain = C2 C4/(C2 + C3 + C4) and the ideal gain C1/Cgain, which is 108 for C1 = 12 Cu, C2 = C4 = Cu and C3 = 7 Cu. C2 is two series pairs of units, so it also comes to Cu. The model solves the currents at ELEC, X, T and OUT, with OUT = A(f) (X - vn), the electrode impedance, R's conductance g from Y (a OUT) to X and RT's conductance gT from T to VT. At midband the gain reduces to
 
     G = C1 / (Cgain + Cxo + a Cxy + Crev + Ctot/A)
 
-where Cxo and Cxy are the extracted wires from X to OUT and Y, a is the level shift's gain, Crev is the OTA's reverse capacitance (the input pair's gate-drain capacitance seen through the folding cascode) and Ctot = C1 + C2 (C3 + C4)/(C2 + C3 + C4) + Cxo + Cxy + Cin.
+where Cxo and Cxy are the capacitances from X to OUT and Y in the extracted netlist with XT folded in, a is the level shift's gain, Crev is the OTA's reverse capacitance (the input pair's gate-drain capacitance seen through the folding cascode) and Ctot = C1 + C2 (C3 + C4)/(C2 + C3 + C4) + Cxo + Cxy + Cin.
 
 2.2 Corners
 -----------
 
-R's current through Cgain sets the high-pass corner, near g a/(2 pi Cgain). The model takes the 3 dB point below 1 kHz from the full equations at every tune code. The filter shares C6 onto C7 once per clock, so its pole is z = C7/(C6 + C7) and its corner is fclk acos(1 - (1 - z)^2/(2 z))/(2 pi), 7.47 kHz for 5 and 19 units at 200 kHz. The capacitances are read from the netlist, including the wires at A and F.
+R's current through Cgain sets the high-pass corner, near g a/(2 pi Cgain). The model takes the 3 dB point below 1 kHz from the full equations at every tune code. The filter shares C6 onto C7 once per clock, so its pole is z = C7/(C6 + C7) and its corner is fclk acos(1 - (1 - z)^2/(2 z))/(2 pi) for 6 and 21 units at 200 kHz. The capacitances are read from the netlist, including the wires at A and F. The amplifier's closed-loop pole, which C5 brings down to the loop's crossover, lies ahead of the filter and lowers the corner at COL below the filter's own, and the model's low-pass figures are the filter's alone.
 
 2.3 Noise
 ---------
@@ -66,7 +66,7 @@ The model adds four sources at OUT:
 - R's current noise 4kT g into X, which reaches the input as 4kT g/(omega C1)^2 above the corner,
 - RT's current noise 4kT gT into T, which reaches X through C2/(C2 + C3 + C4).
 
-The sum is integrated from 10 Hz to 10 kHz and referred to the input by the 1 kHz gain, as the noise bench does. The OTA's load in its testbench holds the T-network seen from OUT, C5 (the MIM units from OUT to VSS), C6 and the wires at OUT, so the open-loop gain A(f) carries the loop's crossover near 40 kHz.
+The sum is integrated from 10 Hz to 10 kHz and referred to the input by the 1 kHz gain, as the noise bench does. The OTA's load in its testbench holds the T-network seen from OUT, C5 (the MIM units from OUT to VSS), C6 and the wires at OUT, so the open-loop gain A(f) carries the loop's crossover.
 
 2.4 Noise at the column
 -----------------------
@@ -77,7 +77,7 @@ ngspice has no periodic noise analysis, so the noise at COL is an estimate from 
 
 with the filter's transfer H(f) = (1 - z)/(1 - z exp(-j 2 pi f T)) and z = C7/(C6 + CA + C7), where CA is the wire capacitance on A. The sum runs over every m whose alias lies inside the 10 MHz of the density, which is m = -50 to 49 for the band. SF is integrated from 10 Hz to 10 kHz and referred to the input by the gain to COL at 1 kHz, the product of G(1 kHz), the magnitude of H(1 kHz), sinc(1 kHz T) and the tracking pole's gain there.
 
-The noise bench's post script applies the same sum to OUT's ``.noise`` density from 10 Hz to 10 MHz, without the tracking pole, which lies at 5 to 100 MHz, and with OUT's gain at 1 kHz read as the ratio of the output to the input density. The model bench applies it also to the channel's ``.noise`` in its own run, and prints the model's figure against that one (``noise_col_error_pct``).
+The noise bench's post script applies the same sum to OUT's ``.noise`` density from 10 Hz to 10 MHz, without the tracking pole, which lies far above the clock (section 3), and with OUT's gain at 1 kHz read as the ratio of the output to the input density. The model bench applies it also to the channel's ``.noise`` in its own run, and prints the model's figure against that one (``noise_col_error_pct``).
 
 The switches add their own noise, which ``.noise`` cannot give. Each phase 1 leaves kT/C6 on C6 (taken with CA), which takes the filter's path, and each phase 2 leaves kT C6/(C7 (C6 + C7)) on F, which takes the recursion alone. Their density at F is::
 
@@ -88,7 +88,7 @@ which holds kT/C7 over all frequencies. Its share in the band, referred to the i
 2.5 T node
 ----------
 
-T is held to VT at DC by its whole conductance gT, RT and the junctions on T, which the pseudores testbench measures over +-20 mV. With OUT and X held, T's pole is fT = gT/(2 pi CT), with CT the sum of C2, C3, C4 and the wires on T. The model bench prints fT over the high-pass corner (``t_pole_ratio``) and R's conductance at mid-code over gT (``rt_ratio``).
+T is held to VT at DC by its whole conductance gT, which the pseudores testbench measures over +-20 mV. It holds RT, sixteen fingers of R's size in series whose gates sit on VTG so that each has R's VSG, and the junctions on T. With OUT and X held, T's pole is fT = gT/(2 pi CT), with CT the sum of C2, C3, C4 and the wires on T. The model bench prints fT over the high-pass corner (``t_pole_ratio``) and R's conductance at mid-code over gT (``rt_ratio``).
 
 2.6 Settled shift
 -----------------
@@ -103,7 +103,7 @@ Under FAST the DC loop has the time constant tauF = Cg/(gF a), with Cg = C1/G an
 3. Parameters
 =============
 
-The table below gives the block parameters at each corner, from the model bench runs ``signoff sim signoff/alcap.toml model --corner C --samples 0`` on the extracted core of the redrawn layout, with C5 and the sixteen fingers of RT. Capacitances include the kit's capacitor corner.
+The table below gives the block parameters at each corner, from the model bench of the sign-off run that ``.ci/run`` made on a clean clone of commit 54828ad (``signoff run signoff/alcap.toml``), on the extracted core. Capacitances include the kit's capacitor corner, and C2 and the couplings of X are taken after XT is folded into X and T.
 
 .. list-table::
    :header-rows: 1
@@ -114,74 +114,84 @@ The table below gives the block parameters at each corner, from the model bench 
      - ss_cold
      - ff_hot
    * - C1, C2, C3, C4 (fF)
-     - 1518, 127.2, 915.6, 127.7
-     - 1667, 139.5, 1002, 140.0
-     - 1370, 114.8, 829.0, 115.3
+     - 1518, 124.9, 975.5, 128.2
+     - 1666, 137.2, 1062, 140.5
+     - 1369, 112.5, 888.9, 115.8
+   * - X to OUT, X to Y, all capacitances (fF)
+     - 0.360, 0.404
+     - 0.360, 0.404
+     - 0.359, 0.404
+   * - Ideal gain with the extracted C1 to C4
+     - 116.51
+     - 115.75
+     - 117.43
    * - C5, MIM units alone (fF)
      - 1501
      - 1650
      - 1353
    * - OTA load at OUT, C6 and wires included (fF)
-     - 1796
-     - 1967
-     - 1625
-   * - Ideal gain with the extracted C1 to C4
-     - 109.45
-     - 109.32
-     - 109.60
+     - 1806
+     - 1979
+     - 1633
    * - OTA gm (uS)
-     - 58.32
-     - 63.42
-     - 50.87
+     - 57.88
+     - 62.66
+     - 49.96
    * - OTA Cin, Crev (fF)
-     - 421.8, 0.921
-     - 412.8, 0.857
-     - 427.8, 0.990
+     - 433.0, 0.883
+     - 422.5, 0.821
+     - 439.3, 0.931
    * - OTA gain at 1 Hz, 1 kHz
-     - 6117, 3910
-     - 8034, 4278
-     - 4055, 3122
+     - 5678, 3771
+     - 6581, 3975
+     - 3462, 2810
    * - OTA white density (nV/rtHz)
-     - 28.1
-     - 24.8
-     - 34.0
-   * - OTA flicker density at 1 Hz (nV/rtHz), slope
-     - 2166, 1.128
-     - 2131, 1.131
-     - 2278, 1.121
+     - 28.23
+     - 24.91
+     - 34.25
+   * - OTA flicker density at 1 Hz (nV/rtHz), slope, corner (Hz)
+     - 2164, 1.128, 2188
+     - 2130, 1.131, 2602
+     - 2278, 1.122, 1779
+   * - Noise gain of the OTA's density
+     - 1.360
+     - 1.328
+     - 1.395
    * - R at mid-code, T to VT (S)
-     - 1.13e-13, 1.06e-14
-     - 9.49e-14, 4.26e-15
-     - 1.77e-13, 8.89e-14
+     - 1.129e-13, 1.058e-14
+     - 9.494e-14, 4.272e-15
+     - 1.768e-13, 8.930e-14
    * - FAST device (S), VFAST (V)
-     - 8.49e-10, 0.681
-     - 9.68e-10, 0.773
-     - 7.52e-10, 0.558
+     - 8.490e-10, 0.681
+     - 9.677e-10, 0.773
+     - 7.517e-10, 0.558
    * - Level shift gain
      - 0.8625
      - 0.8633
      - 0.8599
-   * - C6 with A's wires, C7 (fF)
-     - 108.6, 406.4
-     - 119.2, 445.9
-     - 98.1, 366.9
+   * - C6, its wires on A, C7 (fF)
+     - 126.8, 3.0, 448.7
+     - 139.1, 3.3, 492.3
+     - 114.4, 2.7, 405.0
    * - Tracking pole of S1 and S3 (MHz)
-     - 26.3
-     - 4.8
-     - 99.9
+     - 22.0
+     - 4.0
+     - 83.4
    * - Filter corner from its pole per clock in the block run (Hz)
-     - 7518
-     - 7540
-     - 7527
+     - 8070
+     - 8089
+     - 8082
    * - Follower gain
      - 0.9937
      - 0.9930
      - 0.9936
 
+The ideal gain lies above 108, because C3 holds, besides its seven units, the wires from T to every net but X, OUT, Y and ELEC, among them the grounded Metal4 over the tail (ALCAP Design Notes, section 8.6). The capacitance from X to OUT holds more than the wire coupling of section 5, because folding XT into X and T adds XT's own couplings to OUT.
+
 4. Model against transistors
 ============================
 
-The table below compares the model with the transistors at each corner, on the extracted core of the redrawn layout. The transistor gain and noise come from the channel's ``.noise`` in the same model bench run, and the high-pass corner from the ac bench (``signoff sim signoff/alcap.toml ac --corner C --samples 0``).
+The table below compares the model with the transistors at each corner, from the same runs. The transistor gain and noise come from the channel's ``.noise`` in the model bench, which reproduces the noise bench's figures, and the high-pass corner from the ac bench of the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -192,178 +202,180 @@ The table below compares the model with the transistors at each corner, on the e
      - ss_cold
      - ff_hot
    * - Gain at 1 kHz, model / transistors
-     - 94.44 / 95.56
-     - 96.18 / 96.87
-     - 91.94 / 93.38
+     - 101.00 / 102.08
+     - 102.16 / 102.47
+     - 98.56 / 99.23
    * - Gain error (dB)
-     - -0.10
+     - -0.09
+     - -0.03
      - -0.06
-     - -0.13
    * - Noise 10 Hz to 10 kHz at OUT, model / transistors (uVrms)
-     - 7.66 / 7.59
-     - 7.10 / 7.11
-     - 8.74 / 8.53
-   * - Noise error (%)
-     - 0.85
-     - -0.06
-     - 2.51
+     - 7.68 / 7.44
+     - 7.12 / 6.94
+     - 8.78 / 8.46
+   * - noise_error_pct, noise error at OUT (%)
+     - 3.24
+     - 2.59
+     - 3.82
    * - Model shares: electrode, OTA, R, RT (uVrms)
-     - 3.62, 6.60, 1.43, 0.05
-     - 3.45, 6.11, 1.14, 0.03
-     - 3.86, 7.55, 2.12, 0.16
+     - 3.61, 6.62, 1.43, 0.05
+     - 3.45, 6.12, 1.14, 0.03
+     - 3.86, 7.60, 2.12, 0.15
    * - Noise at COL, model / alias sum of ``.noise`` (uVrms)
-     - 7.24 / 7.24
-     - 6.73 / 6.79
-     - 8.24 / 8.11
-   * - Noise at COL, difference (%)
-     - -0.01
-     - -0.81
-     - 1.57
-   * - Switches' kT/C at COL, apart (uVrms)
+     - 7.29 / 7.09
+     - 6.77 / 6.63
+     - 8.31 / 8.05
+   * - noise_col_error_pct, noise error at COL (%)
+     - 2.73
+     - 2.21
+     - 3.16
+   * - noise_ktc_uvrms, switches' kT/C at COL, apart (uVrms)
+     - 0.72
+     - 0.65
      - 0.83
-     - 0.74
-     - 0.96
    * - High-pass corner at mid-code, model / ac bench (Hz)
-     - 0.96 / 2.34
-     - 0.75 / 2.24
-     - 1.61 / 2.65
+     - 1.03 / 1.20
+     - 0.80 / 0.87
+     - 1.73 / 1.94
    * - Low-pass corner from C6 and C7 (Hz)
-     - 7576
-     - 7576
-     - 7576
+     - 8130
+     - 8130
+     - 8130
 
-The model's noise stays within 2.6% of ``.noise`` at OUT and within 1.6% at COL at every corner, against the 15% of the rows model_noise and noise_col_error. The gain falls 0.06 to 0.13 dB short of the transistors. The switches' kT/C would raise the noise at COL by at most 0.06 uVrms in quadrature.
+The model's noise stays within 3.9% of ``.noise`` at OUT and within 3.2% at COL at every corner, above the transistors in each case, against the 15% of the rows model_noise and noise_col_error. The gain falls 0.03 to 0.09 dB short of the transistors. The switches' kT/C would raise the noise at COL by at most 0.04 uVrms in quadrature.
 
-The high-pass corner of the ac bench on the extracted core lies 1.6 to 3 times above the model's, while on the schematic of every block the two agree within 9% (model 1.04, 0.81 and 1.75 Hz, ac bench 1.14, 0.83 and 1.89 Hz, ``--schematic``). At the extracted core's operating point Y sits 89 mV below X at tt (4 mV on the schematic) and OUT at 0.489 V (0.587 V), so R runs far from its rest point. R's simulated current there is 13.8 fA out of X, while every other device on X passes 0.35 fA, so that point does not balance the currents at X, and its cause in the extracted netlist is not known. The model takes R's conductance at its rest point, so it does not follow that shift. THD was last compared on the core before C5, where the model read 0.067, 0.033 and 0.127% at 3 mVpp and 2 kHz against the thd row's 0.129, 0.114 and 0.204% at tt, ss_cold and ff_hot.
+The model's high-pass corner lies 8 to 14% below the ac bench's on the extracted core. When C2 was one unit with its top plate on X, the ac bench's corner read well above the model's, because the top plate's series resistance moved X's rest point in the operating point (ALCAP Design Notes, section 8.1). With C2's top plates on XT, X faces bottom plates only and that shift is gone.
+
+The model bench prints no THD, so the sign-off run holds no comparison of the model's THD with the thd bench. The model's THD against amplitude is kept in the records of section 7.
 
 5. Figures
 ==========
 
-The model bench prints the figures below at every corner, from the runs of section 3 (extracted core). The rows settled_shift, fast_decay, leakage, leakage_ff_cold, noise_col_error and x_vdd_coupling of ``signoff/alcap.toml`` judge the model bench's figures, and model_noise of the specification judges noise_error_pct.
+The model bench prints the further figures below at every corner, from the runs of section 3 (extracted core). The column ff at 0 C is the run of the row leakage_ff_cold, at ff_hot with the temperature set to 0 C. The rows settled_shift, fast_decay, leakage, leakage_ff_cold, noise_col_error and x_vdd_coupling of ``signoff/alcap.toml`` judge the model bench's figures, and model_noise of the specification judges noise_error_pct.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 16 16 16 22
+   :widths: 32 13 13 13 13 16
 
    * - Figure
      - tt
      - ss_cold
      - ff_hot
+     - ff at 0 C
      - Row
-   * - noise_error_pct (%)
-     - 0.85
-     - -0.06
-     - 2.51
-     - at most 15
-   * - noise_col_error_pct, magnitude (%)
-     - 0.01
-     - 0.81
-     - 1.57
-     - at most 15
-   * - noise_ktc_uvrms, switches' kT/C at COL (uVrms)
-     - 0.83
-     - 0.74
-     - 0.96
+   * - x_t_ff, x_out_ff, x_y_ff, extracted wire couplings of X (fF)
+     - 0.117, 0.083, 0.404
+     - 0.117, 0.083, 0.404
+     - 0.117, 0.083, 0.404
+     - 0.117, 0.083, 0.404
      -
-   * - x_t_ff, x_out_ff, x_y_ff, extracted couplings of X (fF)
-     - 2.05, 0.059, 0.886
-     - 2.05, 0.059, 0.886
-     - 2.05, 0.059, 0.886
-     -
-   * - x_vdd_ff, extracted coupling from X to VDD (fF)
-     - 0.097
-     - 0.097
-     - 0.097
+   * - x_vdd_ff, extracted wire coupling from X to VDD (fF)
+     - 0.159
+     - 0.159
+     - 0.159
+     - 0.159
      - at most 1
    * - r_conductance_fs, t_conductance_fs (fS)
-     - 112.9, 10.57
-     - 94.94, 4.256
-     - 176.8, 88.93
+     - 112.9, 10.58
+     - 94.94, 4.272
+     - 176.8, 89.30
+     - 140.3, 10.00
      -
    * - rt_ratio, R over T's conductance
      - 10.7
-     - 22.3
-     - 2.0 (14.2 at ff and 0 C)
+     - 22.2
+     - 1.98
+     - 14.0
      -
    * - t_pole_hz, T's pole (Hz)
-     - 0.0014
-     - 0.00053
-     - 0.013
+     - 0.00137
+     - 0.00051
+     - 0.0127
+     - 0.00142
      -
    * - t_pole_ratio, T's pole over the high-pass corner
-     - 0.0015
-     - 0.0007
-     - 0.0083
+     - 0.0013
+     - 0.0006
+     - 0.0073
+     - 0.0010
      -
    * - shift_mv, settled shift of OUT (mV)
-     - 4.81 (down)
-     - 6.25 (down)
-     - 0.20 (up)
+     - 5.99 (down)
+     - 7.52 (down)
+     - 0.26 (down)
+     - 10.00 (down)
      - at most 20
    * - fast_decay_ms, ten tauF (ms)
-     - 0.22
-     - 0.21
-     - 0.23
+     - 0.205
+     - 0.195
+     - 0.215
+     - 0.136
      - at most 5
    * - tail_settle_ms, electrode tail to 0.1 mV (ms)
-     - 9.10
-     - 9.36
-     - 8.80
+     - 9.25
+     - 9.50
+     - 8.96
+     - 9.02
      -
    * - rst_settle_ms, T within 1 mV of VT (ms)
-     - 2.08
-     - 2.28
-     - 1.83
+     - 2.18
+     - 2.38
+     - 1.92
+     - 1.33
      -
    * - release_tau_s, tauR at mid-code (s)
-     - 0.165
-     - 0.211
-     - 0.099
+     - 0.154
+     - 0.199
+     - 0.092
+     - 0.111
      -
    * - leak_max_fa, largest DC current into one device on X or T, R and RT aside (fA)
-     - 0.102
+     - 0.101
      - 0.038
-     - 0.614
+     - 0.580
+     - 0.042
      -
    * - leak_limit_fa, UT/(5R) at mid-code (fA)
      - 0.584
      - 0.447
      - 1.045
+     - 0.660
      -
    * - leak_ratio, their ratio
-     - 0.174
+     - 0.173
      - 0.084
-     - 0.587
-     - at most 1 (0.065 at ff and 0 C)
+     - 0.555
+     - 0.064
+     - at most 1
    * - x_leak_sum_fa, sum of the device currents into X (fA)
-     - 0.354
+     - 0.352
      - 0.127
-     - 2.067
+     - 1.972
+     - 0.141
      -
 
-On the schematic of every block (``--schematic``) the couplings read 0, noise_col_error_pct reads 0.69, 0.43 and 1.32%, noise_error_pct -0.43, -0.22 and -0.96%, and R's and T's conductances and rt_ratio are those above, since the pseudores testbench simulates the schematic of alcap_pseudores in both runs. The kit's PSP gives a device's drain and source currents after swapping them so that VDS >= 0, so a device with only one of them on X or T is given the larger of the two, which bounds its current there. A whole model bench took 39.5 s at tt, 35.2 s at ss_cold and 34.4 s at ff_hot on one core in those runs.
+At ff_hot T's conductance is set by the p+ junctions of RT's fingers, which conduct at zero bias at 70 C, rather than by RT's channel, so rt_ratio falls below the ten that RT is drawn for. T's pole still lies far below the high-pass corner, and the item stands in signoff/pending (ALCAP Design Notes, section 9.6). The kit's PSP gives a device's drain and source currents after swapping them so that VDS >= 0, so a device with only one of them on X or T is given the larger of the two, which bounds its current there.
+
+A whole model bench took 85.9 s at tt, 94.3 s at ss_cold, 84.4 s at ff_hot and 79.5 s at ff and 0 C in the sign-off run, which shared the machine with other runs.
 
 6. Reset and settle times
 =========================
 
-The controller needs RST and FAST for the times below, each twice the longest that the model gives over the three corners. RST is set by T, which VT charges slowly from VSS after power-up, and FAST by the electrode's tail, since the FAST path itself settles in ten time constants of at most 0.23 ms.
+The controller needs RST and FAST for the times below, each twice the longest that the model gives over the three corners in section 5. Both are longest at ss_cold. RST is set by T, which VT charges slowly from VSS after power-up, and FAST by the electrode's tail, since the FAST path itself settles in ten time constants of well under a millisecond.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 25 25 30
+   :widths: 30 35 35
 
    * - Phase
-     - Model, worst corner
      - Twice the model
      - Clock cycles at 200 kHz
    * - RST
-     - 2.28 ms (ss_cold)
-     - 4.6 ms
-     - 914 or more
+     - 4.8 ms
+     - 954 or more
    * - FAST
-     - 9.36 ms (ss_cold)
-     - 18.7 ms
-     - 3,743 or more
+     - 19.0 ms
+     - 3,799 or more
 
 RST_CYCLES of 1000 (5 ms) and FAST_CYCLES of 4000 (20 ms) cover both.
 
