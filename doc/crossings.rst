@@ -21,32 +21,32 @@ ss_cold_bcs   ss       1.14 V   0 C     bcs
 2. Results
 ==========
 
-The table below gives the figures of the runs, which were made after the dummy of FAST was split (Design Notes, section 5.3). The channel bench was run again after VSHIFT was lowered and S2 given a PMOS (Design Notes, section 5.4), and its columns give that second run.
+The table below gives the figures of the runs on the present design, with C5 on OUT, RT at R's own bias and the shielded T plates (``make crossings`` on commit 54828ad, extracted core). The ss_cold row is the locked corner, run with the others for comparison.
 
 ============  ========  =========  ========  ========  ============  ========
 Corner        Gain      HP corner  PM        PSRR      Channel gain  IDD
 ============  ========  =========  ========  ========  ============  ========
-ss_cold       39.76 dB  0.79 Hz    85.0 deg  66.4 dB   39.63 dB      13.28 uA
-ff_hot_low    39.45 dB  0.96 Hz    81.6 deg  72.3 dB   39.32 dB      13.99 uA
-ff_cold_high  39.58 dB  1.32 Hz    80.6 deg  73.8 dB   39.50 dB      13.96 uA
-ss_hot_high   39.60 dB  0.83 Hz    84.8 deg  75.0 dB   39.47 dB      13.48 uA
-ff_hot_wcs    39.50 dB  0.78 Hz    83.9 deg  83.6 dB   39.37 dB      14.04 uA
-ss_cold_bcs   39.57 dB  0.93 Hz    83.1 deg  66.4 dB   39.44 dB      13.20 uA
+ss_cold       40.21 dB  0.87 Hz    91.0 deg  62.1 dB   40.11 dB      11.12 uA
+ff_hot_low    39.92 dB  1.93 Hz    91.9 deg  64.1 dB   39.82 dB      11.62 uA
+ff_cold_high  40.26 dB  1.54 Hz    89.7 deg  63.3 dB   failed        failed
+ss_hot_high   39.59 dB  1.08 Hz    95.2 deg  78.0 dB   39.50 dB      11.18 uA
+ff_hot_wcs    39.41 dB  1.50 Hz    96.5 deg  93.1 dB   39.31 dB      11.54 uA
+ss_cold_bcs   40.22 dB  1.05 Hz    90.1 deg  60.4 dB   40.12 dB      11.14 uA
 ============  ========  =========  ========  ========  ============  ========
 
-Every figure meets its locked row. The supply current exceeds 14 uA at ff_hot_wcs by 0.04 uA, where the row holds at tt only. R's leakage hazard at ff and 0 C (the largest R against the leakage at X) shows no sign in the ff_cold_high run, whose corner of 1.32 Hz lies inside the 0.3 to 50 Hz row.
+Every figure that was measured meets its locked row. The channel bench at ff_cold_high stopped before its end (section 3.3), so its gain and supply current are missing. The gain at ss_hot_high and ff_hot_wcs lies 0.4 and 0.6 dB under 40 dB, outside the 0.3 dB band in which the three locked corners are centred. Its cause was not looked into, and both meet the 39 dB limit. R's leakage hazard at ff and 0 C (the largest R against the leakage at X) shows no sign in the ff_cold_high run, whose corner of 1.54 Hz lies inside the 0.3 to 50 Hz row.
 
 The DC levels of the channel bench (after FAST's release, no tone) are given below.
 
 ============  ========  ========  ========
 Corner        OUT       F         COL
 ============  ========  ========  ========
-ss_cold       0.653 V   0.340 V   0.803 V
-ff_hot_low    0.555 V   0.249 V   0.581 V
-ff_cold_high  0.573 V   0.273 V   0.646 V
-ss_hot_high   0.633 V   0.315 V   0.739 V
-ff_hot_wcs    0.557 V   0.250 V   0.582 V
-ss_cold_bcs   0.649 V   0.337 V   0.800 V
+ss_cold       0.664 V   0.349 V   0.777 V
+ff_hot_low    0.567 V   0.259 V   0.548 V
+ff_cold_high  failed    failed    failed
+ss_hot_high   0.644 V   0.324 V   0.707 V
+ff_hot_wcs    0.566 V   0.258 V   0.547 V
+ss_cold_bcs   0.662 V   0.348 V   0.776 V
 ============  ========  ========  ========
 
 3. Failures
@@ -81,3 +81,19 @@ OUT        0.493 to 0.789 V     0.542 to 0.840 V     0.448 to 0.736 V     0.27 t
 F          0.195 to 0.479 V     0.238 to 0.525 V     0.151 to 0.428 V     0.12 V at least
 COL        0.601 to 0.880 V     0.702 to 0.985 V     0.484 to 0.757 V     up to 1.02 V
 =========  ===================  ===================  ===================  ==============
+
+With C5 on OUT, the tone started after FAST's release and the wider VBNC diode (ALCAP Design Notes, section 7.4), the thd bench of the sign-off run (``signoff run signoff/alcap.toml``, extracted core) gives the extremes below and 0.253, 0.253 and 0.433 % of THD. F falls to 0.095 V at ff_hot, under the 0.12 V of the plan's level table, which no row holds. The follower still drives COL down to 0.386 V there, and the THD row is met.
+
+=========  ===================  ===================  ===================  ==============
+Node       tt                   ss_cold              ff_hot               Limit
+=========  ===================  ===================  ===================  ==============
+OUT        0.441 to 0.747 V     0.489 to 0.796 V     0.398 to 0.695 V     0.27 to 0.89 V
+F          0.136 to 0.436 V     0.179 to 0.478 V     0.095 to 0.385 V     0.12 V at least
+COL        0.504 to 0.800 V     0.608 to 0.905 V     0.386 to 0.673 V     up to 1.02 V
+=========  ===================  ===================  ===================  ==============
+
+3.3 Channel bench at ff_cold_high
+---------------------------------
+
+The clocked channel bench at ff_cold_high stopped at 1.98 ms with "Timestep too small ... trouble with node el1", the failure of the clocked benches that section 1.4 of the ALCAP Design Notes describes, and stopped at the same time when it was run again. Its gain and supply current at that crossing are therefore not known, and the case stands in signoff/pending.
+

@@ -261,12 +261,12 @@ Figures in this section are from the channel with the extracted core of section 
 7.1 OUT reset at ss_cold
 ------------------------
 
-The OUT reset was a thin NMOS of 1 by 0.13 um with its source on VOREF near 0.65 V. At ss_cold it had 0.49 V of VGS against a threshold of 0.58 V, so during RST OUT sat at VOREF plus about 50 times the OTA's offset. In 10 mismatch samples at ss_cold OUT reached 1.061 V during RST in one sample, and T ended FAST up to 46.4 mV from VT against the 5 mV row. Mismatch had run at tt alone, so no row saw it. The reset is now a transmission gate with an inverter for RSTB inside the core, and the settle rows run over 10 samples at ss_cold as well. There the release step reads 6.67 to 7.07 mV, the window margin at least 4.62 mV and T's offset at most 4.35 mV (``settle --corner ss_cold --samples 10``).
+The OUT reset was a thin NMOS of 1 by 0.13 um with its source on VOREF near 0.65 V. At ss_cold it had 0.49 V of VGS against a threshold of 0.58 V, so during RST OUT sat at VOREF plus about 50 times the OTA's offset. In 10 mismatch samples at ss_cold OUT reached 1.061 V during RST in one sample, and T ended FAST up to 46.4 mV from VT against the 5 mV row. Mismatch had run at tt alone, so no row saw it. The reset is now a transmission gate with an inverter for RSTB inside the core, and the settle rows run over 10 samples at ss_cold as well. There the release step reads 6.67 to 7.07 mV, the window margin at least 4.62 mV and T's offset at most 4.35 mV (``settle --corner ss_cold --samples 10``). On the schematic, before the redrawn core was merged, the same run gave a window margin of only 0.09 mV in one sample (``--schematic``). OUT sits at REF plus the level-shift follower's VGS, 0.642 V at ss_cold against the window's top of 0.65 V, with 2.6 mV of sigma from mismatch. OUT was left there, because a lower level would take the same from the trough's margin at ff_hot (section 7.4), so a larger draw of samples can be expected to find one above the window.
 
 7.2 Time reversal in the co-simulation
 --------------------------------------
 
-One mismatch sample of the settle bench at ss_cold stopped with "time reversal in Icarus Shim VPI" at the code load. d_cosim cannot take Icarus back in time. When a controller output fell inside an analog step, d_cosim cut the step back to the output's time, and when the solver then refused the shortened step too, ngspice's time fell behind Icarus's. The controller's outputs now reach the bridges 7.5 us after their clock edge, longer than the bench's 5 us step limit, so no step is cut back, and each arrival is a breakpoint of a marker source, because a 10 ns bridge edge after a 5 us step without one ended in "timestep too small". The releases move by 7.5 us and the bench's latency allows 20 us. Every sample of both mismatch runs now completes.
+One mismatch sample of the settle bench at ss_cold stopped with "time reversal in Icarus Shim VPI" at the code load. d_cosim cannot take Icarus back in time. When a controller output fell inside an analog step, d_cosim cut the step back to the output's time, and when the solver then refused the shortened step too, ngspice's time fell behind Icarus's. The controller's outputs now reach the bridges 7.5 us after their clock edge, longer than the bench's 5 us step limit, so no step is cut back, and each arrival is a breakpoint of a marker source, because a 10 ns bridge edge after a 5 us step without one ended in "timestep too small". The releases move by 7.5 us and the bench's latency allows 20 us. Every sample of both mismatch runs now completes. A delay alone was not enough, and neither were bridge edges of 100 ns, a 2 us step limit or breakpoints at the clock edges with a delay of 1 us, each of which still lost runs at ss_cold to "timestep too small". With the mend, the settle bench at ss_cold with 10 samples on the extracted core of the revision before the transmission gate ran all 11 runs, the stopped sample with a release step of 5.29 mV, and still showed T ending FAST 36.9, 46.4 and 36.8 mV from VT in samples 2, 5 and 8, the failure of section 7.1.
 
 7.3 RT at R's own bias
 ----------------------
