@@ -367,19 +367,25 @@ def headroom(signal, floor, ceiling):
 # Corners
 # ------------------------------------------------------------------------------
 
-def _response(frequency, gain):
+def _curve(frequency, values, quantity, name):
+    """Checked arrays of a positive quantity over increasing positive frequencies."""
     frequency = np.asarray(frequency, dtype=float)
-    gain = np.asarray(gain, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != gain.shape:
-        raise MeasureError("frequency and gain must be 1-D arrays of the same length")
+    values = np.asarray(values, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != values.shape:
+        raise MeasureError(f"frequency and {quantity} must be 1-D arrays of the same length")
     if frequency.size < 2:
-        raise MeasureError(f"response has {frequency.size} points, at least 2 needed")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
-        raise MeasureError("response holds NaN or infinite values")
+        raise MeasureError(f"{name} has {frequency.size} points, at least 2 needed")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(values))):
+        raise MeasureError(f"{name} holds NaN or infinite values")
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
         raise MeasureError("frequencies must be positive and strictly increasing")
-    if np.any(gain <= 0):
-        raise MeasureError("response holds a gain of zero or below")
+    if np.any(values <= 0):
+        raise MeasureError(f"{name} holds a {quantity} of zero or below")
+    return frequency, values
+
+
+def _response(frequency, gain):
+    frequency, gain = _curve(frequency, gain, "gain", "response")
     return np.log10(frequency), 20 * np.log10(gain)
 
 
@@ -606,19 +612,7 @@ def corner_names(path=LIMITS):
 # ------------------------------------------------------------------------------
 
 def _spectrum(frequency, density):
-    frequency = np.asarray(frequency, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if frequency.ndim != 1 or frequency.shape != density.shape:
-        raise MeasureError("frequency and density must be 1-D arrays of the same length")
-    if frequency.size < 2:
-        raise MeasureError(f"density has {frequency.size} points, at least 2 needed")
-    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
-        raise MeasureError("density holds NaN or infinite values")
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise MeasureError("frequencies must be positive and strictly increasing")
-    if np.any(density <= 0):
-        raise MeasureError("density holds a value of zero or below")
-    return frequency, density
+    return _curve(frequency, density, "density", "spectrum")
 
 
 def filter_transfer(frequency, pole, clock_hz):
