@@ -95,5 +95,4 @@ COL        0.504 to 0.800 V     0.608 to 0.905 V     0.386 to 0.673 V     up to 
 3.3 Channel bench at ff_cold_high
 ---------------------------------
 
-The clocked channel bench at ff_cold_high stopped at 1.98 ms with "Timestep too small ... trouble with node el1", the failure of the clocked benches that section 1.4 of the ALCAP Design Notes describes, and stopped at the same time when it was run again. Its gain and supply current at that crossing are therefore not known, and the case stands in signoff/pending.
-
+The clocked channel bench at ff_cold_high stopped at 1.98 ms with "Timestep too small ... trouble with node el1", the failure of the clocked benches that section 1.4 of the ALCAP Design Notes describes, and stopped at the same time when it was run again. A copy of the run's deck with reltol 1e-4 instead of 1e-3 (outside the project's benches, not committed) ran through, with a channel gain of 40.17 dB, 11.63 uA of supply current and OUT, F and COL at 0.586, 0.284 and 0.622 V, so the channel works at that crossing and the solver lost its step. The project's bench still stops there, and the case stands in signoff/pending.
