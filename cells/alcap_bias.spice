@@ -19,7 +19,7 @@ XRN1  SN1    VSS    VSS        rhigh w=1u l=362u
 * 0.06 uA/um at L 8u, VSG 0.43 V, gm/ID 15 (lv_pmos tt); an L 8u finger
 * runs at 0.26 of the L 2u density at equal VSG (0.255 to 0.28 over corners),
 * so a 2u by 2u finger on VBP still carries one bias unit of 0.5 uA. The
-* long master has four times the area of the old one, for VBNC's sake.
+* master is long for low flicker noise on VBP, which VBNC's source mirrors.
 XMP0  VBP    VBP    VDD   VDD  sg13_lv_pmos w=4u l=8u
 
 * ------------------------------------------------------------------------------
@@ -27,9 +27,9 @@ XMP0  VBP    VBP    VDD   VDD  sg13_lv_pmos w=4u l=8u
 * ------------------------------------------------------------------------------
 
 * an eighth of a sink unit takes 0.23 uA, since its degeneration drops
-* little; at 0.23 uA/um (lv_pmos tt, L 8u) the diode keeps VBPC where the
-* first cut had it. A denser diode put VBPC 0.1 V lower at ss_cold, which
-* squeezed the output cascode at OUT's peak and raised THD to 1.3%.
+* little. The diode runs at only 0.23 uA/um (lv_pmos tt, L 8u), because a
+* denser one puts VBPC low at ss_cold and squeezes the output cascode at
+* OUT's peak.
 XMN2  VBPC   IBIAS  SN2   VSS  sg13_lv_nmos w=0.5u l=8u
 XRN2  SN2    VSS    VSS        rhigh w=1u l=181u
 XMP1  VBPC   VBPC   VDD   VDD  sg13_lv_pmos w=1u l=8u
