@@ -38,9 +38,10 @@ tables: $(PYTHON)
 noise-parts: $(PYTHON)
 	signoff sim records/schematic.toml noise_parts --corner $(CORNER) --samples 0 --out build/noise-parts
 
-# shortest benches at the crossings of the supply and temperature ranges,
-# outside CI; each log is kept under build/crossings
-CROSSINGS        := ss_cold ff_hot_low ff_cold_high ss_hot_high ff_hot_wcs ss_cold_bcs
+# shortest benches at the crossings of the supply and temperature ranges, and
+# the lpf bench at the corners of its rows, outside CI; each log is kept under
+# build/crossings
+CROSSINGS        := ss_cold ff_hot_low ff_cold_high ss_hot_high ff_hot_wcs ff_hot_low_wcs ss_cold_bcs
 CROSSING_BENCHES := ac loop psrr channel
 CROSSING_JOBS    ?= 2
 
@@ -52,6 +53,9 @@ crossings: $(PYTHON) layout
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
 	  echo "== $$bench $$corner"; grep -E "^(row|$$bench )" build/crossings/$$bench.$$corner.log; \
 	done; done
+	@signoff sim crossings/crossings.toml lpf --samples 0 -j $(CROSSING_JOBS) \
+	  --out build/crossings/lpf > build/crossings/lpf.log 2>&1; echo "lpf exit $$?"
+	@echo "== lpf"; grep -E "^(row|lpf )" build/crossings/lpf.log
 
 # datasheet plots under doc/plots, from runs kept under build/plots and from
 # the records in doc/records, which `make records` must have brought up to date
