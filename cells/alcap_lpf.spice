@@ -32,37 +32,43 @@ XMS4  B      PH2    VSHIFT VSS  sg13_lv_nmos w=0.15u l=0.13u
 * Capacitors
 * ------------------------------------------------------------------------------
 
-* one 21.1 fF unit (3.7u by 3.7u), C6 of 6 units and C7 of 21 units, so
-* C7/C6 is 3.5 and the filter's own pole sits near 8.1 kHz. The amplifier's
-* pole near 40 kHz (C5 on OUT) then brings the corner at COL to 7.5 kHz.
-XC6A  A      B      cap_cmim w=3.7u l=3.7u
-XC6B  A      B      cap_cmim w=3.7u l=3.7u
-XC6C  A      B      cap_cmim w=3.7u l=3.7u
-XC6D  A      B      cap_cmim w=3.7u l=3.7u
-XC6E  A      B      cap_cmim w=3.7u l=3.7u
-XC6F  A      B      cap_cmim w=3.7u l=3.7u
+* one 15.9 fF unit (3.2u by 3.2u), C6 of 7 units and C7 of 24 units, so the
+* filter's own pole sits near 8.2 kHz. The amplifier's closed-loop pole and
+* C6's charge on OUT at each phase 1 pull the corner at COL below it, and
+* they pull harder as that pole falls from 49 kHz (ff, 0 C, bcs) to 29 kHz
+* (70 C, wcs), so the ratio puts the corner near 7.5 kHz over that span.
+XC6A  A      B      cap_cmim w=3.2u l=3.2u
+XC6B  A      B      cap_cmim w=3.2u l=3.2u
+XC6C  A      B      cap_cmim w=3.2u l=3.2u
+XC6D  A      B      cap_cmim w=3.2u l=3.2u
+XC6E  A      B      cap_cmim w=3.2u l=3.2u
+XC6F  A      B      cap_cmim w=3.2u l=3.2u
+XC6G  A      B      cap_cmim w=3.2u l=3.2u
 
-XC7A  F      VSS    cap_cmim w=3.7u l=3.7u
-XC7B  F      VSS    cap_cmim w=3.7u l=3.7u
-XC7C  F      VSS    cap_cmim w=3.7u l=3.7u
-XC7D  F      VSS    cap_cmim w=3.7u l=3.7u
-XC7E  F      VSS    cap_cmim w=3.7u l=3.7u
-XC7F  F      VSS    cap_cmim w=3.7u l=3.7u
-XC7G  F      VSS    cap_cmim w=3.7u l=3.7u
-XC7H  F      VSS    cap_cmim w=3.7u l=3.7u
-XC7I  F      VSS    cap_cmim w=3.7u l=3.7u
-XC7J  F      VSS    cap_cmim w=3.7u l=3.7u
-XC7K  F      VSS    cap_cmim w=3.7u l=3.7u
-XC7L  F      VSS    cap_cmim w=3.7u l=3.7u
-XC7M  F      VSS    cap_cmim w=3.7u l=3.7u
-XC7N  F      VSS    cap_cmim w=3.7u l=3.7u
-XC7O  F      VSS    cap_cmim w=3.7u l=3.7u
-XC7P  F      VSS    cap_cmim w=3.7u l=3.7u
-XC7Q  F      VSS    cap_cmim w=3.7u l=3.7u
-XC7R  F      VSS    cap_cmim w=3.7u l=3.7u
-XC7S  F      VSS    cap_cmim w=3.7u l=3.7u
-XC7T  F      VSS    cap_cmim w=3.7u l=3.7u
-XC7U  F      VSS    cap_cmim w=3.7u l=3.7u
+XC7A  F      VSS    cap_cmim w=3.2u l=3.2u
+XC7B  F      VSS    cap_cmim w=3.2u l=3.2u
+XC7C  F      VSS    cap_cmim w=3.2u l=3.2u
+XC7D  F      VSS    cap_cmim w=3.2u l=3.2u
+XC7E  F      VSS    cap_cmim w=3.2u l=3.2u
+XC7F  F      VSS    cap_cmim w=3.2u l=3.2u
+XC7G  F      VSS    cap_cmim w=3.2u l=3.2u
+XC7H  F      VSS    cap_cmim w=3.2u l=3.2u
+XC7I  F      VSS    cap_cmim w=3.2u l=3.2u
+XC7J  F      VSS    cap_cmim w=3.2u l=3.2u
+XC7K  F      VSS    cap_cmim w=3.2u l=3.2u
+XC7L  F      VSS    cap_cmim w=3.2u l=3.2u
+XC7M  F      VSS    cap_cmim w=3.2u l=3.2u
+XC7N  F      VSS    cap_cmim w=3.2u l=3.2u
+XC7O  F      VSS    cap_cmim w=3.2u l=3.2u
+XC7P  F      VSS    cap_cmim w=3.2u l=3.2u
+XC7Q  F      VSS    cap_cmim w=3.2u l=3.2u
+XC7R  F      VSS    cap_cmim w=3.2u l=3.2u
+XC7S  F      VSS    cap_cmim w=3.2u l=3.2u
+XC7T  F      VSS    cap_cmim w=3.2u l=3.2u
+XC7U  F      VSS    cap_cmim w=3.2u l=3.2u
+XC7V  F      VSS    cap_cmim w=3.2u l=3.2u
+XC7W  F      VSS    cap_cmim w=3.2u l=3.2u
+XC7X  F      VSS    cap_cmim w=3.2u l=3.2u
 
 * ------------------------------------------------------------------------------
 * Wire load
