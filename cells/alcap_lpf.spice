@@ -35,8 +35,8 @@ XMS4  B      PH2    VSHIFT VSS  sg13_lv_nmos w=0.15u l=0.13u
 * one 15.9 fF unit (3.2u by 3.2u), C6 of 7 units and C7 of 24 units, so the
 * filter's own pole sits near 8.2 kHz. The amplifier's closed-loop pole and
 * C6's charge on OUT at each phase 1 pull the corner at COL below it, and
-* they pull harder as that pole falls from 49 kHz (ff, 0 C, bcs) to 29 kHz
-* (70 C, wcs), so the ratio puts the corner near 7.5 kHz over that span.
+* they pull harder as the loop's crossover falls from 47 kHz (ff, 0 C, bcs)
+* to 25 kHz (70 C, wcs), so the ratio centres the corner on that span.
 XC6A  A      B      cap_cmim w=3.2u l=3.2u
 XC6B  A      B      cap_cmim w=3.2u l=3.2u
 XC6C  A      B      cap_cmim w=3.2u l=3.2u

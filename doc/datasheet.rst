@@ -40,7 +40,7 @@ The blocks are listed in the table below with the form in which the benches simu
      - CLK to phase 1, early phase 1, phase 2 and their complements
      - schematic
    * - alcap_lpf
-     - switches S1 to S4, C6 (6 units) and C7 (21 units)
+     - switches S1 to S4, C6 (7 units) and C7 (24 units)
      - schematic
    * - alcap_buffer
      - PMOS follower with its well on its source, PMOS current source, select switches
@@ -112,7 +112,7 @@ The pins of alcap_channel are given in the table below, in the order of its subc
 3. Electrical characteristics
 =============================
 
-The figures below are from the sign-off run that ``.ci/run`` made on a clean clone of commit 54828ad (``signoff run signoff/alcap.toml``) at tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C) and ff_hot (1.26 V, 70 C), on the channel with the extracted alcap_core and every other block as its schematic. signoff labels such a run "schematic", because not every block is drawn. Rows with a limit are the run's judged figures, and rows without one are printed by the same benches in the same run. Typical is tt, and minimum and maximum are taken over the three corners. Noise is referred to the input by the 1 kHz gain and includes the electrode model's noise. The limits of the rows noise_col, nmos_cascode_headroom, pmos_cascode_headroom and x_vdd_coupling are the project's own, and the others are the specification's.
+The figures below are from the sign-off run of commit 08746e1 (``signoff run signoff/alcap.toml``) at tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C) and ff_hot (1.26 V, 70 C), on the channel with the extracted alcap_core and every other block as its schematic. signoff labels such a run "schematic", because not every block is drawn. Rows with a limit are the run's judged figures, and rows without one are printed by the same benches in the same run. Typical is tt, and minimum and maximum are taken over the three corners. Noise is referred to the input by the 1 kHz gain and includes the electrode model's noise. The limits of the rows noise_col, nmos_cascode_headroom, pmos_cascode_headroom and x_vdd_coupling are the project's own, and the others are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +133,7 @@ The figures below are from the sign-off run that ``.ci/run`` made on a clean clo
      - 39 to 41
      - ac
    * - High-pass corner, code 100
-     - 0.87
+     - 0.86
      - 1.20
      - 1.94
      - Hz
@@ -154,9 +154,9 @@ The figures below are from the sign-off run that ``.ci/run`` made on a clean clo
      -
      - noise
    * - Input noise at COL, 10 Hz to 10 kHz, alias sum
-     - 6.63
-     - 7.09
-     - 8.05
+     - 6.64
+     - 7.11
+     - 8.07
      - uVrms
      - 9 at most
      - noise
@@ -168,44 +168,44 @@ The figures below are from the sign-off run that ``.ci/run`` made on a clean clo
      - 50 at least
      - psrr
    * - Phase margin, FAST low
-     - 90.7
-     - 90.7
+     - 90.6
+     - 90.6
      - 91.8
      - deg
      - 60 at least
      - loop
    * - Phase margin, FAST high
-     - 78.6
-     - 78.9
-     - 79.6
+     - 78.7
+     - 79.0
+     - 79.7
      - deg
      -
      - loop
    * - Loop crossover, FAST low
-     - 35.3
-     - 37.9
-     - 37.9
+     - 35.6
+     - 38.2
+     - 38.2
      - kHz
      -
      - loop
    * - Loop gain at 1 kHz
      - 15.6
-     - 24.2
-     - 24.2
+     - 24.3
+     - 24.3
      - V/V
      -
      - loop
    * - Low-pass corner at COL
-     - 7361
-     - 7418
-     - 7418
+     - 7532
+     - 7595
+     - 7595
      - Hz
      - 7125 to 7875
      - lpf
    * - THD at COL, 3 mVpp at 2 kHz
-     - 0.253
-     - 0.253
-     - 0.433
+     - 0.252
+     - 0.252
+     - 0.440
      - %
      - 1 at most
      - thd
@@ -219,20 +219,20 @@ The figures below are from the sign-off run that ``.ci/run`` made on a clean clo
    * - Margin of OUT's trough above FOUT + 4.4 UT, same input
      - 35.2
      - 61.2
-     - 96.4
+     - 96.3
      - mV
      - 0 at least
      - thd
    * - Margin of OUT's peak below POUT - 4.4 UT, same input
-     - 115.7
-     - 217.4
-     - 319.5
+     - 115.6
+     - 217.3
+     - 319.4
      - mV
      - 0 at least
      - thd
    * - Gain from source to COL, 1 kHz
-     - 39.82
-     - 40.09
+     - 39.83
+     - 40.10
      - 40.11
      - dB
      - 37 to 41
@@ -252,9 +252,9 @@ The figures below are from the sign-off run that ``.ci/run`` made on a clean clo
      -
      - channel
    * - COL level, clock running
-     - 0.549
-     - 0.673
-     - 0.777
+     - 0.550
+     - 0.675
+     - 0.779
      - V
      -
      - channel
@@ -288,7 +288,7 @@ The figures below are from the sign-off run that ``.ci/run`` made on a clean clo
      - settle
    * - Largest capacitor ratio
      -
-     - 12
+     - 13.5
      -
      -
      - 17 at most
@@ -312,14 +312,14 @@ The supply current row holds at tt alone, and the design target there is 12 uA. 
 
 ngspice has no periodic noise analysis, so the noise at COL is an estimate from ``.noise``. The noise bench writes OUT's density from 10 Hz to 10 MHz, sums its aliases through the 200 kHz sampler, the C6 and C7 filter and the hold, and refers the result to the input by the gain to COL at 1 kHz (ALCAP Channel Model, section 2.4). It lies below the noise at OUT, because the filter takes off the top of the band and C5 leaves little of OUT's noise above 100 kHz to fold.
 
-The thd bench starts its tone 10 us after FAST's release, because FAST's device would rectify a tone that runs while it conducts and raise OUT. It removes a fitted trend from OUT before its fit over 0.5 to 2.5 ms, and the trend read -0.30 to 0.36 mV over the corners. The headroom rows compare OUT's trough with FOUT plus the NMOS cascode's VDS,sat (4.4 UT) and OUT's peak with POUT less the PMOS cascode's. The levels under the same tone are given in the table below, from the thd bench of the same run.
+The thd bench starts its tone 10 us after FAST's release, because FAST's device would rectify a tone that runs while it conducts and raise OUT. It removes a fitted trend from OUT before its fit over 0.5 to 2.5 ms, and the trend read -0.30 to 0.37 mV over the corners. The headroom rows compare OUT's trough with FOUT plus the NMOS cascode's VDS,sat (4.4 UT) and OUT's peak with POUT less the PMOS cascode's. The levels under the same tone are given in the table below, from the thd bench of the same run.
 
 =========  ===================  ==========  ==========  ===================  ===================
 Corner     OUT                  NMOS edge   PMOS edge   F                    COL
 =========  ===================  ==========  ==========  ===================  ===================
-tt         0.441 to 0.747 V     0.380 V     0.965 V     0.136 to 0.436 V     0.504 to 0.800 V
-ss_cold    0.489 to 0.796 V     0.392 V     0.911 V     0.179 to 0.478 V     0.608 to 0.905 V
-ff_hot     0.398 to 0.695 V     0.363 V     1.015 V     0.095 to 0.385 V     0.386 to 0.673 V
+tt         0.441 to 0.747 V     0.380 V     0.965 V     0.137 to 0.437 V     0.505 to 0.802 V
+ss_cold    0.488 to 0.796 V     0.392 V     0.911 V     0.180 to 0.480 V     0.609 to 0.906 V
+ff_hot     0.398 to 0.695 V     0.363 V     1.015 V     0.096 to 0.387 V     0.387 to 0.674 V
 =========  ===================  ==========  ==========  ===================  ===================
 
 The mismatch rows and their results are given in section 9.2.
@@ -498,13 +498,13 @@ The model's figures at each corner are given in the table below, from the model 
      - 3.82
      - 15 at most
    * - Noise at COL, model (uVrms)
-     - 7.29
-     - 6.77
-     - 8.31
+     - 7.30
+     - 6.78
+     - 8.32
      -
    * - Noise error at COL (%)
-     - 2.73
-     - 2.21
+     - 2.72
+     - 2.22
      - 3.16
      - 15 at most
    * - High-pass corner at code 100 (Hz)
@@ -553,7 +553,7 @@ alcap_ctrl is synthesisable SystemVerilog clocked by the 200 kHz filter clock, w
 9.1 Open items
 --------------
 
-CI runs ``signoff run`` on ``signoff/alcap.toml`` and ``signoff/alcap_core.toml``. The sign-off run of ``.ci/run`` on a clean clone of commit 54828ad ends with SIGNOFF PASS for ``signoff/alcap.toml`` and SIGNOFF OPEN for ``signoff/alcap_core.toml``, whose one open row is core_noise. Every item that is not met yet stands in ``signoff/pending`` and is given in the table below.
+CI runs ``signoff run`` on ``signoff/alcap.toml`` and ``signoff/alcap_core.toml``. The sign-off run of commit 08746e1 ends with SIGNOFF PASS for ``signoff/alcap.toml``, and the sign-off run of ``.ci/run`` on a clean clone of commit 54828ad, whose alcap_core is unchanged, ends with SIGNOFF OPEN for ``signoff/alcap_core.toml``, whose one open row is core_noise. Every item that is not met yet stands in ``signoff/pending`` and is given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -563,6 +563,8 @@ CI runs ``signoff run`` on ``signoff/alcap.toml`` and ``signoff/alcap_core.toml`
      - Reason
    * - alcap_core:spec:core_noise
      - signoff fails the row because alcap_bias, alcap_tune, alcap_nonoverlap, alcap_lpf and alcap_buffer have no layout. The item core_noise/schematic simulates the extracted core in the same configuration, stands in for it and reads the noise figures of section 3.
+   * - lp_corner_ff_hot_wcs
+     - A row with res, cap and hbt in its conditions passes ``signoff validate``, but signoff sets them as deck parameters and not as the kit's passive corners, so the low-pass corner at ff and 70 C with wcs passives is a row of ``crossings/crossings.toml``, which ``make crossings`` runs outside CI. It reads 7234 and 7246 Hz at 1.14 and 1.26 V.
    * - noise_stretch_goal
      - The stretch goal of 6 uVrms input noise is not reached at any corner (row noise_stretch, which gates nothing). Going beyond this architecture's noise needs a larger C1 or chopping.
    * - rt_ratio_ff_hot
@@ -581,6 +583,8 @@ CI runs ``signoff run`` on ``signoff/alcap.toml`` and ``signoff/alcap_core.toml`
      - Cell not built yet. It holds N sites on one column with one alcap_bias and one alcap_tune, with its benches, layout and configuration.
    * - layout_other_blocks
      - alcap_tune, alcap_bias, alcap_nonoverlap, alcap_lpf and alcap_buffer are not drawn yet and are simulated from their schematics with estimated wire loads.
+   * - crossing_lpf_ff_cold_high
+     - The lpf bench at ff, 1.26 V and 0 C with bcs passives stops with a timestep too small, so the row lp_corner_ff_cold runs at ff, 1.14 V and 0 C, where the loop's crossover is within 0.2% of it.
 
 The findings R20, R21 and R23 and their estimates are kept in the ALCAP Design Review of the Plan, section 4.
 
@@ -639,7 +643,7 @@ The settle rows run at ss_cold as well, because the switches have the least over
 9.3 Crossings
 -------------
 
-The shortest benches (ac, loop, psrr and channel) are run outside CI at the crossings of the supply and temperature ranges with ``make crossings``. They were run again after the change to C5, RT on VTG and the OUT transmission gate, and their figures are given in `ALCAP Crossing Runs <crossings.rst>`__. The crossing of ff, 70 C and a 1.14 V supply is also held by three rows of the sign-off run, whose figures are given in the table below.
+The shortest benches (ac, loop, psrr and channel) are run outside CI at the crossings of the supply and temperature ranges with ``make crossings``, which also runs the lpf bench at the corners of its rows. Their figures are given in `ALCAP Crossing Runs <crossings.rst>`__. Rows of the sign-off run hold some crossings as well, and those of the ac, psrr, loop and lpf benches are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -661,6 +665,14 @@ The shortest benches (ac, loop, psrr and channel) are run outside CI at the cros
      - 91.9 deg
      - 60 deg at least
      - loop
+   * - lp_corner_ss_hot, ss and 70 C, wcs, 1.14 and 1.26 V
+     - 7264 and 7271 Hz
+     - 7125 to 7875 Hz
+     - lpf
+   * - lp_corner_ff_cold, ff, 0 C and 1.14 V, bcs
+     - 7778 Hz
+     - 7125 to 7875 Hz
+     - lpf
 
 9.4 Planted faults
 ------------------

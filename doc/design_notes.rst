@@ -302,7 +302,29 @@ ff_hot     0.433 %   35.2 mV           319.5 mV
 7.5 Low-pass corner behind the amplifier's pole
 -----------------------------------------------
 
-C5 puts the amplifier's closed-loop pole near 40 kHz ahead of the filter, and with C6 of five units and C7 of nineteen the corner at COL fell to 7050, 7029 and 7018 Hz at tt, ss_cold and ff_hot, under the specification's 7125 Hz (lpf bench, schematic). The filter now has six C6 units and twenty-one C7 units, whose own pole lies near 8.1 kHz, and the corner reads 7418, 7401 and 7361 Hz (``lpf --corner C``).
+C5 puts the amplifier's closed-loop pole near 40 kHz ahead of the filter, and with C6 of five units and C7 of nineteen the corner at COL fell to 7050, 7029 and 7018 Hz at tt, ss_cold and ff_hot, under the specification's 7125 Hz (lpf bench, schematic). The filter was given six C6 units and twenty-one C7 units of 21.1 fF, whose own pole lies near 8.1 kHz, and the corner read 7418, 7401 and 7361 Hz (``lpf --corner C``). Section 7.6 gives the present filter.
+
+7.6 Low-pass corner over the crossings
+--------------------------------------
+
+The lpf bench ran only at tt, ss_cold and ff_hot, where the loop crosses over at 36 to 38 kHz. Over the crossings of the supply, temperature, device and passive corners the crossover falls to 24.9 kHz at ff, 1.14 V, 70 C with wcs passives and rises to 47.1 kHz at ff, 1.14 V, 0 C with bcs passives (``loop --corner ss_cold,ff_hot --at temp=0,70 --at vdd=1.14,1.26``, and ``signoff sim crossings/crossings.toml loop --corner ff_hot_wcs,ff_hot_low_wcs``). The input pair's gm falls with temperature at its fixed bias current, and C5 follows the MIM corner. The corner at COL lies below the filter's own for two reasons, which both grow as the band falls. The amplifier's pole adds its roll-off, and at each phase 1 C6 brings F's level back onto OUT, which the amplifier has not fully restored when S1 opens 2.5 us later. With six C6 and twenty-one C7 units the corner spanned 7055 to 7601 Hz, centred on the three locked corners rather than on that span, and fell under the specification's 7125 Hz at 70 C with wcs passives.
+
+The filter now has seven C6 units and twenty-four C7 units of 15.9 fF (3.2 um square), with its own pole near 8.2 kHz. The smaller C6 also brings less charge onto OUT. The table below gives the corner before and after (``lpf``, with the rows lp_corner_ss_hot and lp_corner_ff_cold, and ``signoff sim crossings/crossings.toml lpf`` for ff with wcs passives).
+
+=========================  =========  ============  ==========
+Corner                     Crossover  6 and 21      7 and 24
+=========================  =========  ============  ==========
+ff, 1.14 V, 70 C, wcs      24.9 kHz   7055.4 Hz     7233.8 Hz
+ff, 1.26 V, 70 C, wcs      25.1 kHz   7061.7 Hz     7246.2 Hz
+ss, 1.14 V, 70 C, wcs      26.1 kHz   7084.5 Hz     7264.4 Hz
+ss, 1.26 V, 70 C, wcs      26.3 kHz   7090.4 Hz     7270.7 Hz
+ff_hot                     35.6 kHz   7360.6 Hz     7532.3 Hz
+ss_cold                    37.7 kHz   7400.7 Hz     7588.2 Hz
+tt                         38.2 kHz   7418.1 Hz     7594.7 Hz
+ff, 1.14 V, 0 C, bcs       47.1 kHz   7600.9 Hz     7778.2 Hz
+=========================  =========  ============  ==========
+
+Three mismatch samples at each end of the span read 7245.1 to 7266.3 Hz at ss, 1.14 V and 70 C and 7728.9 to 7744.6 Hz at ff, 1.14 V and 0 C, from a copy of signoff/alcap.toml with two rows of three samples at those conditions (``lpf --samples 3``, not committed). At ff, 1.26 V and 0 C the lpf bench stops at 2.13 ms with the timestep failure of section 1.4, so the high row runs at 1.14 V, where the crossover is within 0.2% of it. A row at ff with wcs passives cannot stand in signoff/alcap.toml, because signoff sets a row's res, cap and hbt as deck parameters, so it is a row of the crossing runs and a tool item in signoff/pending.
 
 8. Redrawn core
 ===============

@@ -54,7 +54,7 @@ where Cxo and Cxy are the capacitances from X to OUT and Y in the extracted netl
 2.2 Corners
 -----------
 
-R's current through Cgain sets the high-pass corner, near g a/(2 pi Cgain). The model takes the 3 dB point below 1 kHz from the full equations at every tune code. The filter shares C6 onto C7 once per clock, so its pole is z = C7/(C6 + C7) and its corner is fclk acos(1 - (1 - z)^2/(2 z))/(2 pi) for 6 and 21 units at 200 kHz. The capacitances are read from the netlist, including the wires at A and F. The amplifier's closed-loop pole, which C5 brings down to the loop's crossover, lies ahead of the filter and lowers the corner at COL below the filter's own, and the model's low-pass figures are the filter's alone.
+R's current through Cgain sets the high-pass corner, near g a/(2 pi Cgain). The model takes the 3 dB point below 1 kHz from the full equations at every tune code. The filter shares C6 onto C7 once per clock, so its pole is z = C7/(C6 + C7) and its corner is fclk acos(1 - (1 - z)^2/(2 z))/(2 pi) for 7 and 24 units at 200 kHz. The capacitances are read from the netlist, including the wires at A and F. The amplifier's closed-loop pole, which C5 brings down to the loop's crossover, lies ahead of the filter and lowers the corner at COL below the filter's own, and the model's low-pass figures are the filter's alone.
 
 2.3 Noise
 ---------
@@ -103,7 +103,7 @@ Under FAST the DC loop has the time constant tauF = Cg/(gF a), with Cg = C1/G an
 3. Parameters
 =============
 
-The table below gives the block parameters at each corner, from the model bench of the sign-off run that ``.ci/run`` made on a clean clone of commit 54828ad (``signoff run signoff/alcap.toml``), on the extracted core. Capacitances include the kit's capacitor corner, and C2 and the couplings of X are taken after XT is folded into X and T.
+The table below gives the block parameters at each corner, from the model bench of the sign-off run of commit 08746e1 (``signoff run signoff/alcap.toml``), on the extracted core. Capacitances include the kit's capacitor corner, and C2 and the couplings of X are taken after XT is folded into X and T.
 
 .. list-table::
    :header-rows: 1
@@ -130,9 +130,9 @@ The table below gives the block parameters at each corner, from the model bench 
      - 1650
      - 1353
    * - OTA load at OUT, C6 and wires included (fF)
-     - 1806
-     - 1979
-     - 1633
+     - 1790
+     - 1962
+     - 1619
    * - OTA gm (uS)
      - 57.88
      - 62.66
@@ -142,9 +142,9 @@ The table below gives the block parameters at each corner, from the model bench 
      - 422.5, 0.821
      - 439.3, 0.931
    * - OTA gain at 1 Hz, 1 kHz
-     - 5678, 3771
-     - 6581, 3975
-     - 3462, 2810
+     - 5678, 3789
+     - 6581, 3996
+     - 3462, 2818
    * - OTA white density (nV/rtHz)
      - 28.23
      - 24.91
@@ -170,17 +170,17 @@ The table below gives the block parameters at each corner, from the model bench 
      - 0.8633
      - 0.8599
    * - C6, its wires on A, C7 (fF)
-     - 126.8, 3.0, 448.7
-     - 139.1, 3.3, 492.3
-     - 114.4, 2.7, 405.0
+     - 111.1, 3.0, 385.9
+     - 121.9, 3.3, 423.3
+     - 100.4, 2.7, 348.6
    * - Tracking pole of S1 and S3 (MHz)
-     - 22.0
-     - 4.0
-     - 83.4
+     - 25.0
+     - 4.6
+     - 94.9
    * - Filter corner from its pole per clock in the block run (Hz)
-     - 8070
-     - 8089
-     - 8082
+     - 8221
+     - 8245
+     - 8234
    * - Follower gain
      - 0.9937
      - 0.9930
@@ -222,27 +222,27 @@ The table below compares the model with the transistors at each corner, from the
      - 3.45, 6.12, 1.14, 0.03
      - 3.86, 7.60, 2.12, 0.15
    * - Noise at COL, model / alias sum of ``.noise`` (uVrms)
-     - 7.29 / 7.09
-     - 6.77 / 6.63
-     - 8.31 / 8.05
+     - 7.30 / 7.11
+     - 6.78 / 6.64
+     - 8.32 / 8.07
    * - noise_col_error_pct, noise error at COL (%)
-     - 2.73
-     - 2.21
+     - 2.72
+     - 2.22
      - 3.16
    * - noise_ktc_uvrms, switches' kT/C at COL, apart (uVrms)
-     - 0.72
-     - 0.65
-     - 0.83
+     - 0.78
+     - 0.70
+     - 0.89
    * - High-pass corner at mid-code, model / ac bench (Hz)
      - 1.03 / 1.20
-     - 0.80 / 0.87
+     - 0.80 / 0.86
      - 1.73 / 1.94
    * - Low-pass corner from C6 and C7 (Hz)
-     - 8130
-     - 8130
-     - 8130
+     - 8291
+     - 8292
+     - 8291
 
-The model's noise stays within 3.9% of ``.noise`` at OUT and within 3.2% at COL at every corner, above the transistors in each case, against the 15% of the rows model_noise and noise_col_error. The gain falls 0.03 to 0.09 dB short of the transistors. The switches' kT/C would raise the noise at COL by at most 0.04 uVrms in quadrature.
+The model's noise stays within 3.9% of ``.noise`` at OUT and within 3.2% at COL at every corner, above the transistors in each case, against the 15% of the rows model_noise and noise_col_error. The gain falls 0.03 to 0.09 dB short of the transistors. The switches' kT/C would raise the noise at COL by at most 0.05 uVrms in quadrature.
 
 The model's high-pass corner lies 8 to 14% below the ac bench's on the extracted core. When C2 was one unit with its top plate on X, the ac bench's corner read well above the model's, because the top plate's series resistance moved X's rest point in the operating point (ALCAP Design Notes, section 8.1). With C2's top plates on XT, X faces bottom plates only and that shift is gone.
 
@@ -356,7 +356,7 @@ The model bench prints the further figures below at every corner, from the runs 
 
 At ff_hot T's conductance is set by the p+ junctions of RT's fingers, which conduct at zero bias at 70 C, rather than by RT's channel, so rt_ratio falls below the ten that RT is drawn for. T's pole still lies far below the high-pass corner, and the item stands in signoff/pending (ALCAP Design Notes, section 9.6). The kit's PSP gives a device's drain and source currents after swapping them so that VDS >= 0, so a device with only one of them on X or T is given the larger of the two, which bounds its current there.
 
-A whole model bench took 85.9 s at tt, 94.3 s at ss_cold, 84.4 s at ff_hot and 79.5 s at ff and 0 C in the sign-off run, which shared the machine with other runs.
+A whole model bench took 37.1 s at tt, 38.3 s at ss_cold, 36.4 s at ff_hot and 42.1 s at ff and 0 C in the sign-off run.
 
 6. Reset and settle times
 =========================

@@ -25,7 +25,7 @@ Each block is one SPICE subcircuit under `cells/`.
 | alcap_tune | replica HV PMOS chain and 3-bit code that set VT, and a second copy of the chain, with its follower's gate on VT, that sets VTG = VT + (VT - REF) |
 | alcap_bias | cascoded mirror from IBIAS, cascode gates (VBNC from an HV diode of 20 by 4 um in four fingers), VOREF, VSHIFT and VFAST |
 | alcap_nonoverlap | CLK to phase 1, early phase 1, phase 2 and their complements |
-| alcap_lpf | switches S1 to S4, C6 (6 units) and C7 (21 units) |
+| alcap_lpf | switches S1 to S4, C6 (7 units) and C7 (24 units) |
 | alcap_buffer | PMOS follower with its well on its source, PMOS current source, select switches |
 | alcap_channel | top level that joins the blocks |
 
@@ -33,26 +33,26 @@ alcap_ctrl, the tune register and reset sequencer, is SystemVerilog in `rtl/alca
 
 ## Results
 
-The table below gives the figures of the channel at the three corners (tt at 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ff_hot at 1.26 V and 70 C). They come from the sign-off run that `.ci/run` made on a clean clone of commit 54828ad (`signoff run signoff/alcap.toml`), in which alcap_core is the extracted layout and every other block is its schematic. The area row comes from `signoff run signoff/alcap_core.toml` in the same run. `signoff/pending` lists every row that is not met yet.
+The table below gives the figures of the channel at the three corners (tt at 1.2 V and 27 C, ss_cold at 1.14 V and 0 C, ff_hot at 1.26 V and 70 C). They come from `signoff run signoff/alcap.toml` on commit 08746e1, in which alcap_core is the extracted layout and every other block is its schematic. The area row comes from `signoff run signoff/alcap_core.toml` in the sign-off run that `.ci/run` made on a clean clone of commit 54828ad, and alcap_core has not changed since. `signoff/pending` lists every row that is not met yet.
 
 | Row | Bench | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
 | gain | ac | 40.18 dB | 40.21 dB | 39.93 dB | 39 to 41 dB |
-| hp_corner | ac | 1.20 Hz | 0.87 Hz | 1.94 Hz | 0.3 to 50 Hz |
+| hp_corner | ac | 1.20 Hz | 0.86 Hz | 1.94 Hz | 0.3 to 50 Hz |
 | noise | noise | 7.44 uVrms | 6.94 uVrms | 8.46 uVrms | 9 uVrms (stretch 6 uVrms, missed) |
-| noise_col | noise | 7.09 uVrms | 6.63 uVrms | 8.05 uVrms | 9 uVrms |
+| noise_col | noise | 7.11 uVrms | 6.64 uVrms | 8.07 uVrms | 9 uVrms |
 | psrr | psrr | 63.8 dB | 62.1 dB | 64.6 dB | 50 dB |
-| phase_margin | loop | 90.7 deg | 91.0 deg | 91.8 deg | 60 deg |
-| lp_corner | lpf | 7418 Hz | 7401 Hz | 7361 Hz | 7125 to 7875 Hz |
-| thd | thd | 0.253% | 0.253% | 0.433% | 1% |
-| nmos_cascode_headroom | thd | 61.2 mV | 96.4 mV | 35.2 mV | 0 mV at least |
-| pmos_cascode_headroom | thd | 217.4 mV | 115.7 mV | 319.5 mV | 0 mV at least |
-| function | channel | 40.09 dB | 40.11 dB | 39.82 dB | 37 to 41 dB |
+| phase_margin | loop | 90.6 deg | 90.9 deg | 91.8 deg | 60 deg |
+| lp_corner | lpf | 7595 Hz | 7588 Hz | 7532 Hz | 7125 to 7875 Hz |
+| thd | thd | 0.252% | 0.258% | 0.440% | 1% |
+| nmos_cascode_headroom | thd | 61.2 mV | 96.3 mV | 35.2 mV | 0 mV at least |
+| pmos_cascode_headroom | thd | 217.3 mV | 115.6 mV | 319.4 mV | 0 mV at least |
+| function | channel | 40.10 dB | 40.11 dB | 39.83 dB | 37 to 41 dB |
 | supply_current | channel | 11.35 uA | | | 14 uA at tt |
 | settle_step | settle | 7.48 mV | 6.90 mV | 5.97 mV | 10 mV |
 | settle_window | settle | 57.9 mV | 7.8 mV | 40.7 mV | 0 mV inside |
 | settle_t_offset | settle | 1.26 mV | 1.11 mV | 1.53 mV | 5 mV |
-| cap_ratio | caps | 12 | | | 17 |
+| cap_ratio | caps | 13.5 | | | 17 |
 | model_noise | model | 3.2% | 2.6% | 3.8% | 15% |
 | noise_col_error | model | 2.7% | 2.2% | 3.2% | 15% |
 | settled_shift | model | 5.99 mV | 7.52 mV | 0.26 mV | 20 mV |
@@ -75,9 +75,9 @@ The capacitor ratio and the extracted coupling read the same at every corner. Th
 | settle_window_mismatch_cold | 10 at ss_cold | 4.62 to 13.44 mV | 0 mV inside |
 | settle_t_offset_mismatch_cold | 10 at ss_cold | 0.61 to 4.35 mV | 5 mV |
 
-At ff, 70 C and a 1.14 V supply the same run gives 39.92 dB of gain, 64.1 dB of PSRR and 91.9 deg of phase margin (rows gain_ff_low_supply, psrr_ff_low_supply and phase_margin_ff_low_supply). At ff and 0 C the largest DC current into a device on X or T is 0.064 of UT/(5R) (row leakage_ff_cold), where the review's rule holds every such device below 1.
+At ff, 70 C and a 1.14 V supply the same run gives 39.92 dB of gain, 64.1 dB of PSRR and 91.9 deg of phase margin (rows gain_ff_low_supply, psrr_ff_low_supply and phase_margin_ff_low_supply). At ff and 0 C the largest DC current into a device on X or T is 0.064 of UT/(5R) (row leakage_ff_cold), where the review's rule holds every such device below 1. The low-pass corner reads 7264 and 7271 Hz at ss and 70 C with wcs passives at 1.14 and 1.26 V (row lp_corner_ss_hot), where the amplifier's closed-loop pole is near its lowest, and 7778 Hz at ff, 0 C and 1.14 V with bcs passives (row lp_corner_ff_cold), where that pole is highest. At ff and 70 C with wcs passives, where the pole is lowest, it reads 7234 and 7246 Hz at 1.14 and 1.26 V in the crossing runs ([ALCAP Crossing Runs](doc/crossings.rst)).
 
-The model bench simulates each block alone at the corner and compares the model's noise with the channel's `.noise` of the noise row, in 84 to 94 s a corner in this run, which shared the machine with other runs. It also reads the DC current into each device on X and T (row leakage) and sums the aliases of OUT's density through the 200 kHz sampler, the filter and the hold into the noise at COL, for the model and for the channel's `.noise` alike (row noise_col_error). The noise bench gives its own estimate at COL the same way (row noise_col). Both are estimates from `.noise`, because ngspice has no periodic noise analysis. C5 lowers the loop's crossover to 35 to 38 kHz (loop bench), so little of OUT's white noise is left above 100 kHz to fold into the band, and the estimate at COL lies below the noise at OUT.
+The model bench simulates each block alone at the corner and compares the model's noise with the channel's `.noise` of the noise row, in 36 to 42 s a corner in this run. It also reads the DC current into each device on X and T (row leakage) and sums the aliases of OUT's density through the 200 kHz sampler, the filter and the hold into the noise at COL, for the model and for the channel's `.noise` alike (row noise_col_error). The noise bench gives its own estimate at COL the same way (row noise_col). Both are estimates from `.noise`, because ngspice has no periodic noise analysis. C5 lowers the loop's crossover to 36 to 38 kHz (loop bench), so little of OUT's white noise is left above 100 kHz to fold into the band, and the estimate at COL lies below the noise at OUT.
 
 The settle rows come from the channel with the extracted core, whose RST, FAST and tune code are driven by the RTL of alcap_ctrl, run in Icarus through ngspice's d_cosim ([alcap_ctrl Controller](doc/alcap_ctrl.rst), section 7.2). RST is held for 5 ms (1000 clock cycles) and FAST for a further 20 ms (4000 cycles) after power-up, after the electrode step and after a code load. FAST's dummy is drawn as two halves in series, whose inner node shares its charge with X at the release, and OUT rises by the release step there. The OUT reset is a transmission gate, so the settle rows also hold over 10 mismatch samples at ss_cold, where a single NMOS had no overdrive.
 
@@ -103,7 +103,7 @@ The flow needs ngspice with its XSPICE code models, Icarus Verilog, the IHP SG13
 | `make layout` | draws alcap_core into `build/gds/alcap_core.gds` |
 | `make logic` | runs the Verilator bench and the Icarus reset test of alcap_ctrl |
 | `make flow` | runs the OpenROAD flow on alcap_ctrl and prints its slack and routing figures |
-| `make crossings` | runs the shortest benches at the crossings of the supply and temperature ranges, outside CI |
+| `make crossings` | runs the shortest benches at the crossings of the supply and temperature ranges, and the lpf bench at the corners of its rows, outside CI |
 | `make records` | runs the model's sweeps at tt, ss_cold and ff_hot into `doc/records/`, outside CI |
 | `make plots` | runs the benches behind the datasheet's curves and draws them, with the model's records, into `doc/plots/` |
 
