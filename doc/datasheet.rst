@@ -70,7 +70,7 @@ The pins of alcap_channel are given in the table below, in the order of its subc
      - top plate of C1, to the electrode
    * - REF
      - analog in
-     - 0.25 V
+     - 0.25 V, from 1 kohm or less
      - OTA non-inverting input and input common mode
    * - IBIAS
      - current in
@@ -112,7 +112,7 @@ The pins of alcap_channel are given in the table below, in the order of its subc
 3. Electrical characteristics
 =============================
 
-The figures below are from the sign-off run of commit 08746e1 (``signoff run signoff/alcap.toml``) at tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C) and ff_hot (1.26 V, 70 C), on the channel with the extracted alcap_core and every other block as its schematic. signoff labels such a run "schematic", because not every block is drawn. Rows with a limit are the run's judged figures, and rows without one are printed by the same benches in the same run. Typical is tt, and minimum and maximum are taken over the three corners. Noise is referred to the input by the 1 kHz gain and includes the electrode model's noise. The limits of the rows noise_col, nmos_cascode_headroom, pmos_cascode_headroom and x_vdd_coupling are the project's own, and the others are the specification's.
+The figures below are from the sign-off run of commit 08746e1 (``signoff run signoff/alcap.toml``) at tt (1.2 V, 27 C), ss_cold (1.14 V, 0 C) and ff_hot (1.26 V, 70 C), on the channel with the extracted alcap_core and every other block as its schematic. signoff labels such a run "schematic", because not every block is drawn. Rows with a limit are the run's judged figures, and rows without one are printed by the same benches in the same run. Typical is tt, and minimum and maximum are taken over the three corners. Noise is referred to the input by the 1 kHz gain and includes the electrode model's noise. REF is taken from 0.25 V through 1 kohm, whose own noise is left out, and a higher source impedance adds the bias replicas' noise to the input noise. The limits of the rows noise_col, nmos_cascode_headroom, pmos_cascode_headroom and x_vdd_coupling are the project's own, and the others are the specification's.
 
 .. list-table::
    :header-rows: 1
@@ -528,12 +528,14 @@ The model's figures at each corner are given in the table below, from the model 
      - 0.21
      - 5 at most
 
+At codes other than 100 the model's corner is not compared with the transistors, and at code 000 it reads below them.
+
 The two plots below are drawn by ``make plots`` from the model's records, which ``make records`` writes from the model at tt, ss_cold and ff_hot on the extracted core, outside CI.
 
 .. figure:: plots/hp_code.png
    :width: 500
 
-   High-pass corner against tune code, from the model (``doc/records/hp_codes.csv``).
+   High-pass corner against tune code, from the model (``doc/records/hp_codes.csv``). At codes other than 100 the model's corner is not compared with the transistors, and at code 000 it reads below them.
 
 .. figure:: plots/thd_amplitude.png
    :width: 500
