@@ -57,7 +57,7 @@ XC3_6  VSS  T   cap_cmim w=9.08u l=9.08u
 
 * C5, 12 units on OUT: the loop crosses over near 40 kHz instead of 240 kHz,
 * so little of OUT's white noise is left above 100 kHz to fold in the
-* 200 kHz sampler. 1.5 pF keeps 14:1 to C6, as C1 does.
+* 200 kHz sampler. 1.5 pF keeps 13.5:1 to C6, as C1 does.
 XC5_0  OUT  VSS  cap_cmim w=9.08u l=9.08u
 XC5_1  OUT  VSS  cap_cmim w=9.08u l=9.08u
 XC5_2  OUT  VSS  cap_cmim w=9.08u l=9.08u
